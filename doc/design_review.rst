@@ -1,0 +1,273 @@
+Design review
+=============
+
+The kahv library is a row of guard-ringed 3.3 V cells, mostly PFAL and ECRL
+gates on four power clocks, together with the QA decks that check such rows.
+The plan for it was read against the requirements, and its cases were worked
+with schematic ngspice runs on the kit's hv models and with the kit's DRC on
+small drawn models. Each finding below changed the plan. The last column names
+the test or run that covers the finding, or marks it ``open`` with the step of
+the plan (the plan, Order of work) that will bring that test. Every open
+finding has a row in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - DR1
+     - A floating power-clocked output keeps 1.2 to 1.4 V after PC falls. A
+       PFAL inverter with Y high is left at 1.39 V at the end of the fall
+       (ss) and 1.19 to 1.26 V through the wait. Sign-off reads 0 only
+       within 0.30 V of ground at ss, so clean cells fail the logic check.
+     - Blocks
+     - Power-clocked outputs are reduced-swing on the low side. The highest
+       0 in ``levels`` is the worst extracted residual at both corners plus
+       ``levels.residual_margin``, and the lowest 1 is 90% of the peak.
+       [[spec]] rows bound the residual and keep every static reader's
+       switching point above the highest 0.
+     - ``open``, step 2 for the PFAL cells and step 7 for
+       ``kahv_ecrl_inv_1`` (sign-off logic with ``levels`` at both corners,
+       residual and reader-threshold [[spec]] rows)
+   * - DR2
+     - The characteriser and sign-off drive PC differently. With a 5 ns
+       index taken as the full ramp the bench gives a Y transition of
+       3.06 ns, while sign-off ramps 8.33 ns between its 20% and 80%
+       thresholds and gets 5.06 ns. A clear arc with a (0,0) pair never
+       reaches the 20% point.
+     - Blocks
+     - ``index_1`` is PC's transition between the library's slew
+       thresholds. Clear arcs are characterised with the evaluated pair held
+       through the fall, and (0,0) falls are left to our own benches. This
+       fix does not reach ECRL cells (see R4).
+     - ``open``, step 2 (sign-off arcs on ``kahv_pfal_inv_1`` and
+       ``kahv_pfal_and2_1`` at both corners)
+   * - DR3
+     - Hold behaviour differs by family. A pair that flips 2.5 ns into the
+       hold is followed completely by an ECRL gate, while PFAL Y_N rises to
+       0.68 V (21%). A (0,0) pair while PC rises leaves an ECRL gate at
+       2.68 V on both outputs.
+     - Blocks
+     - PFAL cells are ``ff`` groups and ECRL cells ``latch`` groups enabled
+       by PC. ``legal`` allows exclusive pairs only and ``vectors`` follow
+       the four-phase discipline. Setup and hold come from our own benches,
+       and block inputs change only while PC0 is low. R1 and R2 show that
+       the latch model and the hold bound still need work.
+     - ``open``, step 2 (own setup and hold bench with a case 30% short) and
+       step 8 (block bench on input timing)
+   * - DR4
+     - Evaluation depends on the previous cycle. At ss with T = 1 ns and
+       20 fF, a cycle with Y = 1 leaves 1.6 V, and the next cycle of
+       opposite data ends a PFAL inverter at Y = 1.85 V and Y_N = 0.76 V
+       (wrong) and an ECRL Y_N at 66% of the peak. At T = 5 ns every case
+       was clean.
+     - Blocks if the table reaches 1 ns
+     - Every bench runs one cycle of opposite data before the measured one,
+       and the index range ends where ss still reaches 90% of the peak.
+     - ``open``, step 2 (trapezoid [[bench]] and [[spec]] rows at tt and ss)
+   * - DR5
+     - The template fails the kit's DRC. ``kahv_fill_1`` as first drawn had
+       ThickGateOx 0.48 um wide (TGO.f 0.86 um), a ring hole of 0.18 um
+       (Act.b 0.21 um) and a pSD notch of 0.12 um (pSD.b 0.31 um). A gate
+       contact in a 0.43 um gap fails Cnt.e and Gat.d.
+     - Blocks step 1
+     - ThickGateOx reaches 0.42 um beyond every cell edge, narrow cells draw
+       solid ring bands, and each band has a 0.44 um gate-contact gap on one
+       side, so Wn + Wp is at most 1.16 um. The gate pad meets M1.d.
+     - Sign-off drc and abutment items on ``kahv_fill_1`` and
+       ``kahv_inv_1`` in CI (``make check``), with the height budget table
+       in ``doc/template.md`` and the budget tests in
+       ``tests/test_20_template.py``
+   * - DR6
+     - A QA run that checks nothing can pass. A wrong GDS path or a crashed
+       deck leaves the ungated ``sg13g2_stdcell`` listing empty and CI
+       green, and a power-clock deck looking for a net named PC finds
+       nothing on a block whose nets are PC0 to PC3.
+     - Costs a redesign
+     - The runner exits 1 on findings and 2 when it could not run. Each deck
+       prints what it checked and fails on a count of zero where the layout
+       has such shapes. The stdcell run fails on could-not-run and on zero
+       findings. PC and PC0 to PC3 both match, and a block fault joins the
+       PC0 strap to VDD.
+     - ``open``, step 4 (test cases with a missing GDS, a garbled table and
+       a renamed net) and step 5 (the block [[fault]])
+   * - DR7
+     - The CI budget does not close on 2 cores. The first plan added up to
+       51 min on 8 cores, and on 2 cores characterisation takes about
+       40 min and sign-off up to 120 min.
+     - Blocks
+     - The budget is written for 2 cores and 50 min. Each cell and corner
+       gets one ngspice process and each library one KLayout run. Every
+       [[fault]] rebuilds only its cell and names CHECK:ITEM, and every step
+       prints its time.
+     - The step times printed by ``.ci/run`` at every landing
+   * - DR8
+     - The energy estimates cannot catch a factor of 2. A schematic PFAL
+       inverter with 5 fF draws 44 fJ at T = 2 ns and 98 fJ at 32 ns (tt),
+       while (RC/T)·C·V² with R = 12.1 kOhm gives 1.4 fJ at 2 ns. The
+       estimate is 29 to 650 times low and falls where the measurement
+       rises.
+     - Costs a redesign
+     - A second simulation, the sum over every device of the integral of
+       Vds·Id plus the change in stored energy, must agree with the energy
+       drawn from the PC source within 10%, and a test with the sign of the
+       PC current flipped must fail. The estimates stay printed comparisons.
+     - ``open``, step 6 (energy study test)
+
+Not covered by this review are the balance tolerance against the unequal
+networks of an AND2, current density in the PC bar, Via2 and Metal3 straps,
+mismatch, and the block flow beyond reading it.
+
+Cases against the plan
+----------------------
+
+The second review filed four cases against the plan. We checked the three that
+concern circuit behaviour with schematic netlists of a PFAL and an ECRL
+inverter (``char/study/adiabatic_inv.sp``). Both use ``sg13_hv_nmos`` and
+``sg13_hv_pmos`` with L = 0.45 um, Wn = 0.5 um and Wp = 0.66 um, a trapezoid
+PC with T = 5 ns for each of rise, hold, fall and wait, ideal input sources
+and 5 fF on each output unless a figure says otherwise. Every deck runs one
+ngspice thread with a fixed 10 ps step limit, and
+``python3 char/study/run_study.py`` runs all of them and prints their
+figures.
+
+A case is *not built yet* when the part it concerns has still to be written,
+*wrong* when the simulation contradicts it, and *still open* when it holds
+and the plan has no fix for it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 45 20
+
+   * - No.
+     - Case
+     - What the simulation showed
+     - State
+   * - R1
+     - An ECRL inverter whose pair returns to (0,0) while PC is high keeps
+       its outputs, but the planned Liberty and Verilog model, a latch
+       enabled by PC alone, would be transparent and flip.
+     - The pair was taken to (0,0) 1 ns into the hold, once with A = 1 and
+       then with A = 0 (tt, 3.3 V, 25 C). Both values were held to the
+       start of the fall. With A = 1, Y stayed at or below -0.049 V and Y_N
+       at or above 3.299 V, and with A = 0 the same figures held with Y and
+       Y_N swapped. The low output floats a little below ground through the
+       (0,0) hold, because the input's fall couples through the pull-down
+       that has just turned off. The circuit holds, so the model must hold
+       its state on (0,0) too (``char/study/ecrl_hold.sp``).
+     - Not built yet, step 7 (Liberty and Verilog of ``kahv_ecrl_inv_1``)
+   * - R2
+     - The plan's hold bound, to the start of PC falling, forbids the
+       ordinary four-phase return. A PC1 gate's high input comes from a PC0
+       gate whose rail starts to fall at 2T, while PC1 starts to fall only
+       at 3T.
+     - A PFAL inverter on PC0 drove a PFAL inverter on PC1 through two
+       cycles of opposite data (tt, 3.3 V, 25 C). The second stage's high
+       input was 3.30 V at PC1's peak and had fallen to 1.33 V when PC1
+       started to fall, and its low input stayed below 5 mV. The second
+       stage evaluated to 3.26 V at the peak, its high output never dropped
+       below 3.26 V through the hold and its low output stayed below 4.7 mV,
+       in both cycles (``char/study/pfal_two_stage.sp``). The bound in the
+       plan is therefore too strict. The high input may fall once PC has
+       reached its peak, and the low input must not rise until PC starts to
+       fall, since a rising low input disturbs the outputs as in DR3. The
+       run shows a fall at the peak only and does not look for the earliest
+       safe point.
+     - Not built yet, step 2 (setup and hold bench and Liberty notes of
+       ``kahv_pfal_inv_1``, with the bound split as above)
+   * - R3
+     - The ring-tie deck reports a ring whose net has no VDD or VSS label,
+       so a ptap ring tied to VDD passes.
+     - No simulation. The deck has to check that a ptap ring is on VSS and
+       an ntap ring on VDD, with a planted copy of a ptap ring on VDD.
+     - Not built yet, step 4 (with the guard-ring deck)
+   * - R4
+     - With the evaluated pair held through PC's fall, an ECRL high output
+       only falls to its residual, so ECRL clear arcs have no fall
+       transition at the library's 20% threshold. The suggested fix is a
+       lower fall-slew threshold above the worst ECRL residual, set before
+       the first Liberty is written.
+     - The residual on the falling high output was measured at both
+       corners after a cycle of opposite data (table below,
+       ``char/study/clear_residual_tt.sp`` and
+       ``char/study/clear_residual_ss.sp``). The held ECRL output stops at
+       1.26 to 1.44 V at the end of the fall and stays above 1.17 V through
+       the wait, well above 20% of the peak, so the case holds. Holding the
+       pair works for PFAL, whose output falls to 0.02 V through the
+       function network. The suggested fix does not work. The worst held
+       ECRL residual is already 46.8% of the peak (ss, 20 fF) and grows with
+       load, so the lower threshold would land on the 50% delay threshold,
+       and it would apply to the static cells as well.
+     - Still open, to be settled before the first Liberty in step 2
+
+Residual on the falling high output
+-----------------------------------
+
+The figures are taken at the end of PC's fall and at the end of the wait,
+in the second of two cycles of opposite data. A held pair stays valid
+through the fall and changes in the wait, and a (0,0) pair follows the
+four-phase discipline.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell, pair, load
+     - tt end of fall (V)
+     - tt end of wait (V)
+     - ss end of fall (V)
+     - ss end of wait (V)
+   * - ECRL, held, 5 fF
+     - 1.311
+     - 1.242
+     - 1.255
+     - 1.173
+   * - ECRL, held, 20 fF
+     - 1.436
+     - 1.314
+     - 1.404
+     - 1.264
+   * - ECRL, (0,0), 5 fF
+     - 0.966
+     - 0.915
+     - 0.959
+     - 0.887
+   * - PFAL, held, 5 fF
+     - 0.015
+     - -0.030
+     - 0.022
+     - -0.030
+   * - PFAL, (0,0), 5 fF
+     - 1.328
+     - 1.259
+     - 1.275
+     - 1.193
+   * - PFAL, (0,0), 20 fF
+     - 1.446
+     - 1.323
+     - 1.415
+     - 1.274
+   * - 20% of the peak
+     - 0.66
+     - 0.66
+     - 0.60
+     - 0.60
+   * - 50% of the peak
+     - 1.65
+     - 1.65
+     - 1.50
+     - 1.50
+
+The tt corner is 3.3 V at 25 C and the ss corner 3.0 V at 125 C. The held
+ECRL residual at the end of the fall is 39.7% (tt) and 41.8% (ss) of the
+peak with 5 fF, and 43.5% (tt) and 46.8% (ss) with 20 fF. An ECRL output
+with a (0,0) pair ends lower than a held one, because its floating low
+output dips to -0.49 V (tt) and -0.43 V (ss) while PC falls and keeps the
+other PMOS on for longer.

@@ -1,0 +1,68 @@
+# Row template
+
+Every kahv cell sits on one 5.04 um row of 12 Metal1 tracks at 0.42 um. The site, `kahv_site`, is 0.48 um wide, which is also the Metal2 track pitch. Rows alternate R0 and MX and share their rails, so two NWells meet across every VDD rail and two p-wells across every VSS rail. VSS runs along the bottom edge and VDD along the top edge, both on Metal1 and centred on the edge.
+
+The whole cell is thick oxide. ThickGateOx covers the cell and reaches `template.tgo_overhang` beyond every edge, so it merges with the neighbours' and a one-site cell still meets TGO.f on its own. Two guard rings close the device bands. A ptap ring (P+ Activ in pSD) surrounds the NMOS band and an ntap ring (N+ Activ in NWell) surrounds the PMOS band. Their outer sides run under the rails and are contacted to them at every site centre, and their left and right sides are centred on the cell edges, so abutted cells share a side and a row becomes a ladder of closed rings. A ring is one piece of Activ, so it is tied wherever its outer side is. Cells narrower than `ring.solid_below_um` (`kahv_fill_1`, `kahv_tap`) draw each band as solid Activ, since a hole there would break Act.b and pSD.b.
+
+## Height budget
+
+The table runs from the bottom edge up. Each line is one row of `rules/kahv_rules.csv`. The generators compute the band positions from the same rows (`layout/template.py`) and refuse a table whose sum misses the row height or moves `template.nwell_y`.
+
+| From the bottom edge | Table row | um | Reaches |
+|---|---|---|---|
+| Half of the ptap ring's outer side | `ring.width` / 2 | 0.15 | 0.15 |
+| Ring pSD past its Activ | `pSD.c1` | 0.03 | 0.18 |
+| pSD to the NMOS gate | `pSD.j1` | 0.40 | 0.58 |
+| NMOS Activ | `template.wn` | 0.50 | 1.08 |
+| NMOS gate contact | `template.gate_contact_gap` | 0.44 | 1.52 |
+| Inner ptap side | `ring.width` | 0.30 | 1.82 |
+| NWell to the ptap ring | `NW.f1` | 0.62 | 2.44 (`template.nwell_y`) |
+| NWell past the ntap ring | `NW.e1` | 0.62 | 3.06 |
+| Inner ntap side | `ring.width` | 0.30 | 3.36 |
+| PMOS gate contact | `template.gate_contact_gap` | 0.44 | 3.80 |
+| PMOS Activ | `template.wp` | 0.66 | 4.46 |
+| PMOS pSD past its gate | `pSD.i1` | 0.40 | 4.86 |
+| pSD to the ntap ring | `pSD.d1` | 0.03 | 4.89 |
+| Half of the ntap ring's outer side | `ring.width` / 2 | 0.15 | 5.04 |
+
+Without the two device rows the budget is 3.88 um, so Wn + Wp is at most 1.16 um. We split it as Wn = 0.50 um and Wp = 0.66 um. A cell may draw narrower devices in the same bands, and wider ones are built from parallel fingers along the row. If the kit's DRC finds a rule we missed, the template is mended and this table updated, never the cell height.
+
+The gate-contact gap is Cnt.e + Cnt.a + Cnt.e. A straight gate is contacted beyond its end cap, and poly never crosses a ring side, so the pad's poly is exactly 2 Cnt.d + Cnt.a tall and sits Gat.d from the device and from the ring. The NMOS is contacted in the gap above it and the PMOS in the gap below it, so both gate contacts face the middle of the cell, where the input's Metal1 joins them.
+
+NWell starts at `template.nwell_y` in every cell and runs to NW.e1 past the ntap ring's outer edge, which is 0.77 um beyond the top, left and right edges. Neighbouring NWells therefore merge in a row and across a VDD rail.
+
+## Widths
+
+Across the cell the devices keep `ring.diffusion_gap` (pSD.c1 + pSD.d, 0.21 um) from the ring's inner edge. The PMOS pSD then lies pSD.c past its Activ and pSD.d1 from the ntap ring, which is the same 0.21 um. The gate keeps `ring.gate_gap` from the ring on every side. A contacted device is Cnt.c + Cnt.a + Cnt.f + L + Cnt.f + Cnt.a + Cnt.c = 1.13 um long.
+
+| Across `kahv_inv_1` | um |
+|---|---|
+| Half ring side, left | 0.15 |
+| `ring.diffusion_gap` | 0.21 |
+| Device | 1.13 |
+| `ring.diffusion_gap`, least | 0.21 |
+| Half ring side, right | 0.15 |
+| Sum | 1.85 |
+
+`kahv_inv_1` is therefore 4 sites (1.92 um) wide, with 0.07 um to spare on the right. The pins widen between the bands: A reaches over the Metal2 track at x = 0.72 um and Y over the track at x = 1.68 um, each with a Via1 landing and its Metal1 enclosure, and both stay M1.b clear of the source wires.
+
+## Cells
+
+| Cell | Sites | Contents |
+|---|---|---|
+| `kahv_inv_1` | 4 | One `sg13_hv_nmos` (W 0.50 um) and one `sg13_hv_pmos` (W 0.66 um), L 0.45 um |
+| `kahv_tap` | 1 | Solid ring bands with a column of contacts from each rail across its whole band, including the inner ring side |
+| `kahv_fill_1` | 1 | Rails, solid ring bands, NWell and ThickGateOx |
+
+## Layers
+
+| Layer | GDS | Use |
+|---|---|---|
+| Activ | 1/0 | Devices and rings |
+| GatPoly | 5/0 | Gates and their pads |
+| Cont | 6/0 | Contacts |
+| Metal1 | 8/0, label 8/25 | Rails, wiring and pins |
+| pSD | 14/0 | P+ implant |
+| NWell | 31/0 | PMOS band |
+| ThickGateOx | 44/0 | The whole cell |
+| prBoundary | 189/4 | Cell outline, read by the LEF writer |
