@@ -1,4 +1,5 @@
 import importlib
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -65,3 +66,16 @@ def test_tap_contacts_cover_both_bands():
         assert min(b - a for a, b in zip(ys, ys[1:])) >= pitch
     assert (contacts - region(row, "Activ")).is_empty()
     assert (contacts - region(row, "Metal1")).is_empty()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_metal1_pieces_meet_the_least_area(name):
+    row = build(name)
+    least = row.rules["M1.d"] * 1e6
+    assert all(piece.area() >= least for piece in region(row, "Metal1").merged().each())
+
+
+def test_inverter_gate_area_in_its_lef():
+    # hand calculation: Wn L + Wp L = 0.50 * 0.45 + 0.66 * 0.45 um2
+    text = (Path(__file__).resolve().parents[1] / "lef" / "kahv_inv_1.lef").read_text()
+    assert "ANTENNAGATEAREA 0.5220 LAYER Metal1 ;" in text

@@ -63,3 +63,9 @@ def test_held_ecrl_output_stays_above_the_lower_slew_threshold(study, deck):
     figures = study[deck]
     assert figures["eh_end_wait"] > figures["th20"] and figures["eh20_end_wait"] > figures["th20"]
     assert figures["ph_end_fall"] < figures["th20"]
+
+
+def test_study_agrees_with_the_design_review(study):
+    # DR1 reports 1.19 to 1.26 V on a floating PFAL output through the wait at ss, and an ECRL low output dipping to -0.47 V
+    assert 1.17 <= study["clear_residual_ss.sp"]["pz_end_wait"] <= 1.28
+    assert study["clear_residual_tt.sp"]["ez_low_dip"] == pytest.approx(-0.47, abs=0.05)

@@ -6,7 +6,7 @@ The template, its height budget and the cells drawn so far are described in `doc
 
 ## Setting up
 
-Two commands, from the repository root:
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`. Then two commands, from the repository root:
 
 ```
 make          # builds every cell (build/gds) and its views (build/lef)
