@@ -7,20 +7,33 @@ CELLS := kahv_inv_1 kahv_tap kahv_fill_1
 KIND_kahv_tap := tap
 KIND_kahv_fill_1 := fill
 
+CORNERS := typ_3p30V_25C slow_3p00V_125C
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kahv_site.lef
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIB := $(CORNERS:%=build/lib/kahv_%.lib)
+VERILOG := build/verilog/kahv.v
 LAYOUT_LIB := $(wildcard layout/*.py) rules/table.py rules/kahv_rules.csv
+CHAR_LIB := char/characterise.py char/waveform.py char/functions.py char/static.toml $(wildcard char/templates/static*.j2) \
+	char/templates/fo4.sp.j2 cells/kahv_cells.csv signoff/kahv.limits.toml
 
 # step timing
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef views check test signoff study clean
+.PHONY: all cells lef extract lib verilog figures views check test signoff study clean
 
-all: cells lef
+all: cells lef lib verilog figures
 
 cells: $(GDS)
 
 lef: $(LEF)
+
+extract: $(NETLISTS)
+
+lib: $(LIB)
+
+verilog: $(VERILOG)
 
 build/gds/%.gds: layout/cells/%.py $(LAYOUT_LIB)
 	$(PYTHON) layout/cells/$*.py $@
@@ -31,9 +44,24 @@ build/lef/kahv_site.lef: layout/lef.py rules/kahv_rules.csv
 build/lef/%.lef: build/gds/%.gds cells/%.cdl layout/lef.py
 	$(PYTHON) layout/lef.py --gds $< --cdl cells/$*.cdl --cell $* --kind $(or $(KIND_$*),core) --out $@
 
+# signoff extract writes every cell's netlist in one run
+$(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) signoff/kahv.toml
+	$(SIGNOFF) extract signoff/kahv.toml
+
+$(LIB) &: $(NETLISTS) $(LEF) $(CHAR_LIB)
+	$(PYTHON) char/characterise.py --netlists build/extracted --lef build/lef --work build/char --out build/lib
+
+$(VERILOG): $(LIB) char/verilog.py char/liberty.py char/templates/kahv.v.j2 cells/kahv_cells.csv
+	$(PYTHON) char/verilog.py --lib build/lib --out $@
+
+figures: $(LIB)
+	@$(PYTHON) char/figures.py --lib build/lib/kahv_typ_3p30V_25C.lib --summary build/char/summary.json
+
 # copy the rebuilt views over the committed ones
 views: all
 	cp $(LEF) lef/
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
 
 check: all
 	$(MAKE) --no-print-directory test

@@ -205,7 +205,11 @@ and the plan has no fix for it yet.
        ECRL residual is already 46.8% of the peak (ss, 20 fF) and grows with
        load, so the lower threshold would land on the 50% delay threshold,
        and it would apply to the static cells as well.
-     - Still open, to be settled before the first Liberty in step 2
+     - Still open for the power-clocked cells. The plan now gives them their
+       own Liberty file per corner, with every slew and delay threshold above
+       the worst extracted residual plus ``levels.residual_margin`` (step 2).
+       The static files ``kahv_typ_3p30V_25C.lib`` and
+       ``kahv_slow_3p00V_125C.lib`` keep 20%, 50% and 80%.
 
 Residual on the falling high output
 -----------------------------------

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Write the Verilog models from the function table and the typical corner's Liberty file."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from char import characterise, functions, liberty  # noqa: E402
+
+
+def typical(found):
+    typical = [corner for corner in found if corner.process == "tt"]
+    if len(typical) != 1:
+        raise characterise.CharError(f"{len(typical)} typical corners in the specification's corners")
+    return typical[0]
+
+
+def model(cell, library, entry):
+    """What the template needs of one cell: ports, assigns and specify paths."""
+    view = {"name": cell.name, "ports": cell.inputs + cell.outputs, "inputs": cell.inputs, "outputs": cell.outputs,
+            "assigns": [(output, functions.verilog(cell.functions[output])) for output in cell.outputs], "paths": []}
+    for output in cell.outputs:
+        for pin in sorted(functions.pins(cell.functions[output])):
+            tables = liberty.arc(library, cell.name, output, pin)
+            view["paths"].append({
+                "pin": pin, "output": output,
+                "rise": f"{tables['cell_rise'].at(entry['slew_ns'], entry['load_pf']):.3f}",
+                "fall": f"{tables['cell_fall'].at(entry['slew_ns'], entry['load_pf']):.3f}",
+            })
+    return view
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lib", default="build/lib", help="folder of the Liberty files")
+    parser.add_argument("--out", default="build/verilog/kahv.v")
+    args = parser.parse_args(argv)
+    try:
+        corner = typical(characterise.corners())
+        name = f"kahv_{corner.name}"
+        library = liberty.read(Path(args.lib) / f"{name}.lib")
+        entry = characterise.settings()["entry"]
+        cells = [model(cell, library, entry) for cell in functions.read().values()]
+    except (characterise.CharError, functions.FunctionError, liberty.LibertyError) as error:
+        print(f"verilog: {error}", file=sys.stderr)
+        return 1
+    text = characterise.TEMPLATES.get_template("kahv.v.j2").render(library=name, entry=entry, cells=cells)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,347 @@
+import json
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from char import characterise, figures, functions, liberty, waveform
+from char.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "char"
+SUMMARY = ROOT / "build" / "char" / "summary.json"
+TYPICAL = "typ_3p30V_25C"
+
+
+def ramp(start, stop, low, high, times):
+    return np.interp(times, [start, stop], [low, high])
+
+
+# waveform helpers
+
+def test_crossing_at_the_level():
+    t = np.array([0.0, 1.0])
+    assert waveform.crossing(t, np.array([0.0, 1.0]), 0.5, "rise") == pytest.approx(0.5)
+    assert waveform.crossing(t, np.array([1.0, 0.0]), 0.25, "fall") == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("peak,found", [(0.499, False), (0.501, True)])
+def test_crossing_just_short_of_and_just_past_the_level(peak, found):
+    t = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, peak, 0.0])
+    if found:
+        assert waveform.crossing(t, value, 0.5, "rise") < 1.0
+    else:
+        with pytest.raises(MeasureError):
+            waveform.crossing(t, value, 0.5, "rise")
+
+
+def test_crossing_keeps_to_its_window_and_edge():
+    t = np.linspace(0, 4, 401)
+    value = np.where(t < 2, ramp(0, 1, 0, 1, t), ramp(2, 3, 1, 0, t))
+    assert waveform.crossing(t, value, 0.5, "fall") == pytest.approx(2.5)
+    assert waveform.crossing(t, value, 0.5, "rise", start=0.2) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        waveform.crossing(t, value, 0.5, "rise", start=0.6)
+    with pytest.raises(MeasureError):
+        waveform.crossing(t, value, 0.5, "up")
+
+
+def test_delay_and_transition_of_ideal_ramps():
+    t = np.linspace(0, 10, 10001)
+    source = ramp(1, 2, 0, 3.3, t)
+    sink = ramp(2, 4, 3.3, 0, t)
+    assert waveform.delay(t, source, sink, 3.3, "rise", "fall", 0, 10) == pytest.approx(1.5, abs=1e-3)
+    assert waveform.transition(t, sink, 3.3, "fall", 0, 10) == pytest.approx(0.6 * 2, abs=1e-3)
+    assert waveform.transition(t, source, 3.3, "rise", 0, 10) == pytest.approx(0.6, abs=1e-3)
+
+
+def test_delay_may_be_negative():
+    t = np.linspace(0, 10, 10001)
+    source = ramp(1, 9, 0, 3.3, t)
+    sink = ramp(3, 4, 3.3, 0, t)
+    assert waveform.delay(t, source, sink, 3.3, "rise", "fall", 0, 10) == pytest.approx(3.5 - 5.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("reached,good", [(3.3 - 0.0329, True), (3.3 - 0.0331, False), (3.3 + 0.0331, False)])
+def test_settled_just_inside_and_just_past_the_tolerance(reached, good):
+    t = np.array([0.0, 1.0])
+    value = np.array([0.0, reached])
+    if good:
+        waveform.settled(t, value, 3.3, 0.033, 1.0)
+    else:
+        with pytest.raises(MeasureError):
+            waveform.settled(t, value, 3.3, 0.033, 1.0)
+
+
+def test_integral_interpolates_the_window_ends():
+    t = np.array([0.0, 1.0, 2.0])
+    assert waveform.integral(t, np.array([2.0, 2.0, 2.0]), 0.25, 1.5) == pytest.approx(2.5)
+    assert waveform.integral(t, np.array([0.0, 1.0, 2.0]), 0.0, 2.0) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        waveform.integral(t, np.array([2.0, 2.0, 2.0]), 0.5, 2.01)
+
+
+WRDATA = "time v(a) v(y)\n0 0 3.3\n1e-9 1.65 1.65\n2e-9 3.3 0\n"
+
+
+def test_wrdata_is_read(tmp_path):
+    (tmp_path / "point").write_text(WRDATA)
+    wave = waveform.read_wrdata(tmp_path / "point", ["v(a)", "v(y)"])
+    assert list(wave["v(y)"]) == [3.3, 1.65, 0.0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(a)\n0 0\n1 1\n2 2\n",
+    WRDATA.replace("1.65 1.65", "1.65 nan"),
+    WRDATA.replace("1.65 1.65", "1.65 1.6.5"),
+    WRDATA.replace("1.65 1.65", "1.65"),
+    WRDATA.replace("2e-9", "1e-9"),
+    "time v(a) v(y)\n0 0 3.3\n",
+])
+def test_garbled_wrdata_fails(tmp_path, text):
+    (tmp_path / "point").write_text(text)
+    with pytest.raises(MeasureError):
+        waveform.read_wrdata(tmp_path / "point", ["v(a)", "v(y)"])
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        waveform.read_wrdata(tmp_path / "point_0", ["v(a)"])
+
+
+# ngspice logs
+
+def test_clean_log_gives_every_leakage_state():
+    text = (CASES / "clean.log").read_text()
+    characterise.check_log(text, "deck")
+    assert characterise.leakage(text, ["a_0", "a_1"]) == {"a_0": 2.0515552176e-13, "a_1": 3.09352758e-13}
+
+
+@pytest.mark.parametrize("log", ["timestep.log", "cut.log"])
+def test_failed_or_cut_log_fails(log):
+    with pytest.raises(characterise.CharError):
+        characterise.check_log((CASES / log).read_text(), log)
+
+
+def test_garbled_leakage_fails():
+    with pytest.raises(characterise.CharError, match="a_1"):
+        characterise.leakage((CASES / "garbled_leakage.log").read_text(), ["a_0", "a_1"])
+
+
+# one table point on made-up waveforms
+
+def synthetic_point(tmp_path, vdd=3.0, rise_time=3e-9):
+    """An inverter point with known answers: 1 fC into the input on each edge, 2 pJ from the supply on the rising output."""
+    point = characterise.points(characterise.settings(), [0.6], [0.01])[0]
+    middle = characterise.DELAY + point.ramp + point.width
+    t = np.linspace(0, point.stop, 20001)
+    vin = np.where(t < middle, ramp(characterise.DELAY, characterise.DELAY + point.ramp, 0, vdd, t),
+                   ramp(middle, middle + point.ramp, vdd, 0, t))
+    vout = np.where(t < middle, ramp(0.6e-9, 1.6e-9, vdd, 0, t), ramp(middle + 0.6e-9, middle + 0.6e-9 + rise_time, 0, vdd, t))
+    pulse = 1e-9
+
+    def current(start, charge):
+        return np.where((t >= start) & (t < start + pulse), -charge / pulse, 0.0)
+
+    supply = current(middle + 0.5e-9, 2e-12 / vdd)
+    source = current(characterise.DELAY, 1e-15) - current(middle, 1e-15)
+    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(t, vin, vout, supply, source))
+    (tmp_path / "point").write_text("time v(a) v(y) i(vvdd) i(vin)\n" + rows + "\n")
+    corner = characterise.Corner("test", "tt", vdd, 25)
+    return characterise.measure_point(tmp_path / "point", point, corner, ("A", "Y", "negative_unate"), [0.0, 0.0], 0.01)
+
+
+def test_point_sorts_delays_by_output_edge(tmp_path):
+    figures = synthetic_point(tmp_path)
+    ramp_time = 0.6e-9 / 0.6
+    assert figures["cell_fall"] == pytest.approx(1.1e-9 - (characterise.DELAY + ramp_time / 2), rel=1e-3)
+    assert figures["cell_rise"] == pytest.approx(2.1e-9 - ramp_time / 2, rel=1e-3)
+    assert figures["fall_transition"] == pytest.approx(0.6e-9, rel=1e-3)
+    assert figures["rise_transition"] == pytest.approx(1.8e-9, rel=1e-3)
+
+
+def test_point_energy_and_input_charge(tmp_path):
+    figures = synthetic_point(tmp_path)
+    load_energy = 0.01e-12 * 3.0 ** 2
+    assert figures["rise_supply"] == pytest.approx(2e-12, rel=1e-3)
+    assert figures["rise_power"] == pytest.approx(2e-12 - load_energy, rel=1e-3)
+    assert figures["fall_power"] == pytest.approx(0, abs=1e-18)
+    assert figures["rise_capacitance"] == pytest.approx(1e-15 / 3.0, rel=1e-3)
+    assert figures["fall_capacitance"] == pytest.approx(1e-15 / 3.0, rel=1e-3)
+
+
+def test_point_that_does_not_settle_fails(tmp_path):
+    point = characterise.points(characterise.settings(), [0.6], [0.01])[0]
+    with pytest.raises(MeasureError, match="not within"):
+        synthetic_point(tmp_path, rise_time=1.1 * point.width)
+
+
+# settings, arcs and the Liberty view
+
+def test_ramp_is_the_slew_over_the_thresholds():
+    point = characterise.points(characterise.settings(), [0.3], [0.01])[0]
+    assert point.ramp == pytest.approx(0.5e-9)
+    assert point.width > point.ramp and point.stop > point.end
+
+
+def test_entry_off_the_grid_fails(tmp_path):
+    text = (ROOT / "char" / "static.toml").read_text()
+    (tmp_path / "static.toml").write_text(re.sub(r"(\[entry\]\nslew_ns = )[\d.]+", r"\g<1>0.21", text))
+    with pytest.raises(characterise.CharError, match="entry.slew_ns"):
+        characterise.settings(tmp_path / "static.toml")
+
+
+def test_unsorted_index_fails(tmp_path):
+    text = (ROOT / "char" / "static.toml").read_text()
+    (tmp_path / "static.toml").write_text(text.replace("load_pf = [0.001, 0.002", "load_pf = [0.002, 0.001"))
+    with pytest.raises(characterise.CharError, match="increasing"):
+        characterise.settings(tmp_path / "static.toml")
+
+
+def cell(function, inputs="A", outputs="Y"):
+    tree = {output: functions.parse(part) for output, part in zip(outputs.split(), function.split(";"))}
+    return functions.Cell("test", "static", "test", inputs.split(), outputs.split(), tree)
+
+
+def test_senses():
+    assert characterise.sense(cell("!A")) == ("A", "Y", "negative_unate")
+    assert characterise.sense(cell("A")) == ("A", "Y", "positive_unate")
+    assert characterise.sense(cell("A | !A")) is None
+    with pytest.raises(characterise.CharError):
+        characterise.sense(cell("A & B", "A B"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitance_range_is_least_and_greatest_in_either_order(order):
+    values = [[3.0e-15, 3.2e-15][::order], [3.1e-15, 3.3e-15][::order]]
+    tables = {name: [[1e-10, 1e-10], [1e-10, 1e-10]] for name in
+              ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    tables.update(rise_capacitance=values, fall_capacitance=values)
+    result = {"leakage": {"a_0": 1e-12, "a_1": 3e-12}, "pin": "A", "output": "Y", "unate": "negative_unate",
+              "slews": [0.1, 0.2], "loads": [0.01, 0.02], "tables": tables}
+    view = characterise.liberty_cell(functions.read()["kahv_inv_1"], result, ROOT / "lef" / "kahv_inv_1.lef",
+                                     {"slew_ns": 0.2, "load_pf": 0.02})
+    assert view["arc"]["rise_range"] == "0.003, 0.0033"
+    assert view["arc"]["capacitance"] == characterise.number(values[1][1] / 1e-12)
+    assert view["leakage"] == "2" and [state["when"] for state in view["states"]] == ["!A", "A"]
+
+
+# function table
+
+def test_function_precedence_and_verilog():
+    tree = functions.parse("A & !B | C ^ D")
+    assert tree[0] == "or"
+    assert functions.verilog(tree) == "((A & ~B) | (C ^ D))"
+    assert functions.evaluate(tree, {"A": 1, "B": 0, "C": 0, "D": 0}) == 1
+    assert functions.evaluate(tree, {"A": 1, "B": 1, "C": 1, "D": 1}) == 0
+
+
+@pytest.mark.parametrize("text", ["A +", "(A", "A B", "!", "A & & B", ""])
+def test_garbled_function_fails(text):
+    with pytest.raises(functions.FunctionError):
+        functions.parse(text)
+
+
+@pytest.mark.parametrize("case", ["wrong_header", "unknown_kind", "undriven_output", "foreign_pin", "row_with_pins",
+                                  "garbled", "repeated", "missing"])
+def test_garbled_function_table_fails(case):
+    with pytest.raises(functions.FunctionError):
+        functions.read(CASES / f"functions_{case}.csv")
+
+
+def test_function_table_has_the_central_static_cells():
+    cells = functions.read()
+    assert set(cells) >= {"kahv_inv_1", "kahv_tap", "kahv_fill_1"}
+    assert functions.liberty(cells["kahv_inv_1"].functions["Y"]) == "!A"
+
+
+# Liberty reader and FO4
+
+def test_fo4_settles_on_the_chain_slews():
+    rise, fall, load = figures.fo4(liberty.read(CASES / "fixed_point.lib"), "inv")
+    assert load == pytest.approx(0.004)
+    assert rise == pytest.approx(0.29) and fall == pytest.approx(0.21)
+
+
+def test_fo4_that_never_settles_fails():
+    with pytest.raises(liberty.LibertyError, match="did not settle"):
+        figures.fo4(liberty.read(CASES / "swinging.lib"), "inv")
+
+
+@pytest.mark.parametrize("case", ["short_table.lib", "unclosed.lib", "missing.lib"])
+def test_garbled_liberty_fails(case):
+    with pytest.raises(liberty.LibertyError):
+        liberty.arc(liberty.read(CASES / case), "inv", "Y", "A")
+
+
+def test_lookup_outside_the_index_fails():
+    tables = liberty.arc(liberty.read(CASES / "fixed_point.lib"), "inv", "Y", "A")
+    assert tables["cell_rise"].at(1.1, 0.011) == pytest.approx(1.2)
+    with pytest.raises(liberty.LibertyError):
+        tables["cell_rise"].at(1.2, 0.011)
+
+
+# the characterised inverter against hand calculations and a second simulation
+
+def built():
+    if not SUMMARY.is_file():
+        pytest.fail(f"{SUMMARY} is missing: run make first")
+    return json.loads(SUMMARY.read_text())["corners"]
+
+
+def oxide_capacitance(device):
+    """F/m2 of gate oxide, from the kit model's toxo and epsroxo at the typical corner."""
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    cards = (models / "sg13g2_moshv_parm.lib").read_text()
+    thickness = float(re.search(rf"toxo\s*=\s*'([\d.e+-]+)\*sg13g2_hv_{device}_toxo'", cards)[1])
+    corner = (models / "cornerMOShv.lib").read_text().split(".LIB mos_tt\n")[1]
+    factor = float(re.search(rf"sg13g2_hv_{device}_toxo\s*=\s*([\d.]+)", corner)[1])
+    return 3.9 * 8.854e-12 / (thickness * factor)
+
+
+def test_input_capacitance_against_gate_area():
+    # gate area times the oxide capacitance, plus the extracted wiring on A with the A-Y coupling doubled,
+    # since Y swings the other way
+    gates = oxide_capacitance("nmos") * 0.5e-6 * 0.45e-6 + oxide_capacitance("pmos") * 0.66e-6 * 0.45e-6
+    netlist = (ROOT / "build" / "extracted" / "kahv_inv_1.spice").read_text()
+    wiring = 0.0
+    for first, second, value in re.findall(r"^Cw\d+ (\S+) (\S+) ([\d.e+-]+)$", netlist, re.M):
+        if "A" in (first, second):
+            wiring += float(value) * (2 if "Y" in (first, second) else 1)
+    hand = gates + wiring
+    library = liberty.read(ROOT / "lib" / f"kahv_{TYPICAL}.lib")
+    measured = float(library.find("cell", "kahv_inv_1").find("pin", "A").value("capacitance")) * 1e-12
+    assert 0.75 < measured / hand < 1.25, (measured, hand)
+
+
+def test_switching_energy_against_cv2_of_the_load():
+    result = built()[TYPICAL]["cells"]["kahv_inv_1"]
+    row = result["slews"].index(0.2)
+    column = len(result["loads"]) - 1
+    load_energy = result["loads"][column] * 1e-12 * 3.3 ** 2
+    # the supply charges the load when the output rises, and gives almost nothing when it falls
+    assert 1.0 < result["tables"]["rise_supply"][row][column] / load_energy < 1.15
+    assert abs(result["tables"]["fall_supply"][row][column]) < 0.1 * load_energy
+
+
+@pytest.mark.parametrize("edge", ["cell_rise", "cell_fall"])
+def test_fo4_from_the_tables_against_an_fo4_chain(edge):
+    chain = built()[TYPICAL]["fo4"]["kahv_inv_1"][edge]
+    rise, fall, _ = figures.fo4(liberty.read(ROOT / "lib" / f"kahv_{TYPICAL}.lib"), "kahv_inv_1")
+    tables = {"cell_rise": rise, "cell_fall": fall}[edge] * 1e-9
+    assert math.isclose(tables, chain, rel_tol=0.1), (tables, chain)
+
+
+def test_specify_delays_are_the_stated_table_entry():
+    text = (ROOT / "verilog" / "kahv.v").read_text()
+    entry = characterise.settings()["entry"]
+    assert f"index_1 = {entry['slew_ns']} ns, index_2 = {entry['load_pf']} pF" in text
+    rise, fall = map(float, re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\);", text).groups())
+    tables = liberty.arc(liberty.read(ROOT / "lib" / f"kahv_{TYPICAL}.lib"), "kahv_inv_1", "Y", "A")
+    assert rise == round(tables["cell_rise"].at(entry["slew_ns"], entry["load_pf"]), 3)
+    assert fall == round(tables["cell_fall"].at(entry["slew_ns"], entry["load_pf"]), 3)

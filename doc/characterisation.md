@@ -1,0 +1,64 @@
+# Characterisation of the static and row cells
+
+The static cells are characterised on the netlists that `signoff extract signoff/kahv.toml` writes to `build/extracted/`, never on the schematics, so the tables see the same devices and wiring capacitance that sign-off simulates again. `char/characterise.py` writes one ngspice deck per cell and corner from `char/templates/static.sp.j2`. Each deck loads the kit's hv models once, solves the leakage of every input state with `op`, and then runs one transient per table point inside a single `.control` loop. The waveforms go to `build/char/CELL/CORNER/point_N`, and the measurements are made in Python (`char/waveform.py`). Every deck runs in its own folder with one ngspice thread and `.option seed=1`, and the decks run in a pool as wide as the machine's cores. The Liberty files come out of `char/templates/static.lib.j2` as `build/lib/kahv_typ_3p30V_25C.lib` and `build/lib/kahv_slow_3p00V_125C.lib`, and `make views` copies them to `lib/`.
+
+The corners are read from the specification's locked limits file, so the characteriser and sign-off cannot disagree on them.
+
+| Corner | Models | VDD | Temperature |
+|---|---|---|---|
+| `typ_3p30V_25C` | `mos_tt` | 3.30 V | 25 C |
+| `slow_3p00V_125C` | `mos_ss` | 3.00 V | 125 C |
+
+## Measurements
+
+The input is a straight ramp from rail to rail whose 20 to 80% time is the table's slew, so the full ramp lasts slew / 0.6. This is the driver that sign-off's arcs check uses by default. Each transient holds a rising and a falling input edge, and each half period lasts the ramp plus a settling time of 2 ns + 0.25 ns per fF of load. A point fails, and with it the whole run, if the input or the output is more than 1% of VDD away from its rail at the end of its half period.
+
+| Liberty figure | Measured as |
+|---|---|
+| `cell_rise`, `cell_fall` | 50% of the input to 50% of the output, named by the output edge |
+| `rise_transition`, `fall_transition` | 20 to 80% of the output |
+| `rise_power`, `fall_power` | Energy from VDD over the half period, less the leakage of the final state, less C·V² of the load when the output rises |
+| `rise_capacitance`, `fall_capacitance` | Charge delivered by the input source over the half period, divided by VDD, at the entry point below; the `_range` pairs give the least and greatest over the table |
+| `leakage_power` | VDD times the supply current from `op`, one group per input state; `cell_leakage_power` is their mean |
+
+A slow input into a light load moves the output before the input reaches 50%, so `cell_fall` turns negative at the slow end of the table (-0.49 ns at 5 ns and 1 fF, typical corner). That is the real behaviour of the inverter, whose switching point sits below VDD/2, and the tables keep it.
+
+The internal energy of a falling output is slightly negative at the fast end of the table (-4 to -6 fJ at the typical corner). While the input rises it pushes charge through the PMOS gate and the A to VDD wiring into the supply, so VDD takes energy back. The input source supplies that energy, and it comes back out of VDD on the next rising output, so `rise_power` plus `fall_power` is the figure that matters.
+
+## Table points
+
+A 3.3 V row sees loads from one input of our own (3.3 fF) to a long route. The load index runs from 1 fF to 0.16 pF, with FO4 (13 fF) near its middle, and the slew index from 20 ps to 5 ns, which covers what `kahv_inv_1` drives into 0.16 pF at the slow corner (4.4 ns). Both indexes are denser than a plain doubling below 20 fF and above 1 ns, because that is where `cell_fall` bends and changes sign. The points are in `char/static.toml`.
+
+| Index | Points |
+|---|---|
+| `index_1`, input slew (ns) | 0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.4, 2, 2.8, 4, 5 |
+| `index_2`, load (pF) | 0.001, 0.002, 0.0035, 0.005, 0.0075, 0.01, 0.015, 0.02, 0.04, 0.08, 0.16 |
+
+The entry at 0.2 ns and 0.015 pF gives the pin capacitance and the Verilog `specify` delays (`char/verilog.py`, which states the entry in the file's header).
+
+## Row cells
+
+`kahv_tap` and `kahv_fill_1` have no signal pin, so their Liberty entries hold the area, a footprint, `dont_touch`, `dont_use`, the power pins and the leakage from their own `op` deck. Sign-off takes a bench in place of its logic and arcs checks for them. `char/benches/row_cells.sp` (bench `row_cells`) powers both cells from the corner's supply, and two [[spec]] rows hold their supply current at or below 1 pA. Magic extracts no well diode from either cell, so that bench sees the wiring capacitance only.
+
+## Figures
+
+`make` prints the FO4 delay, the area and the input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1` at its nominal corner (`char/figures.py`). The FO4 delay is read from the tables at the chain's fixed point: each stage drives four copies of itself, and its input slew is the transition of a stage like it. These are the figures of `make` on this tree:
+
+| Cell | Library | FO4 delay, ps (rise, fall) | Area, um2 | Input capacitance, fF |
+|---|---|---|---|---|
+| `kahv_inv_1` | `kahv_typ_3p30V_25C` | 200 (239, 161) | 9.68 | 3.31 |
+| `sg13g2_inv_1` | `sg13g2_stdcell_typ_1p20V_25C` | 61 (62, 61) | 5.44 | 2.87 |
+
+The thick-oxide inverter is about three times slower than the kit's 1.2 V inverter and 1.8 times larger, which is what the 0.45 um gates, the 7 nm oxide and the guard rings cost.
+
+## Checks on the characteriser
+
+Three figures are compared with something other than the tables themselves, in `tests/test_70_char.py`, on the output of the same `make`:
+
+| Figure | Compared with | Result |
+|---|---|---|
+| Input capacitance, typical | Gate area times ε0·3.9 / `toxo` of the kit's models, plus the extracted wiring on A with the A to Y coupling counted twice: 2.52 + 1.26 = 3.78 fF | 3.31 fF, 0.88 of the estimate (test window 0.75 to 1.25) |
+| Supply energy of a rising output into 0.16 pF, 0.2 ns slew | C·V² of the load: 1.742 pJ (typical), 1.440 pJ (slow) | 1.772 and 1.464 pJ; a falling output draws -3.8 and -3.0 fJ |
+| FO4 delay from the tables, typical | A five-stage FO4 chain of the extracted inverter in ngspice (`char/templates/fo4.sp.j2`, run by the characteriser) | Rise 239 against 250 ps, fall 161 against 159 ps (test window 10% for each edge) |
+
+The characterisation step prints its wall time and the time of one table point for each deck, and CI shows both at every landing. A `make` on an 8-core machine took 23 s for the step, with 19 to 21 s for each of the two 143-point inverter decks, about 0.14 s a point.
