@@ -117,12 +117,12 @@ def test_missing_wrdata_fails(tmp_path):
 # ngspice logs
 
 def test_clean_log_gives_every_leakage_state():
-    text = (CASES / "clean.log").read_text()
+    text = (CASES / "ngspice_clean.txt").read_text()
     characterise.check_log(text, "deck")
     assert characterise.leakage(text, ["a_0", "a_1"]) == {"a_0": 2.0515552176e-13, "a_1": 3.09352758e-13}
 
 
-@pytest.mark.parametrize("log", ["timestep.log", "cut.log"])
+@pytest.mark.parametrize("log", ["ngspice_timestep.txt", "ngspice_cut.txt"])
 def test_failed_or_cut_log_fails(log):
     with pytest.raises(characterise.CharError):
         characterise.check_log((CASES / log).read_text(), log)
@@ -130,7 +130,7 @@ def test_failed_or_cut_log_fails(log):
 
 def test_garbled_leakage_fails():
     with pytest.raises(characterise.CharError, match="a_1"):
-        characterise.leakage((CASES / "garbled_leakage.log").read_text(), ["a_0", "a_1"])
+        characterise.leakage((CASES / "ngspice_garbled_leakage.txt").read_text(), ["a_0", "a_1"])
 
 
 # one table point on made-up waveforms
