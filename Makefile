@@ -15,8 +15,8 @@ NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/lib/kahv_%.lib)
 VERILOG := build/verilog/kahv.v
 LAYOUT_LIB := $(wildcard layout/*.py) rules/table.py rules/kahv_rules.csv
-CHAR_LIB := char/characterise.py char/waveform.py char/functions.py char/static.toml $(wildcard char/templates/static*.j2) \
-	char/templates/fo4.sp.j2 cells/kahv_cells.csv signoff/kahv.limits.toml
+CHAR_LIB := char/characterise.py char/waveform.py char/functions.py char/static.toml $(wildcard char/templates/*.sp.j2) \
+	char/templates/static.lib.j2 cells/kahv_cells.csv signoff/kahv.limits.toml
 
 # step timing
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status

@@ -32,7 +32,6 @@ OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 DELAY = 0.1e-9
 PICO, NANO = 1e-12, 1e-9
-KINDS = ("static", "tap", "fill")
 NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|no such command|simulation\(s\) aborted", re.I | re.M)
 PRINTED = re.compile(r"^(leakage_\w+) = ([-+]?\d\.\d+e[-+]\d+)$", re.M)
 
@@ -123,17 +122,21 @@ def sense(cell):
     return pin, output, "negative_unate" if low else "positive_unate"
 
 
-def write_deck(cell, corner, netlist, folder, sweep):
-    arc = sense(cell)
-    names = [port.lower() for port in ports(netlist, cell.name)]
-    if arc:
-        states = [{"name": f"{arc[0].lower()}_{level}", "volts": level * corner.vdd} for level in (0, 1)]
-    else:
-        states = [{"name": "all", "volts": 0}]
-    text = TEMPLATES.get_template("static.sp.j2").render(
-        cell=cell.name, corner=corner, models=Path(os.environ["PDK_ROOT"]) / MODELS, netlist=Path(netlist).resolve(),
-        ports=names, pin=arc[0].lower() if arc else None, output=arc[1].lower() if arc else None,
-        states=states, points=sweep if arc else [], delay=DELAY)
+def states(arc):
+    """Leakage state names: the input low and high, or one state for a cell without an arc."""
+    return [f"{arc[0].lower()}_{level}" for level in (0, 1)] if arc else ["all"]
+
+
+def render(template, corner, netlist, **values):
+    return TEMPLATES.get_template(template).render(
+        corner=corner, models=Path(os.environ["PDK_ROOT"]) / MODELS, netlist=Path(netlist).resolve(), **values)
+
+
+def write_deck(cell, arc, corner, netlist, folder, sweep):
+    levels = [{"name": name, "volts": level * corner.vdd} for level, name in enumerate(states(arc))]
+    text = render("static.sp.j2", corner, netlist, cell=cell.name, ports=[port.lower() for port in ports(netlist, cell.name)],
+                  pin=arc[0].lower() if arc else None, output=arc[1].lower() if arc else None,
+                  states=levels, points=sweep if arc else [], delay=DELAY)
     return prepare(folder, text)
 
 
@@ -200,10 +203,10 @@ def characterise(cell, corner, netlist, folder, data, slews=None, loads=None):
     """All figures of one cell at one corner, from one ngspice run, in SI units."""
     arc = sense(cell)
     sweep = points(data, slews, loads)
-    deck = write_deck(cell, corner, netlist, folder, sweep)
+    deck = write_deck(cell, arc, corner, netlist, folder, sweep)
     text, seconds = run_deck(deck)
-    states = [f"{arc[0].lower()}_{level}" for level in (0, 1)] if arc else ["all"]
-    current = leakage(text, states)
+    names = states(arc)
+    current = leakage(text, names)
     result = {"cell": cell.name, "corner": corner.name, "seconds": seconds, "points": len(sweep) if arc else 0,
               "leakage": {state: amps * corner.vdd for state, amps in current.items()}}
     if not arc:
@@ -213,7 +216,7 @@ def characterise(cell, corner, netlist, folder, data, slews=None, loads=None):
     for index, point in enumerate(sweep):
         try:
             figures = measure_point(folder / f"point_{index}", point, corner, arc,
-                                    [current[state] for state in states], data["settle"]["tolerance"])
+                                    [current[name] for name in names], data["settle"]["tolerance"])
         except MeasureError as error:
             raise CharError(f"{cell.name} at {corner.name}, slew {point.slew} ns, load {point.load} pF: {error}") from None
         row, column = slews.index(point.slew), loads.index(point.load)
@@ -229,10 +232,12 @@ def fo4_chain(cell, corner, netlist, folder, stages=5, measured=2):
     arc = sense(cell)
     if not arc or arc[2] != "negative_unate":
         raise CharError(f"{cell.name}: an FO4 chain needs an inverting cell")
-    names = ports(netlist, cell.name)
+    names = [port.lower() for port in ports(netlist, cell.name)]
+    if sorted(names) != sorted([arc[0].lower(), arc[1].lower(), "vdd", "vss"]):
+        raise CharError(f"{netlist}: ports {names} are not {arc[0]}, {arc[1]}, VDD and VSS")
 
     def instance(name, pin, output):
-        nets = {arc[0]: pin, arc[1]: output, "VDD": "vdd", "VSS": "vss"}
+        nets = {arc[0].lower(): pin, arc[1].lower(): output, "vdd": "vdd", "vss": "vss"}
         return f"x{name} {' '.join(nets[port] for port in names)} {cell.name}"
 
     instances = []
@@ -240,10 +245,8 @@ def fo4_chain(cell, corner, netlist, folder, stages=5, measured=2):
         instances.append(instance(f"stage{stage}", f"n{stage}", f"n{stage + 1}"))
         instances += [instance(f"load{stage}_{copy}", f"n{stage + 1}", f"open{stage}_{copy}") for copy in range(3)]
     ramp, width = 0.2 * NANO / (UPPER - LOWER), 5 * NANO
-    text = TEMPLATES.get_template("fo4.sp.j2").render(
-        cell=cell.name, corner=corner, models=Path(os.environ["PDK_ROOT"]) / MODELS, netlist=Path(netlist).resolve(),
-        instances=instances, delay=DELAY, ramp=ramp, width=width, step=ramp / 10,
-        stop=DELAY + 2 * (ramp + width), measured=measured)
+    text = render("fo4.sp.j2", corner, netlist, cell=cell.name, instances=instances, delay=DELAY, ramp=ramp,
+                  width=width, step=ramp / 10, stop=DELAY + 2 * (ramp + width), measured=measured)
     deck = prepare(folder, text)
     run_deck(deck)
     wave = waveform.read_wrdata(folder / "chain", [f"v(n{measured})", f"v(n{measured + 1})"])
@@ -293,8 +296,8 @@ def liberty_cell(cell, result, lef, entry):
     if "tables" not in result:
         return view
     pin, output = result["pin"], result["output"]
-    view["states"] = [{"when": ("" if level else "!") + pin, "value": number(leakage[f"{pin.lower()}_{level}"] / PICO)}
-                      for level in (0, 1)]
+    view["states"] = [{"when": ("" if level else "!") + pin, "value": number(leakage[name] / PICO)}
+                      for level, name in enumerate(states((pin, output)))]
     tables = {name: np.array(values) for name, values in result["tables"].items()}
     row, column = result["slews"].index(entry["slew_ns"]), result["loads"].index(entry["load_pf"])
     rise, fall = tables["rise_capacitance"], tables["fall_capacitance"]
@@ -333,14 +336,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     start = time.monotonic()
+    work = Path(args.work)
+    (work / "summary.json").unlink(missing_ok=True)
     try:
         if "PDK_ROOT" not in os.environ:
             raise CharError("PDK_ROOT is not set")
         if shutil.which("ngspice") is None:
             raise CharError("ngspice is not on PATH")
-        cells = [cell for cell in functions.read().values() if cell.kind in KINDS]
+        cells = list(functions.read().values())
         data, found = settings(), corners()
-        work = Path(args.work)
         jobs = {}
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             for corner in found:
@@ -350,7 +354,8 @@ def main(argv=None):
                         raise CharError(f"{netlist} is missing: run signoff extract first")
                     jobs[cell.name, corner.name] = pool.submit(characterise, cell, corner, netlist,
                                                                work / cell.name / corner.name, data)
-                    if cell.kind == "static" and sense(cell) and sense(cell)[2] == "negative_unate":
+                    arc = sense(cell)
+                    if corner.process == "tt" and arc and arc[2] == "negative_unate":
                         jobs[cell.name, corner.name, "fo4"] = pool.submit(fo4_chain, cell, corner, netlist,
                                                                           work / cell.name / f"{corner.name}_fo4")
             results = {key: job.result() for key, job in jobs.items()}

@@ -24,10 +24,6 @@ class Cell:
     outputs: list
     functions: dict
 
-    @property
-    def logic(self):
-        return self.kind == "static"
-
 
 def parse(text):
     """An expression tree of tuples: ('pin', name), ('const', 0|1), ('not', x), ('and'|'or'|'xor', x, y)."""

@@ -23,6 +23,9 @@ def model(cell, library, entry):
     for output in cell.outputs:
         for pin in sorted(functions.pins(cell.functions[output])):
             tables = liberty.arc(library, cell.name, output, pin)
+            for name in ("cell_rise", "cell_fall"):
+                if entry["slew_ns"] not in tables[name].index_1 or entry["load_pf"] not in tables[name].index_2:
+                    raise liberty.LibertyError(f"{cell.name}: the specify entry is not a point of {name}")
             view["paths"].append({
                 "pin": pin, "output": output,
                 "rise": f"{tables['cell_rise'].at(entry['slew_ns'], entry['load_pf']):.3f}",

@@ -39,6 +39,14 @@ def test_crossing_just_short_of_and_just_past_the_level(peak, found):
             waveform.crossing(t, value, 0.5, "rise")
 
 
+def test_crossing_just_past_the_window_end_is_not_found():
+    t = np.array([0.0, 1.0])
+    value = np.array([0.0, 1.0])
+    assert waveform.crossing(t, value, 0.5, "rise", stop=0.501) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        waveform.crossing(t, value, 0.5, "rise", stop=0.499)
+
+
 def test_crossing_keeps_to_its_window_and_edge():
     t = np.linspace(0, 4, 401)
     value = np.where(t < 2, ramp(0, 1, 0, 1, t), ramp(2, 3, 1, 0, t))
@@ -57,6 +65,17 @@ def test_delay_and_transition_of_ideal_ramps():
     assert waveform.delay(t, source, sink, 3.3, "rise", "fall", 0, 10) == pytest.approx(1.5, abs=1e-3)
     assert waveform.transition(t, sink, 3.3, "fall", 0, 10) == pytest.approx(0.6 * 2, abs=1e-3)
     assert waveform.transition(t, source, 3.3, "rise", 0, 10) == pytest.approx(0.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("top,found", [(0.79, False), (0.81, True)])
+def test_transition_needs_the_upper_threshold(top, found):
+    t = np.linspace(0, 2, 2001)
+    value = ramp(0, 1, 0, top, t)
+    if found:
+        assert waveform.transition(t, value, 1.0, "rise", 0, 2) == pytest.approx(0.6 / top, rel=1e-3)
+    else:
+        with pytest.raises(MeasureError):
+            waveform.transition(t, value, 1.0, "rise", 0, 2)
 
 
 def test_delay_may_be_negative():
@@ -83,6 +102,8 @@ def test_integral_interpolates_the_window_ends():
     assert waveform.integral(t, np.array([0.0, 1.0, 2.0]), 0.0, 2.0) == pytest.approx(2.0)
     with pytest.raises(MeasureError):
         waveform.integral(t, np.array([2.0, 2.0, 2.0]), 0.5, 2.01)
+    with pytest.raises(MeasureError):
+        waveform.integral(t, np.array([2.0, 2.0, 2.0]), -0.01, 1.0)
 
 
 WRDATA = "time v(a) v(y)\n0 0 3.3\n1e-9 1.65 1.65\n2e-9 3.3 0\n"
@@ -102,6 +123,7 @@ def test_wrdata_is_read(tmp_path):
     WRDATA.replace("1.65 1.65", "1.65"),
     WRDATA.replace("2e-9", "1e-9"),
     "time v(a) v(y)\n0 0 3.3\n",
+    "time v(a) v(y)\n0 0 3.3\n1e-9 3.3 0\n",
 ])
 def test_garbled_wrdata_fails(tmp_path, text):
     (tmp_path / "point").write_text(text)
@@ -119,13 +141,26 @@ def test_missing_wrdata_fails(tmp_path):
 def test_clean_log_gives_every_leakage_state():
     text = (CASES / "ngspice_clean.txt").read_text()
     characterise.check_log(text, "deck")
-    assert characterise.leakage(text, ["a_0", "a_1"]) == {"a_0": 2.0515552176e-13, "a_1": 3.09352758e-13}
+    assert characterise.leakage(text, ["a_0", "a_1"]) == {"a_0": 6.2167068368e-14, "a_1": 9.374282632e-14}
 
 
-@pytest.mark.parametrize("log", ["ngspice_timestep.txt", "ngspice_cut.txt"])
+@pytest.mark.parametrize("log", ["ngspice_timestep.txt", "ngspice_cut.txt", "ngspice_error.txt"])
 def test_failed_or_cut_log_fails(log):
     with pytest.raises(characterise.CharError):
         characterise.check_log((CASES / log).read_text(), log)
+
+
+def test_ngspice_exit_code_fails(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\necho 'deck complete'\nexit 3\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    deck = tmp_path / "run" / "deck.sp"
+    deck.parent.mkdir()
+    deck.write_text("* empty\n.end\n")
+    with pytest.raises(characterise.CharError, match="exit 3"):
+        characterise.run_deck(deck)
 
 
 def test_garbled_leakage_fails():
@@ -134,6 +169,9 @@ def test_garbled_leakage_fails():
 
 
 # one table point on made-up waveforms
+
+LEAKAGE = [1e-6, 3e-6]
+
 
 def synthetic_point(tmp_path, vdd=3.0, rise_time=3e-9):
     """An inverter point with known answers: 1 fC into the input on each edge, 2 pJ from the supply on the rising output."""
@@ -148,31 +186,35 @@ def synthetic_point(tmp_path, vdd=3.0, rise_time=3e-9):
     def current(start, charge):
         return np.where((t >= start) & (t < start + pulse), -charge / pulse, 0.0)
 
-    supply = current(middle + 0.5e-9, 2e-12 / vdd)
+    supply = current(middle + 0.5e-9, 2e-12 / vdd) - np.where(t < middle, LEAKAGE[1], LEAKAGE[0])
     source = current(characterise.DELAY, 1e-15) - current(middle, 1e-15)
     rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(t, vin, vout, supply, source))
     (tmp_path / "point").write_text("time v(a) v(y) i(vvdd) i(vin)\n" + rows + "\n")
     corner = characterise.Corner("test", "tt", vdd, 25)
-    return characterise.measure_point(tmp_path / "point", point, corner, ("A", "Y", "negative_unate"), [0.0, 0.0], 0.01)
+    return characterise.measure_point(tmp_path / "point", point, corner, ("A", "Y", "negative_unate"), LEAKAGE, 0.01)
 
 
 def test_point_sorts_delays_by_output_edge(tmp_path):
     figures = synthetic_point(tmp_path)
     ramp_time = 0.6e-9 / 0.6
-    assert figures["cell_fall"] == pytest.approx(1.1e-9 - (characterise.DELAY + ramp_time / 2), rel=1e-3)
-    assert figures["cell_rise"] == pytest.approx(2.1e-9 - ramp_time / 2, rel=1e-3)
-    assert figures["fall_transition"] == pytest.approx(0.6e-9, rel=1e-3)
-    assert figures["rise_transition"] == pytest.approx(1.8e-9, rel=1e-3)
+    assert figures["cell_fall"] == pytest.approx(1.1e-9 - (characterise.DELAY + ramp_time / 2), rel=1e-3, abs=0)
+    assert figures["cell_rise"] == pytest.approx(2.1e-9 - ramp_time / 2, rel=1e-3, abs=0)
+    assert figures["fall_transition"] == pytest.approx(0.6e-9, rel=1e-3, abs=0)
+    assert figures["rise_transition"] == pytest.approx(1.8e-9, rel=1e-3, abs=0)
 
 
 def test_point_energy_and_input_charge(tmp_path):
     figures = synthetic_point(tmp_path)
+    point = characterise.points(characterise.settings(), [0.6], [0.01])[0]
+    half = point.ramp + point.width
     load_energy = 0.01e-12 * 3.0 ** 2
-    assert figures["rise_supply"] == pytest.approx(2e-12, rel=1e-3)
-    assert figures["rise_power"] == pytest.approx(2e-12 - load_energy, rel=1e-3)
+    # the output rises in the second half, where the input is low and the supply leaks LEAKAGE[0]
+    assert figures["rise_supply"] == pytest.approx(2e-12 + LEAKAGE[0] * 3.0 * half, rel=1e-3, abs=0)
+    assert figures["rise_power"] == pytest.approx(2e-12 - load_energy, rel=1e-3, abs=0)
+    assert figures["fall_supply"] == pytest.approx(LEAKAGE[1] * 3.0 * half, rel=1e-3, abs=0)
     assert figures["fall_power"] == pytest.approx(0, abs=1e-18)
-    assert figures["rise_capacitance"] == pytest.approx(1e-15 / 3.0, rel=1e-3)
-    assert figures["fall_capacitance"] == pytest.approx(1e-15 / 3.0, rel=1e-3)
+    assert figures["rise_capacitance"] == pytest.approx(1e-15 / 3.0, rel=1e-3, abs=0)
+    assert figures["fall_capacitance"] == pytest.approx(1e-15 / 3.0, rel=1e-3, abs=0)
 
 
 def test_point_that_does_not_settle_fails(tmp_path):
@@ -185,7 +227,7 @@ def test_point_that_does_not_settle_fails(tmp_path):
 
 def test_ramp_is_the_slew_over_the_thresholds():
     point = characterise.points(characterise.settings(), [0.3], [0.01])[0]
-    assert point.ramp == pytest.approx(0.5e-9)
+    assert point.ramp == pytest.approx(0.5e-9, rel=1e-9, abs=0)
     assert point.width > point.ramp and point.stop > point.end
 
 
@@ -217,18 +259,32 @@ def test_senses():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_capacitance_range_is_least_and_greatest_in_either_order(order):
-    values = [[3.0e-15, 3.2e-15][::order], [3.1e-15, 3.3e-15][::order]]
-    tables = {name: [[1e-10, 1e-10], [1e-10, 1e-10]] for name in
-              ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-    tables.update(rise_capacitance=values, fall_capacitance=values)
+def test_liberty_view_picks_entry_ranges_and_units(order):
+    # three slews by two loads, entry at the third slew and the first load
+    rise = np.array([[3.0e-15, 3.4e-15], [3.1e-15, 3.3e-15], [3.2e-15, 3.5e-15]])
+    fall = rise + 1e-16
+    tables = {name: np.full((3, 2), 1e-10) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    tables["cell_rise"][2, 0] = 2e-10
+    tables.update(rise_power=np.full((3, 2), 5e-15), fall_power=np.full((3, 2), -1e-15),
+                  rise_capacitance=rise[::order], fall_capacitance=fall[::order])
     result = {"leakage": {"a_0": 1e-12, "a_1": 3e-12}, "pin": "A", "output": "Y", "unate": "negative_unate",
-              "slews": [0.1, 0.2], "loads": [0.01, 0.02], "tables": tables}
+              "slews": [0.1, 0.2, 0.4], "loads": [0.01, 0.02], "tables": {k: v.tolist() for k, v in tables.items()}}
     view = characterise.liberty_cell(functions.read()["kahv_inv_1"], result, ROOT / "lef" / "kahv_inv_1.lef",
-                                     {"slew_ns": 0.2, "load_pf": 0.02})
-    assert view["arc"]["rise_range"] == "0.003, 0.0033"
-    assert view["arc"]["capacitance"] == characterise.number(values[1][1] / 1e-12)
-    assert view["leakage"] == "2" and [state["when"] for state in view["states"]] == ["!A", "A"]
+                                     {"slew_ns": 0.4, "load_pf": 0.01})["arc"]
+    entry = rise[::order][2, 0]
+    assert view["rise_capacitance"] == characterise.number(entry / 1e-12)
+    assert view["fall_capacitance"] == characterise.number((entry + 1e-16) / 1e-12)
+    assert view["capacitance"] == characterise.number((entry + 0.5e-16) / 1e-12)
+    assert view["rise_range"] == "0.003, 0.0035"
+    assert view["fall_range"] == "0.0031, 0.0036"
+    assert '"0.1, 0.1", \\\n            "0.1, 0.1", \\\n            "0.2, 0.1"' in view["tables"]["cell_rise"]
+    assert '"0.005, 0.005"' in view["tables"]["rise_power"] and '"-0.001, -0.001"' in view["tables"]["fall_power"]
+
+
+def test_liberty_view_leakage_states():
+    result = {"leakage": {"a_0": 1e-12, "a_1": 3e-12}}
+    view = characterise.liberty_cell(functions.read()["kahv_tap"], result, ROOT / "lef" / "kahv_tap.lef", {})
+    assert view["leakage"] == "2" and view["arc"] is None and view["area"] == "2.4192"
 
 
 # function table
@@ -327,6 +383,12 @@ def test_switching_energy_against_cv2_of_the_load():
     # the supply charges the load when the output rises, and gives almost nothing when it falls
     assert 1.0 < result["tables"]["rise_supply"][row][column] / load_energy < 1.15
     assert abs(result["tables"]["fall_supply"][row][column]) < 0.1 * load_energy
+
+    # the committed Liberty holds the same energy in pJ, less the load's C·V²
+    library = liberty.read(ROOT / "lib" / f"kahv_{TYPICAL}.lib")
+    power = library.find("cell", "kahv_inv_1").find("pin", "Y").find("internal_power")[0].find("rise_power")[0]
+    internal = liberty.table(library, power).values[row][column] * 1e-12
+    assert internal + load_energy == pytest.approx(result["tables"]["rise_supply"][row][column], rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("edge", ["cell_rise", "cell_fall"])

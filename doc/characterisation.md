@@ -2,7 +2,7 @@
 
 The static cells are characterised on the netlists that `signoff extract signoff/kahv.toml` writes to `build/extracted/`, never on the schematics, so the tables see the same devices and wiring capacitance that sign-off simulates again. `char/characterise.py` writes one ngspice deck per cell and corner from `char/templates/static.sp.j2`. Each deck loads the kit's hv models once, solves the leakage of every input state with `op`, and then runs one transient per table point inside a single `.control` loop. The waveforms go to `build/char/CELL/CORNER/point_N`, and the measurements are made in Python (`char/waveform.py`). Every deck runs in its own folder with one ngspice thread and `.option seed=1`, and the decks run in a pool as wide as the machine's cores. The Liberty files come out of `char/templates/static.lib.j2` as `build/lib/kahv_typ_3p30V_25C.lib` and `build/lib/kahv_slow_3p00V_125C.lib`, and `make views` copies them to `lib/`.
 
-The corners are read from the specification's locked limits file, so the characteriser and sign-off cannot disagree on them.
+The process, supply and temperature of each corner are read from the specification's locked limits file, the same file that sign-off reads.
 
 | Corner | Models | VDD | Temperature |
 |---|---|---|---|
@@ -11,7 +11,7 @@ The corners are read from the specification's locked limits file, so the charact
 
 ## Measurements
 
-The input is a straight ramp from rail to rail whose 20 to 80% time is the table's slew, so the full ramp lasts slew / 0.6. This is the driver that sign-off's arcs check uses by default. Each transient holds a rising and a falling input edge, and each half period lasts the ramp plus a settling time of 2 ns + 0.25 ns per fF of load. A point fails, and with it the whole run, if the input or the output is more than 1% of VDD away from its rail at the end of its half period.
+The input is a straight ramp from rail to rail whose 20 to 80% time is the table's slew, so the full ramp lasts slew / 0.6. This is the driver that sign-off's arcs check uses by default. Each transient holds a rising and a falling input edge, and each half period lasts twice the ramp plus a settling time of 2 ns + 0.25 ns per fF of load. A point fails, and with it the whole run, if the input or the output is more than 1% of VDD away from its rail at the end of its half period.
 
 | Liberty figure | Measured as |
 |---|---|
@@ -61,4 +61,4 @@ Three figures are compared with something other than the tables themselves, in `
 | Supply energy of a rising output into 0.16 pF, 0.2 ns slew | C·V² of the load: 1.742 pJ (typical), 1.440 pJ (slow) | 1.772 and 1.464 pJ; a falling output draws -3.8 and -3.0 fJ |
 | FO4 delay from the tables, typical | A five-stage FO4 chain of the extracted inverter in ngspice (`char/templates/fo4.sp.j2`, run by the characteriser) | Rise 239 against 250 ps, fall 161 against 159 ps (test window 10% for each edge) |
 
-The characterisation step prints its wall time and the time of one table point for each deck, and CI shows both at every landing. A `make` on an 8-core machine took 23 s for the step, with 19 to 21 s for each of the two 143-point inverter decks, about 0.14 s a point.
+The characterisation step prints its wall time and the time of one table point for each deck, and `.ci/run` shows both in its build step. A `make` on an 8-core machine took 23 s for the step, with 19 to 21 s for each of the two 143-point inverter decks, about 0.14 s a point.
