@@ -55,7 +55,7 @@ $(VERILOG): $(LIB) char/verilog.py char/liberty.py char/templates/kahv.v.j2 cell
 	$(PYTHON) char/verilog.py --lib build/lib --out $@
 
 figures: $(LIB)
-	@$(PYTHON) char/figures.py --lib build/lib/kahv_typ_3p30V_25C.lib --summary build/char/summary.json
+	@$(PYTHON) char/figures.py --lib build/lib --summary build/char/summary.json
 
 # copy the rebuilt views over the committed ones
 views: all

@@ -76,6 +76,14 @@ def corners(path=LIMITS):
     return found
 
 
+def typical(path=LIMITS):
+    """The one corner at the typical process."""
+    found = [corner for corner in corners(path) if corner.process == "tt"]
+    if len(found) != 1:
+        raise CharError(f"{len(found)} typical corners in {path}")
+    return found[0]
+
+
 def settings(path=SETTINGS):
     data = tomllib.loads(Path(path).read_text())
     slews, loads = data["table"]["slew_ns"], data["table"]["load_pf"]
@@ -303,7 +311,7 @@ def liberty_cell(cell, result, lef, entry):
     rise, fall = tables["rise_capacitance"], tables["fall_capacitance"]
     view["arc"] = {
         "pin": pin, "output": output, "unate": result["unate"],
-        "function": functions.liberty(cell.functions[output]),
+        "function": functions.write(cell.functions[output], "liberty"),
         "capacitance": number((rise[row, column] + fall[row, column]) / 2 / PICO),
         "rise_capacitance": number(rise[row, column] / PICO),
         "fall_capacitance": number(fall[row, column] / PICO),

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from char import liberty  # noqa: E402
+from char import characterise, liberty  # noqa: E402
 
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 ROUNDS = 100
@@ -44,15 +44,17 @@ def describe(path, cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--lib", default="build/lib/kahv_typ_3p30V_25C.lib")
+    parser.add_argument("--lib", default="build/lib", help="folder of the Liberty files")
     parser.add_argument("--summary", default="build/char/summary.json", help="the characteriser's FO4 chain runs")
     args = parser.parse_args(argv)
     try:
         if "PDK_ROOT" not in os.environ:
             raise liberty.LibertyError("PDK_ROOT is not set")
-        rows = [describe(args.lib, "kahv_inv_1"), describe(Path(os.environ["PDK_ROOT"]) / KIT_LIB, "sg13g2_inv_1")]
-        chain = json.loads(Path(args.summary).read_text())["corners"]["typ_3p30V_25C"]["fo4"]["kahv_inv_1"]
-    except (liberty.LibertyError, OSError, KeyError, ValueError) as error:
+        corner = characterise.typical().name
+        rows = [describe(Path(args.lib) / f"kahv_{corner}.lib", "kahv_inv_1"),
+                describe(Path(os.environ["PDK_ROOT"]) / KIT_LIB, "sg13g2_inv_1")]
+        chain = json.loads(Path(args.summary).read_text())["corners"][corner]["fo4"]["kahv_inv_1"]
+    except (liberty.LibertyError, characterise.CharError, OSError, KeyError, ValueError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
     print("| Cell | Library | FO4 delay, ps (rise, fall) | Area, um2 | Input capacitance, fF |")
@@ -60,7 +62,7 @@ def main(argv=None):
     for row in rows:
         print(f"| {row['cell']} | {row['library']} | {row['fo4_ns'] * 1e3:.0f} ({row['fo4_rise_ns'] * 1e3:.0f}, "
               f"{row['fo4_fall_ns'] * 1e3:.0f}) | {row['area_um2']:.2f} | {row['input_pf'] * 1e3:.2f} |")
-    print(f"kahv_inv_1 FO4 chain in ngspice at typ_3p30V_25C: rise {chain['cell_rise'] * 1e12:.0f} ps, "
+    print(f"kahv_inv_1 FO4 chain in ngspice at {corner}: rise {chain['cell_rise'] * 1e12:.0f} ps, "
           f"fall {chain['cell_fall'] * 1e12:.0f} ps")
     return 0
 

@@ -100,17 +100,23 @@ def pins(tree):
     return set().union(*(pins(branch) for branch in tree[1:]))
 
 
-def verilog(tree):
-    """The expression in Verilog syntax."""
+SYNTAX = {
+    "liberty": {"not": "!", "and": "&", "or": "|", "xor": "^", "const": "{}"},
+    "verilog": {"not": "~", "and": "&", "or": "|", "xor": "^", "const": "1'b{}"},
+}
+
+
+def write(tree, syntax):
+    """The expression in Liberty or Verilog syntax, fully bracketed."""
+    symbols = SYNTAX[syntax]
     kind = tree[0]
     if kind == "pin":
         return tree[1]
     if kind == "const":
-        return f"1'b{tree[1]}"
+        return symbols["const"].format(tree[1])
     if kind == "not":
-        return f"~{verilog(tree[1])}"
-    operator = {"and": "&", "or": "|", "xor": "^"}[kind]
-    return f"({verilog(tree[1])} {operator} {verilog(tree[2])})"
+        return symbols["not"] + write(tree[1], syntax)
+    return f"({write(tree[1], syntax)} {symbols[kind]} {write(tree[2], syntax)})"
 
 
 def read(path=TABLE):
@@ -150,16 +156,3 @@ def read(path=TABLE):
     if not cells:
         raise FunctionError(f"{path}: no cells")
     return cells
-
-
-def liberty(tree):
-    """The expression in Liberty syntax, fully bracketed."""
-    kind = tree[0]
-    if kind == "pin":
-        return tree[1]
-    if kind == "const":
-        return str(tree[1])
-    if kind == "not":
-        return f"!{liberty(tree[1])}"
-    operator = {"and": "&", "or": "|", "xor": "^"}[kind]
-    return f"({liberty(tree[1])} {operator} {liberty(tree[2])})"

@@ -9,17 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from char import characterise, functions, liberty  # noqa: E402
 
 
-def typical(found):
-    typical = [corner for corner in found if corner.process == "tt"]
-    if len(typical) != 1:
-        raise characterise.CharError(f"{len(typical)} typical corners in the specification's corners")
-    return typical[0]
-
-
 def model(cell, library, entry):
     """What the template needs of one cell: ports, assigns and specify paths."""
     view = {"name": cell.name, "ports": cell.inputs + cell.outputs, "inputs": cell.inputs, "outputs": cell.outputs,
-            "assigns": [(output, functions.verilog(cell.functions[output])) for output in cell.outputs], "paths": []}
+            "assigns": [(output, functions.write(cell.functions[output], "verilog")) for output in cell.outputs], "paths": []}
     for output in cell.outputs:
         for pin in sorted(functions.pins(cell.functions[output])):
             tables = liberty.arc(library, cell.name, output, pin)
@@ -40,7 +33,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/verilog/kahv.v")
     args = parser.parse_args(argv)
     try:
-        corner = typical(characterise.corners())
+        corner = characterise.typical()
         name = f"kahv_{corner.name}"
         library = liberty.read(Path(args.lib) / f"{name}.lib")
         entry = characterise.settings()["entry"]

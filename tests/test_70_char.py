@@ -292,7 +292,7 @@ def test_liberty_view_leakage_states():
 def test_function_precedence_and_verilog():
     tree = functions.parse("A & !B | C ^ D")
     assert tree[0] == "or"
-    assert functions.verilog(tree) == "((A & ~B) | (C ^ D))"
+    assert functions.write(tree, "verilog") == "((A & ~B) | (C ^ D))"
     assert functions.evaluate(tree, {"A": 1, "B": 0, "C": 0, "D": 0}) == 1
     assert functions.evaluate(tree, {"A": 1, "B": 1, "C": 1, "D": 1}) == 0
 
@@ -313,7 +313,7 @@ def test_garbled_function_table_fails(case):
 def test_function_table_has_the_central_static_cells():
     cells = functions.read()
     assert set(cells) >= {"kahv_inv_1", "kahv_tap", "kahv_fill_1"}
-    assert functions.liberty(cells["kahv_inv_1"].functions["Y"]) == "!A"
+    assert functions.write(cells["kahv_inv_1"].functions["Y"], "liberty") == "!A"
 
 
 # Liberty reader and FO4
