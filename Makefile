@@ -15,15 +15,18 @@ NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/lib/kahv_%.lib)
 VERILOG := build/verilog/kahv.v
 LAYOUT_LIB := $(wildcard layout/*.py) rules/table.py rules/kahv_rules.csv
+QA_DECKS := decks/run_qa.py decks/guard_ring.drc decks/ring_ties.lvs decks/ring_supplies.csv rules/kahv_rules.csv
+STDCELL_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 CHAR_LIB := char/characterise.py char/waveform.py char/functions.py char/static.toml $(wildcard char/templates/*.sp.j2) \
 	char/templates/static.lib.j2 cells/kahv_cells.csv signoff/kahv.limits.toml
 
 # step timing
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef extract lib verilog figures views check test signoff study clean
+.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study clean
+.DELETE_ON_ERROR:
 
-all: cells lef lib verilog figures
+all: cells lef lib verilog figures qa stdcell-qa
 
 cells: $(GDS)
 
@@ -57,11 +60,30 @@ $(VERILOG): $(LIB) char/verilog.py char/liberty.py char/templates/kahv.v.j2 cell
 figures: $(LIB)
 	@$(PYTHON) char/figures.py --lib build/lib --summary build/char/summary.json
 
+# QA decks on the project cells: any finding fails the build
+qa: build/qa/kahv/result.txt
+
+build/qa/kahv/result.txt: $(GDS) $(QA_DECKS)
+	@mkdir -p $(@D)
+	$(call timed,$(PYTHON) decks/run_qa.py --work $(@D) $(GDS) > $@.part; status=$$?; cat $@.part; test $$status -eq 0,qa)
+	@mv $@.part $@
+
+# The kit's cells have no guard rings, so their findings are listed and not gated, and a run that
+# finds nothing has not worked.
+stdcell-qa: build/doc/stdcell_qa.md
+
+build/doc/stdcell_qa.md: $(QA_DECKS) $(STDCELL_GDS)
+	@mkdir -p build/qa/sg13g2_stdcell
+	$(call timed,$(PYTHON) decks/run_qa.py --listed --work build/qa/sg13g2_stdcell --markdown $@ --title sg13g2_stdcell \
+		$(STDCELL_GDS) > build/qa/sg13g2_stdcell/result.txt; status=$$?; tail -n 5 build/qa/sg13g2_stdcell/result.txt; \
+		test $$status -eq 0,stdcell-qa)
+
 # copy the rebuilt views over the committed ones
 views: all
 	cp $(LEF) lef/
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
+	cp build/doc/stdcell_qa.md doc/
 
 check: all
 	$(MAKE) --no-print-directory test

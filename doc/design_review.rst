@@ -96,8 +96,12 @@ Findings
        has such shapes. The stdcell run fails on could-not-run and on zero
        findings. PC and PC0 to PC3 both match, and a block fault joins the
        PC0 strap to VDD.
-     - ``open``, step 4 (test cases with a missing GDS, a garbled table and
-       a renamed net) and step 5 (the block [[fault]])
+     - For the guard-ring and ring-tie decks, ``tests/test_80_decks.py``
+       in CI: a missing GDS, a garbled rule or supply table, an empty
+       layout, an unknown marker category and a deck patched to read the
+       wrong Activ layer all exit 2, and ``make stdcell-qa`` fails when it
+       finds nothing. ``open``, step 5 for the power-clock deck (a renamed
+       net, and the block [[fault]])
    * - DR7
      - The CI budget does not close on 2 cores. The first plan added up to
        51 min on 8 cores, and on 2 cores characterisation takes about
@@ -187,7 +191,13 @@ and the plan has no fix for it yet.
        so a ptap ring tied to VDD passes.
      - No simulation. The deck has to check that a ptap ring is on VSS and
        an ntap ring on VDD, with a planted copy of a ptap ring on VDD.
-     - Not built yet, step 4 (with the guard-ring deck)
+     - Covered. ``decks/ring_ties.lvs`` reports a ptap ring on a net
+       without a ground name or with a supply name as ``wrong_supply``, and
+       an ntap ring the other way round, with the names taken from
+       ``decks/ring_supplies.csv``. The planted copy
+       ``tests/faults/ring_wrong_supply.patch`` is caught in ``signoff
+       run`` (faults), and the deck tests cover VDD on a ptap, VSS on an
+       ntap, both names on one net and the IO names iovss and iovdd.
    * - R4
      - With the evaluated pair held through PC's fall, an ECRL high output
        only falls to its residual, so ECRL clear arcs have no fall

@@ -1,0 +1,360 @@
+#!/usr/bin/env python3
+"""Runs the QA decks in batch on a library GDS and prints what they found.
+
+Exit status: 0 clean, 1 findings, 2 could not run. With --listed the findings are listed and not
+gated: 0 when the decks found something, 2 when they found nothing or could not run.
+"""
+
+import argparse
+import hashlib
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from layout.template import LAYERS  # noqa: E402
+from rules import table  # noqa: E402
+
+DECKS = Path(__file__).resolve().parent
+SUPPLIES = DECKS / "ring_supplies.csv"
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    script: str
+    counts: tuple
+    rules: tuple
+
+
+GUARD_RING = Deck("guard_ring", "guard_ring.drc", ("rings", "gates", "pairs"),
+                  ("open_ring", "gate_gap", "diffusion_gap", "no_thick_oxide"))
+RING_TIES = Deck("ring_ties", "ring_ties.lvs", ("rings", "checked"), ("not_tied", "wrong_supply"))
+ALL = (GUARD_RING, RING_TIES)
+
+# what each count is called in the summary
+COUNT_WORDS = {"rings": "rings", "gates": "gates", "pairs": "diffusion pairs", "checked": "rings on nets"}
+
+
+class CouldNotRun(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finding:
+    deck: str
+    cell: str
+    rule: str
+    x: float
+    y: float
+    figure: float = None
+    text: str = ""
+
+    def line(self):
+        size = f" {self.figure:.3f} um" if self.figure is not None else ""
+        note = f": {self.text}" if self.text else ""
+        return f"{self.deck} {self.cell} {self.rule}{size} at ({self.x:.3f}, {self.y:.3f}){note}"
+
+    def order(self, rules):
+        # worst first: the least spacing of a rule leads
+        return (self.cell, rules.index(self.rule), self.figure if self.figure is not None else 0.0, self.x, self.y)
+
+
+@dataclass
+class Result:
+    cells: list
+    counts: dict
+    findings: list
+
+    def for_cell(self, cell, rule=None):
+        return [f for f in self.findings if f.cell == cell and rule in (None, f.rule)]
+
+
+# Library
+
+def library(gds_files, work):
+    """One GDS whose top cells are the cells to check: the file itself, or the inputs merged."""
+    for path in gds_files:
+        if not Path(path).is_file():
+            raise CouldNotRun(f"no layout at {path}")
+    if len(gds_files) == 1:
+        return Path(gds_files[0])
+    merged = db.Layout()
+    merged.dbu = 0.001
+    for path in gds_files:
+        source = db.Layout()
+        source.read(str(path))
+        for top in source.top_cells():
+            if merged.cell(top.name) is not None:
+                raise CouldNotRun(f"cell {top.name} of {path} is in another input too")
+            merged.create_cell(top.name).copy_tree(top)
+    target = Path(work) / "library.gds"
+    merged.write(str(target))
+    return target
+
+
+def census(gds):
+    """{cell: what the layout holds} for every top cell, found here without the decks."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise CouldNotRun(f"{gds} is no readable layout: {error}") from None
+    found = {}
+    for top in layout.top_cells():
+        def region(name):
+            return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+        activ, gatpoly, psd, nwell = (region(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
+        nactiv, pactiv = activ - psd, activ & psd
+        shapes = any(not top.begin_shapes_rec(index).at_end() for index in layout.layer_indexes())
+        found[top.name] = {
+            "shapes": shapes,
+            "gates": not (gatpoly & activ).is_empty(),
+            "rings": not (((pactiv - nwell) - gatpoly) + ((nactiv & nwell) - gatpoly)).is_empty(),
+            "pairs": not nactiv.is_empty() and not pactiv.is_empty(),
+        }
+    if not found:
+        raise CouldNotRun(f"{gds} holds no cell: an empty layout")
+    empty = sorted(name for name, held in found.items() if not held["shapes"])
+    if empty:
+        raise CouldNotRun(f"{gds}: cell {', '.join(empty)} holds no shape: an empty layout")
+    return found
+
+
+# Decks
+
+def klayout():
+    program = shutil.which("klayout")
+    if not program:
+        raise CouldNotRun("klayout is not on PATH")
+    return program
+
+
+def launch(deck, gds, work, rules, supplies, decks):
+    """Start one batch KLayout run of a deck; its outputs are removed first so none is stale."""
+    script = Path(decks) / deck.script
+    if not script.is_file():
+        raise CouldNotRun(f"no deck at {script}")
+    report, counts, log = (Path(work) / f"{deck.name}{suffix}" for suffix in (".lyrdb", ".txt", ".out"))
+    for path in (report, counts, log):
+        path.unlink(missing_ok=True)
+    command = [klayout(), "-b", "-r", str(script), "-rd", f"input={gds}", "-rd", f"report={report}",
+               "-rd", f"counts={counts}", "-rd", f"rules={rules}", "-rd", f"supplies={supplies}"]
+    handle = log.open("w")
+    return subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT), handle, (report, counts, log)
+
+
+def finish(deck, process, handle, outputs, cells):
+    status = process.wait()
+    handle.close()
+    report, counts, log = outputs
+    if status:
+        said = log.read_text(errors="replace").strip().splitlines()
+        errors = [line for line in said if line.startswith("ERROR")]
+        raise CouldNotRun(f"{deck.name} exited with {status}: {errors[0] if errors else ' | '.join(said[-3:])}")
+    for path in (report, counts):
+        if not path.is_file():
+            raise CouldNotRun(f"{deck.name} wrote no {path.name}")
+    return read_counts(deck, counts, cells), read_report(deck, report, cells)
+
+
+def read_counts(deck, path, cells):
+    """{cell: {count: n}} from the deck's counts file, which must name every cell once."""
+    pattern = re.compile(r"(\S+)" + "".join(rf" {key} (\d+)" for key in deck.counts))
+    counts = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        match = pattern.fullmatch(line)
+        if not match:
+            raise CouldNotRun(f"{deck.name} counts line {number} is not understood: {line!r}")
+        cell = match.group(1)
+        if cell in counts or cell not in cells:
+            raise CouldNotRun(f"{deck.name} counts line {number} names {cell}, which is " +
+                              ("there twice" if cell in counts else "not a cell of the layout"))
+        counts[cell] = dict(zip(deck.counts, map(int, match.groups()[1:])))
+    if missing := sorted(set(cells) - set(counts)):
+        raise CouldNotRun(f"{deck.name} gave no counts for {', '.join(missing)}")
+    return counts
+
+
+def read_report(deck, path, cells):
+    """Findings from a marker database; a category, cell or value the deck does not write is refused."""
+    markers = rdb.ReportDatabase()
+    try:
+        markers.load(str(path))
+    except RuntimeError as error:
+        raise CouldNotRun(f"{deck.name} marker database {path} is unreadable: {error}") from None
+    categories = {category.rdb_id(): category.name() for category in markers.each_category()}
+    if unknown := sorted(set(categories.values()) - set(deck.rules)):
+        raise CouldNotRun(f"{deck.name} marker category {', '.join(unknown)} is not one of its rules")
+    names = {cell.rdb_id(): cell.name() for cell in markers.each_cell()}
+    if foreign := sorted(set(names.values()) - set(cells)):
+        raise CouldNotRun(f"{deck.name} markers name {', '.join(foreign)}, which is not a cell of the layout")
+    findings = []
+    for item in markers.each_item():
+        rule, cell = categories.get(item.category_id()), names.get(item.cell_id())
+        if rule is None or cell is None:
+            raise CouldNotRun(f"{deck.name} has a marker with no category or cell")
+        shapes, texts = [], []
+        for value in item.each_value():
+            if value.is_edge_pair():
+                shapes.append((value.edge_pair().bbox(), value.edge_pair().distance()))
+            elif value.is_polygon():
+                shapes.append((value.polygon().bbox(), None))
+            elif value.is_box():
+                shapes.append((value.box(), None))
+            elif value.is_string():
+                texts.append(value.string())
+            else:
+                raise CouldNotRun(f"{deck.name} {rule} marker in {cell} holds a value that is not understood: {value}")
+        if len(shapes) != 1:
+            raise CouldNotRun(f"{deck.name} {rule} marker in {cell} has {len(shapes)} shapes, not one")
+        box, figure = shapes[0]
+        centre = box.center()
+        findings.append(Finding(deck.name, cell, rule, round(centre.x, 4), round(centre.y, 4),
+                                None if figure is None else round(figure, 4), "; ".join(texts)))
+    return findings
+
+
+def unchecked(deck, counts, held):
+    """Cells where the deck counted none of something the layout holds (a deck that checks nothing)."""
+    missing = []
+    for cell, numbers in counts.items():
+        for key, number in numbers.items():
+            if key in held[cell] and held[cell][key] and number == 0:
+                missing.append(f"{cell} has {COUNT_WORDS[key]} but {deck.name} checked none")
+        if deck is RING_TIES and numbers["checked"] != numbers["rings"]:
+            missing.append(f"{cell}: {deck.name} found {numbers['rings']} rings but {numbers['checked']} on nets")
+    return missing
+
+
+def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS):
+    """Every deck on one library in one KLayout run each; raises CouldNotRun."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    for path, what in ((rules, "rule table"), (supplies, "supply table")):
+        if not Path(path).is_file():
+            raise CouldNotRun(f"no {what} at {path}")
+    try:
+        table.load(rules)
+    except table.RuleError as error:
+        raise CouldNotRun(f"rule table: {error}") from None
+    gds = library([str(path) for path in gds_files], work)
+    held = census(gds)
+    cells = sorted(held)
+
+    # both decks at once, each a KLayout of its own
+    started = [(deck, *launch(deck, gds.resolve(), work.resolve(), Path(rules).resolve(), Path(supplies).resolve(), decks))
+               for deck in ALL]
+    counts, findings, failures = {}, [], []
+    for deck, process, handle, outputs in started:
+        try:
+            counts[deck.name], found = finish(deck, process, handle, outputs, cells)
+            findings += found
+        except CouldNotRun as error:
+            failures.append(str(error))
+    if failures:
+        raise CouldNotRun("; ".join(failures))
+    if missing := [line for deck in ALL for line in unchecked(deck, counts[deck.name], held)]:
+        raise CouldNotRun("; ".join(missing))
+    rules_in_order = [rule for deck in ALL for rule in deck.rules]
+    findings.sort(key=lambda finding: finding.order(rules_in_order))
+    return Result(cells, counts, findings)
+
+
+# Reports
+
+def summary(result):
+    lines = []
+    for deck in ALL:
+        totals = {key: sum(numbers[key] for numbers in result.counts[deck.name].values()) for key in deck.counts}
+        found = [f for f in result.findings if f.deck == deck.name]
+        checked = ", ".join(f"{totals[key]} {COUNT_WORDS[key]}" for key in deck.counts)
+        lines.append(f"{deck.name}: {len(result.cells)} cells, checked {checked}; {len(found)} findings")
+    return lines
+
+
+def markdown(result, gds, title):
+    """The findings per rule with a count per cell, for a library whose findings are listed and not gated."""
+    digest = hashlib.sha256(Path(gds).read_bytes()).hexdigest()[:16]
+    version = subprocess.run([klayout(), "-v"], capture_output=True, text=True).stdout.strip()
+    lines = [
+        f"# QA findings on {title}",
+        "",
+        f"Generated by decks/run_qa.py ({version}) from `{Path(gds).name}` (sha256 {digest}...); "
+        "rerun it rather than edit this file.",
+        "",
+        "These findings are listed and not gated. A ring here is any tie diffusion, closed or not: "
+        "P+ Activ outside NWell or N+ Activ inside it.",
+        "",
+        "| Deck | Checked |",
+        "|---|---|",
+    ]
+    for line in summary(result):
+        deck, checked = line.split(": ", 1)
+        lines.append(f"| {deck} | {checked} |")
+    for deck in ALL:
+        for rule in deck.rules:
+            per_cell = {}
+            for finding in result.findings:
+                if finding.rule == rule:
+                    per_cell[finding.cell] = per_cell.get(finding.cell, 0) + 1
+            lines += ["", f"## {rule} ({deck.name})", ""]
+            if not per_cell:
+                lines.append("No finding.")
+                continue
+            lines += [f"{sum(per_cell.values())} findings in {len(per_cell)} of {len(result.cells)} cells.", "",
+                      "| Cell | Findings |", "|---|---|"]
+            lines += [f"| {cell} | {count} |" for cell, count in sorted(per_cell.items())]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("gds", nargs="+", help="library GDS, or one GDS per cell to merge")
+    parser.add_argument("--work", required=True, help="run folder for the merged library, marker databases and logs")
+    parser.add_argument("--rules", default=str(table.TABLE))
+    parser.add_argument("--supplies", default=str(SUPPLIES), help="ring type to net names table")
+    parser.add_argument("--decks", default=str(DECKS), help="folder of the deck scripts")
+    parser.add_argument("--markdown", help="write the findings per rule and cell to this file")
+    parser.add_argument("--title", default="the library", help="library name for --markdown")
+    parser.add_argument("--listed", action="store_true",
+                        help="for a library without guard rings: findings are expected, and none is a failure")
+    args = parser.parse_args(argv)
+
+    try:
+        result = run(args.gds, args.work, args.rules, args.supplies, args.decks)
+    except CouldNotRun as error:
+        print(f"QA could not run: {error}")
+        return 2
+    for finding in result.findings:
+        print(finding.line())
+    for line in summary(result):
+        print(line)
+    print(f"markers in {Path(args.work) / 'guard_ring.lyrdb'} and {Path(args.work) / 'ring_ties.lyrdb'}")
+    if args.listed and not result.findings:
+        print("QA could not run: it found nothing on a library whose findings are expected")
+        return 2
+    if args.markdown:
+        Path(args.markdown).parent.mkdir(parents=True, exist_ok=True)
+        gds = args.gds[0] if len(args.gds) == 1 else Path(args.work) / "library.gds"
+        Path(args.markdown).write_text(markdown(result, gds, args.title))
+    if args.listed:
+        print(f"QA listed {len(result.findings)} findings")
+        return 0
+    if result.findings:
+        print(f"QA found {len(result.findings)} findings")
+        return 1
+    print("QA clean")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
