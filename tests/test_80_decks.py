@@ -237,13 +237,12 @@ def test_rings_off_every_net_cannot_pass():
     assert "1 on nets" in run_qa.unchecked(run_qa.RING_TIES, {"cell": {"rings": 2, "checked": 1}}, held)[0]
 
 
-def test_listed_run_that_finds_nothing_exits_2(monkeypatch, tmp_path, capsys):
-    clean = Result(["cell"], {"guard_ring": {"cell": {"rings": 2, "gates": 2, "pairs": 4}},
-                              "ring_ties": {"cell": {"rings": 2, "checked": 2}}}, [])
-    monkeypatch.setattr(run_qa, "run", lambda *args: clean)
-    assert run_qa.main(["--listed", "--work", str(tmp_path), "lib.gds"]) == 2
-    assert run_qa.main(["--work", str(tmp_path), "lib.gds"]) == 0
-    assert "could not run" in capsys.readouterr().out
+@pytest.mark.parametrize("found,listed,status", [(0, True, 2), (1, True, 0), (0, False, 0), (1, False, 1)])
+def test_exit_status_with_and_without_listed(monkeypatch, tmp_path, found, listed, status):
+    counts = {"guard_ring": {"cell": {"rings": 2, "gates": 2, "pairs": 4}}, "ring_ties": {"cell": {"rings": 2, "checked": 2}}}
+    findings = [Finding("guard_ring", "cell", "open_ring", 0, 0)] * found
+    monkeypatch.setattr(run_qa, "run", lambda *args: Result(["cell"], counts, findings))
+    assert run_qa.main(["--listed"] * listed + ["--work", str(tmp_path), "lib.gds"]) == status
 
 
 def test_listing_counts_findings_per_rule_and_cell(tmp_path):
