@@ -191,33 +191,26 @@ def test_marker_figure_is_the_edge_pair_distance():
     assert (found.x, found.y) == (pytest.approx(0.2525), pytest.approx(1.0))
 
 
-@pytest.mark.parametrize("name,complaint", [
-    ("marker_unknown_category.lyrdb", "ring_spacing is not one of its rules"),
-    ("marker_foreign_cell.lyrdb", "not a cell of the layout"),
-    ("marker_two_shapes.lyrdb", "2 shapes"),
-    ("marker_text_only.lyrdb", "0 shapes"),
-    ("marker_garbled.lyrdb", "unreadable"),
-    ("no_such.lyrdb", "unreadable"),
-])
-def test_marker_database_faults(name, complaint):
-    with pytest.raises(CouldNotRun, match=complaint):
-        run_qa.read_report(run_qa.GUARD_RING, CASES / name, ["nmos_at"])
-
-
 def test_counts_are_read():
     counts = run_qa.read_counts(run_qa.GUARD_RING, CASES / "counts_good.txt", ["nmos_at", "pmos_at"])
     assert counts["pmos_at"] == {"rings": 1, "gates": 1, "pairs": 1}
 
 
-@pytest.mark.parametrize("name,complaint", [
-    ("counts_garbled.txt", "line 2 is not understood"),
-    ("counts_repeated.txt", "there twice"),
-    ("counts_missing_cell.txt", "no counts for pmos_at"),
-    ("counts_foreign_cell.txt", "not a cell of the layout"),
+@pytest.mark.parametrize("reader,name,complaint", [
+    (run_qa.read_report, "marker_unknown_category.lyrdb", "ring_spacing is not one of its rules"),
+    (run_qa.read_report, "marker_foreign_cell.lyrdb", "not a cell of the layout"),
+    (run_qa.read_report, "marker_two_shapes.lyrdb", "2 shapes"),
+    (run_qa.read_report, "marker_text_only.lyrdb", "0 shapes"),
+    (run_qa.read_report, "marker_garbled.lyrdb", "unreadable"),
+    (run_qa.read_report, "no_such.lyrdb", "unreadable"),
+    (run_qa.read_counts, "counts_garbled.txt", "line 2 is not understood"),
+    (run_qa.read_counts, "counts_repeated.txt", "there twice"),
+    (run_qa.read_counts, "counts_missing_cell.txt", "no counts for pmos_at"),
+    (run_qa.read_counts, "counts_foreign_cell.txt", "not a cell of the layout"),
 ])
-def test_counts_faults(name, complaint):
+def test_deck_output_faults(reader, name, complaint):
     with pytest.raises(CouldNotRun, match=complaint):
-        run_qa.read_counts(run_qa.GUARD_RING, CASES / name, ["nmos_at", "pmos_at"])
+        reader(run_qa.GUARD_RING, CASES / name, ["nmos_at", "pmos_at"])
 
 
 @pytest.mark.parametrize("held,counted,complaint", [
