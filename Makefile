@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-CELLS := kahv_inv_1 kahv_tap kahv_fill_1
+CELLS := kahv_inv_1 kahv_tap kahv_fill_1 kahv_pfal_inv_1 kahv_pfal_and2_1
 KIND_kahv_tap := tap
 KIND_kahv_fill_1 := fill
 

@@ -32,6 +32,7 @@ OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 DELAY = 0.1e-9
 PICO, NANO = 1e-12, 1e-9
+STATIC_KINDS = ("static", "tap", "fill")
 NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|no such command|simulation\(s\) aborted", re.I | re.M)
 PRINTED = re.compile(r"^(leakage_\w+) = ([-+]?\d\.\d+e[-+]\d+)$", re.M)
 
@@ -94,6 +95,11 @@ def settings(path=SETTINGS):
         if data["entry"][name] not in index:
             raise CharError(f"{path}: entry.{name} {data['entry'][name]} is not an index point")
     return data
+
+
+def static_cells(table=functions.TABLE):
+    """The cells of the static Liberty files, in table order. The PFAL cells will get Liberty files of their own."""
+    return [cell for cell in functions.read(table).values() if cell.kind in STATIC_KINDS]
 
 
 def points(data, slews=None, loads=None):
@@ -351,7 +357,7 @@ def main(argv=None):
             raise CharError("PDK_ROOT is not set")
         if shutil.which("ngspice") is None:
             raise CharError("ngspice is not on PATH")
-        cells = list(functions.read().values())
+        cells = static_cells()
         data, found = settings(), corners()
         jobs = {}
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:

@@ -1,13 +1,16 @@
 """The cell function table (cells/kahv_cells.csv) and its Boolean expressions in Liberty syntax."""
 
 import csv
+import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 TABLE = Path(__file__).resolve().parents[1] / "cells" / "kahv_cells.csv"
 COLUMNS = ["cell", "kind", "footprint", "inputs", "outputs", "function"]
-KINDS = {"static", "tap", "fill"}
+KINDS = {"static", "tap", "fill", "pfal"}
+CLOCK = "PC"
+COMPLEMENT = "_N"
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|(.))")
 
 
@@ -119,6 +122,29 @@ def write(tree, syntax):
     return f"({write(tree[1], syntax)} {symbols[kind]} {write(tree[2], syntax)})"
 
 
+def check_pfal(where, inputs, outputs, functions):
+    """A power-clocked cell has PC, dual-rail data inputs, and Y and Y_N as complements read from the true rails."""
+    if CLOCK not in inputs:
+        raise FunctionError(f"{where}: the power clock {CLOCK} is not among the inputs of a pfal cell")
+    if outputs != ["Y", "Y_N"]:
+        raise FunctionError(f"{where}: the outputs of a pfal cell are Y Y_N, not {' '.join(outputs) or 'none'}")
+    data = [pin for pin in inputs if pin != CLOCK]
+    true = [pin for pin in data if not pin.endswith(COMPLEMENT)]
+    for pin in data:
+        partner = pin[:-len(COMPLEMENT)] if pin.endswith(COMPLEMENT) else pin + COMPLEMENT
+        if partner not in data:
+            raise FunctionError(f"{where}: input {pin} has no partner {partner}")
+    for output, tree in functions.items():
+        if not pins(tree) <= set(true):
+            foreign = " ".join(sorted(pins(tree) - set(true)))
+            raise FunctionError(f"{where}: {output} reads {foreign}, but a pfal function reads true-rail inputs only")
+    for values in itertools.product((0, 1), repeat=len(true)):
+        state = dict(zip(true, values))
+        if evaluate(functions["Y"], state) == evaluate(functions["Y_N"], state):
+            given = " ".join(f"{pin}={value}" for pin, value in state.items())
+            raise FunctionError(f"{where}: Y_N is not the complement of Y at {given}")
+
+
 def read(path=TABLE):
     """{cell name: Cell}, refusing any row whose pins and functions disagree."""
     path = Path(path)
@@ -150,8 +176,10 @@ def read(path=TABLE):
                 functions[output.strip()] = tree
             if set(functions) != set(outputs):
                 raise FunctionError(f"{where}: outputs {outputs} and functions {sorted(functions)} differ")
-            if kind != "static" and (inputs or outputs):
+            if kind in ("tap", "fill") and (inputs or outputs):
                 raise FunctionError(f"{where}: a {kind} cell has no signal pins")
+            if kind == "pfal":
+                check_pfal(where, inputs, outputs, functions)
             cells[name] = Cell(name, kind, row["footprint"].strip(), inputs, outputs, functions)
     if not cells:
         raise FunctionError(f"{path}: no cells")

@@ -10,9 +10,14 @@ from char import characterise, functions, liberty  # noqa: E402
 
 
 def model(cell, library, entry):
-    """What the template needs of one cell: ports, assigns and specify paths."""
-    view = {"name": cell.name, "ports": cell.inputs + cell.outputs, "inputs": cell.inputs, "outputs": cell.outputs,
-            "assigns": [(output, functions.write(cell.functions[output], "verilog")) for output in cell.outputs], "paths": []}
+    """What the template needs of one cell: ports, assigns and specify paths, or the state of a PFAL cell."""
+    view = {"name": cell.name, "kind": cell.kind, "ports": cell.inputs + cell.outputs, "inputs": cell.inputs,
+            "outputs": cell.outputs, "assigns": [], "paths": []}
+    if cell.kind == "pfal":
+        # no Liberty for the power-clocked cells yet, so no specify block either
+        view.update(clock=functions.CLOCK, state=functions.write(cell.functions["Y"], "verilog"))
+        return view
+    view["assigns"] = [(output, functions.write(cell.functions[output], "verilog")) for output in cell.outputs]
     for output in cell.outputs:
         for pin in sorted(functions.pins(cell.functions[output])):
             tables = liberty.arc(library, cell.name, output, pin)

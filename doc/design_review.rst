@@ -33,9 +33,11 @@ Findings
        ``levels.residual_margin``, and the lowest 1 is 90% of the peak.
        [[spec]] rows bound the residual and keep every static reader's
        switching point above the highest 0.
-     - ``open``, step 2 for the PFAL cells and step 7 for
-       ``kahv_ecrl_inv_1`` (sign-off logic with ``levels`` at both corners,
-       residual and reader-threshold [[spec]] rows)
+     - For the PFAL cells, the residual rows of the trapezoid bench
+       (``char/benches/pfal_trapezoid.sp``) hold at both corners in
+       ``signoff run``, below a highest 0 of 1.41 V. ``open``, step 2 for
+       ``levels`` in sign-off's logic check and the reader-threshold row,
+       and step 7 for ``kahv_ecrl_inv_1``
    * - DR2
      - The characteriser and sign-off drive PC differently. With a 5 ns
        index taken as the full ramp the bench gives a Y transition of
@@ -71,7 +73,10 @@ Findings
      - Blocks if the table reaches 1 ns
      - Every bench runs one cycle of opposite data before the measured one,
        and the index range ends where ss still reaches 90% of the peak.
-     - ``open``, step 2 (trapezoid [[bench]] and [[spec]] rows at tt and ss)
+     - The trapezoid bench runs a cycle of opposite data before every
+       measured cycle, and its peak, residual and held-value rows hold at
+       tt and ss in ``signoff run``. ``open``, step 2 for the index range of
+       the power-clocked Liberty
    * - DR5
      - The template fails the kit's DRC. ``kahv_fill_1`` as first drawn had
        ThickGateOx 0.48 um wide (TGO.f 0.86 um), a ring hole of 0.18 um
@@ -220,6 +225,84 @@ and the plan has no fix for it yet.
        the worst extracted residual plus ``levels.residual_margin`` (step 2).
        The static files ``kahv_typ_3p30V_25C.lib`` and
        ``kahv_slow_3p00V_125C.lib`` keep 20%, 50% and 80%.
+
+Later review rounds
+-------------------
+
+Two more rounds followed. One read the plan as changed for R1 to R4 and
+worked its cases with schematic ngspice runs and OpenSTA on placeholder
+Liberty files (C1 to C5). The other worked the output clamps that the plan
+added to every PFAL gate (K1 to K3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Case
+     - Fix in the plan
+     - Covered by
+   * - C1
+     - A rail that rises as PC starts to fall disturbs the outputs. An ECRL
+       inverter's low output rises to 2.82 V (tt, 5 fF) when A_N rises in
+       0.2 ns at the start of PC's fall, and the next stage flips in its
+       hold.
+     - A rising rail may rise only after PC has finished falling.
+     - ``open``, step 2 (setup and hold bench, met and 30% short)
+   * - C2
+     - A setup of "rail high before PC's threshold" evaluates the wrong
+       value. A rail complete with PC at 70 to 72% of its rise leaves
+       ``kahv_pfal_inv_1`` inverted at both corners.
+     - The rail is complete before PC starts to rise, and the Liberty value
+       comes from bisection on the extracted netlist after opposite data.
+     - ``open``, step 2 (setup bench)
+   * - C3
+     - OpenSTA times no falling power-clocked output by default. Clear arcs
+       are ignored unless ``sta::set_preset_clr_arcs_enabled 1``, and a
+       preset arc with a fall table is dropped without a warning.
+     - Both output falls are clear arcs, and every OpenSTA and OpenROAD
+       script sets the switch.
+     - ``open``, step 3 (block STA test counting clear arcs and
+       falling-rail hold checks)
+   * - C4
+     - The residual grows as T shortens and the load grows (ss, 20 fF: 47%
+       of the peak at 5 ns, 57% at 1.5 ns; 59% with 50 fF at 3 ns), so
+       thresholds taken at 5 ns would be crossed.
+     - The worst residual is taken at the corners of the table, whose range
+       ends where ss with the largest load still reaches 90%.
+     - ``open``, step 2 (residual study and [[spec]] row of the
+       power-clocked Liberty)
+   * - C5
+     - Ring supply names are not always VDD and VSS. The kit's IO cells tie
+       their rings to iovss and iovdd.
+     - The ground and supply names of each ring type come from a table that
+       defaults to VSS and VDD.
+     - ``decks/ring_supplies.csv``, and the deck tests in
+       ``tests/test_80_decks.py`` that run the IO names with the default
+       table (not tied) and with a table of their own (clean)
+   * - K1
+     - The clamps do not fit in 10 sites. Each adds a gate pitch to the NMOS
+       chain.
+     - The area aims become 13 sites for the inverter and 16 for the AND2.
+     - Met. ``kahv_pfal_inv_1`` is 13 sites (31.45 um\ :sup:`2`) and
+       ``kahv_pfal_and2_1`` 16 sites (38.71 um\ :sup:`2`), the figures
+       CELL.area_um2 of ``signoff run signoff/kahv.toml``, where both cells
+       pass drc, abutment, lvs, pex, lef and original
+   * - K2
+     - A residual quoted late in the wait understates the level. A clamped
+       output holds 1.03 to 1.35 V at the end of the fall (tt, T = 5 ns,
+       10 to 50 fF) and 0.56 to 0.79 V in mid-wait.
+     - The residual rows and the highest 0 take the maximum over the end of
+       the fall and the whole wait.
+     - The trapezoid bench ``char/benches/pfal_trapezoid.sp``, whose
+       residual figures are that maximum, held by its [[spec]] rows at both
+       corners in ``signoff run``
+   * - K3
+     - An ECRL gate behind a clamped PFAL stops higher, because its
+       returning input rail sits at 0.64 to 0.81 V while it falls.
+     - The ECRL residual bench drives the returning rail from a clamped PFAL
+       and keeps the worse result.
+     - ``open``, step 7 (with ``kahv_ecrl_inv_1``)
 
 Residual on the falling high output
 -----------------------------------

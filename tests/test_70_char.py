@@ -1,7 +1,11 @@
+import itertools
 import json
 import math
 import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -316,6 +320,42 @@ def test_function_table_has_the_central_static_cells():
     assert functions.write(cells["kahv_inv_1"].functions["Y"], "liberty") == "!A"
 
 
+@pytest.mark.parametrize("case,complaint", [
+    ("no_clock", "power clock PC is not among the inputs"),
+    ("unpaired", "input B has no partner B_N"),
+    ("orphan_complement", "input B_N has no partner B"),
+    ("complement_read", "Y reads A_N"),
+    ("clock_read", "Y reads PC"),
+    ("not_complement", "Y_N is not the complement of Y at A=1 B=0"),
+    ("one_output", "outputs of a pfal cell are Y Y_N, not Y$"),
+])
+def test_garbled_pfal_row_fails(case, complaint):
+    with pytest.raises(functions.FunctionError, match=complaint):
+        functions.read(CASES / f"functions_pfal_{case}.csv")
+
+
+def test_pfal_rows_just_inside_the_rules():
+    # inputs in any order, and Y_N may be any expression of the complement
+    cells = functions.read(CASES / "functions_pfal_good.csv")
+    assert functions.write(cells["kahv_pfal_and2_1"].functions["Y_N"], "liberty") == "(!A | !B)"
+    assert cells["kahv_pfal_inv_1"].inputs == ["PC", "A_N", "A"]
+
+
+def test_function_table_has_the_pfal_cells():
+    cells = functions.read()
+    rows = {name: (cell.kind, cell.footprint, cell.inputs, cell.outputs) for name, cell in cells.items()}
+    assert rows["kahv_pfal_inv_1"] == ("pfal", "pfal_inv", ["A", "A_N", "PC"], ["Y", "Y_N"])
+    assert rows["kahv_pfal_and2_1"] == ("pfal", "pfal_and2", ["A", "A_N", "B", "B_N", "PC"], ["Y", "Y_N"])
+
+
+def test_characteriser_leaves_the_pfal_cells_out():
+    cells = functions.read()
+    kept = [cell.name for cell in characterise.static_cells()]
+    assert kept == [name for name, cell in cells.items() if cell.kind != "pfal"]
+    assert {"kahv_inv_1", "kahv_tap", "kahv_fill_1"} <= set(kept)
+    assert characterise.static_cells(CASES / "functions_pfal_good.csv") == []
+
+
 # Liberty reader and FO4
 
 def test_fo4_settles_on_the_chain_slews():
@@ -407,3 +447,119 @@ def test_specify_delays_are_the_stated_table_entry():
     tables = liberty.arc(liberty.read(ROOT / "lib" / f"kahv_{TYPICAL}.lib"), "kahv_inv_1", "Y", "A")
     assert rise == round(tables["cell_rise"].at(entry["slew_ns"], entry["load_pf"]), 3)
     assert fall == round(tables["cell_fall"].at(entry["slew_ns"], entry["load_pf"]), 3)
+
+
+# Verilog models
+
+def modules(text):
+    return dict(re.findall(r"^module (\w+) .*?$(.*?)^endmodule", text, re.M | re.S))
+
+
+def test_only_the_static_cells_have_specify_blocks():
+    found = modules((ROOT / "verilog" / "kahv.v").read_text())
+    assert set(found) == set(functions.read())
+    assert "specify" in found["kahv_inv_1"]
+    assert "specify" not in found["kahv_pfal_inv_1"] and "specify" not in found["kahv_pfal_and2_1"]
+
+
+def test_yosys_reads_the_models():
+    done = subprocess.run(["yosys", "-q", "-p", f"read_verilog {ROOT / 'verilog' / 'kahv.v'}; proc; check -assert"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+# PFAL models in iverilog
+
+# true-rail inputs and the function of Y, written here apart from the function table
+PFAL = {
+    "kahv_pfal_inv_1": (["A"], lambda values: 1 - values["A"]),
+    "kahv_pfal_and2_1": (["A", "B"], lambda values: values["A"] & values["B"]),
+}
+HOLDS = ("hold at (0,0)", "hold at the opposite pair")
+
+
+def generate(root, out):
+    """verilog.py of the tree at root, on the committed typical Liberty."""
+    done = subprocess.run([sys.executable, str(root / "char" / "verilog.py"), "--lib", str(ROOT / "lib"), "--out", str(out)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return out
+
+
+def bench(cell, pins, function):
+    """A testbench that walks every legal input value through one PC cycle, and the (step, Y, Y_N) it must print."""
+    ports = [name for pin in pins for name in (pin, pin + "_N")] + ["PC"]
+    connections = ", ".join(f".{port}({port})" for port in ports + ["Y", "Y_N"])
+    lines = ["`timescale 1ns/1ps", "module bench;", f"  reg {', '.join(ports)};", "  wire Y, Y_N;",
+             f"  {cell} under_test ({connections});", "", "  initial begin"]
+    expected = []
+
+    def step(name, given, drives, outputs):
+        lines.append("    " + " ".join(f"{port} = {value};" for port, value in drives.items()))
+        lines.append(f'    #5 $display("{len(expected)} %b %b", Y, Y_N);')
+        lines.append("    #5;")
+        expected.append((f"{name} at {given}", outputs))
+
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        values = dict(zip(pins, bits))
+        given = " ".join(f"{pin}={bit}" for pin, bit in values.items())
+        pair = {name: value for pin in pins for name, value in ((pin, values[pin]), (pin + "_N", 1 - values[pin]))}
+        opposite = {name: 1 - value for name, value in pair.items()}
+        cleared = {name: 0 for name in pair}
+        y = function(values)
+        step("PC low", given, {**pair, "PC": 0}, (0, 0))
+        step("PC rise", given, {"PC": 1}, (y, 1 - y))
+        step(HOLDS[0], given, cleared, (y, 1 - y))
+        step(HOLDS[1], given, opposite, (y, 1 - y))
+        step("PC fall", given, {"PC": 0}, (0, 0))
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    return "\n".join(lines), expected
+
+
+def pfal_mismatches(model, folder):
+    """Every step of every PFAL cell whose outputs differ from the expected ones, run in iverilog."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    found = []
+    for cell, (pins, function) in PFAL.items():
+        text, expected = bench(cell, pins, function)
+        (folder / f"{cell}_bench.v").write_text(text)
+        compiled = subprocess.run(["iverilog", "-g2001", "-s", "bench", "-o", str(folder / f"{cell}.vvp"),
+                                   str(folder / f"{cell}_bench.v"), str(model)], capture_output=True, text=True)
+        assert compiled.returncode == 0, compiled.stderr
+        run = subprocess.run(["vvp", "-n", str(folder / f"{cell}.vvp")], capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+        printed = re.findall(r"^(\d+) (\S) (\S)$", run.stdout, re.M)
+        assert [int(index) for index, _, _ in printed] == list(range(len(expected))), run.stdout
+        for (name, outputs), (_, y, y_n) in zip(expected, printed):
+            if (y, y_n) != tuple(map(str, outputs)):
+                found.append(f"{cell} {name}: Y Y_N = {y} {y_n}, expected {outputs[0]} {outputs[1]}")
+    return found
+
+
+def test_pfal_bench_covers_every_pfal_cell():
+    assert set(PFAL) == {name for name, cell in functions.read().items() if cell.kind == "pfal"}
+
+
+@pytest.mark.parametrize("source", ["committed", "generated"])
+def test_pfal_models_evaluate_on_pc_rise_and_hold_while_pc_is_high(tmp_path, source):
+    model = ROOT / "verilog" / "kahv.v" if source == "committed" else generate(ROOT, tmp_path / "kahv.v")
+    assert pfal_mismatches(model, tmp_path / "sim") == []
+
+
+def test_a_latch_model_fails_the_hold_steps(tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "char", tree / "char", ignore=shutil.ignore_patterns("__pycache__", "benches", "study"))
+    for name in ("cells/kahv_cells.csv", "signoff/kahv.limits.toml"):
+        (tree / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tree / name)
+    patch = ROOT / "tests" / "faults" / "pfal_latch.patch"
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=tree, check=True, capture_output=True)
+    model = generate(tree, tmp_path / "kahv.v")
+    assert "deliberate test bug" in model.read_text()
+
+    found = pfal_mismatches(model, tmp_path / "sim")
+    assert {line.split()[0] for line in found} == set(PFAL)
+    assert all(any(hold in line for hold in HOLDS) for line in found), found

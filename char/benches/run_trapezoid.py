@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Run the PFAL trapezoid bench by hand on the schematics, at the corners of the specification."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "char" / "benches" / "pfal_trapezoid.sp"
+LIMITS = ROOT / "signoff" / "kahv.limits.toml"
+CELLS = ("kahv_pfal_inv_1", "kahv_pfal_and2_1")
+WORK = ROOT / "build" / "trapezoid_dev"
+MODELS = "ihp-sg13g2/libs.tech/ngspice"
+
+FIGURES = (
+    "inv_peak_pct", "inv_residual_v", "inv_residual_pct", "inv_held_ok",
+    "and2_peak_pct", "and2_residual_v", "and2_residual_pct", "and2_held_ok",
+    "inv_unclamped_peak_pct", "inv_unclamped_residual_v", "and2_unclamped_peak_pct", "and2_unclamped_residual_v",
+)
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|failed!", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def corners(path=LIMITS):
+    found = tomllib.loads(Path(path).read_text()).get("corner", [])
+    if not found:
+        raise BenchError(f"{path} names no corner")
+    return {corner["name"]: corner for corner in found}
+
+
+def for_ngspice(text):
+    """The kit's MOSFETs are subcircuits in ngspice, so a CDL device line needs an X in front."""
+    return re.sub(r"(?im)^(m\S*\s(?:\S+\s+){4}sg13_)", r"X\1", text)
+
+
+def write_wrapper(folder, corner, cells, periods=None, waveforms=False):
+    """Write the run folder: the kit's start-up file, the cells as ngspice reads them, and the wrapper deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / MODELS / ".spiceinit", folder)
+    (folder / "cells.spice").write_text(cells)
+
+    lines = [f"* PFAL trapezoid at {corner['name']}",
+             f".lib cornerMOShv.lib mos_{corner['process']}",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}",
+             ".include cells.spice"]
+    if periods or waveforms:
+        lines.append(".control")
+        if periods:
+            lines.append("set periods = ( " + " ".join(f"{period:g}" for period in periods) + " )")
+        if waveforms:
+            lines.append("set waveforms")
+        lines.append(".endc")
+    lines += [f".include {BENCH}", ".end"]
+    deck = folder / "wrapper.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def schematics():
+    return "".join(for_ngspice((ROOT / "cells" / f"{cell}.cdl").read_text()) for cell in CELLS)
+
+
+def run(deck):
+    """Run ngspice on the wrapper in its folder and return the log's text."""
+    folder = Path(deck).parent
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=environment,
+                       stdout=log, stderr=subprocess.STDOUT, check=False)
+    return (folder / "ngspice.log").read_text(errors="replace")
+
+
+def read_figures(text):
+    """Every figure printed exactly once as a finite number, in a log with no ngspice error."""
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise BenchError(f"ngspice: {errors[0]}")
+
+    printed = {}
+    for name, value in PRINTED.findall(text):
+        if name in FIGURES:
+            printed.setdefault(name, []).append(value)
+    figures = {}
+    for name in FIGURES:
+        values = printed.get(name, [])
+        if len(values) != 1:
+            raise BenchError(f"{name} is printed {len(values)} times")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            raise BenchError(f"{name} = {values[0]} is no number") from None
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"{name} = {values[0]}")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", help="a corner of signoff/kahv.limits.toml (default: every corner)")
+    parser.add_argument("--periods", type=float, nargs="+", help="ramp times in seconds, in place of the bench's sweep")
+    parser.add_argument("--work", type=Path, default=WORK)
+    args = parser.parse_args()
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("PDK_ROOT is not set")
+
+    known = corners()
+    failed = False
+    for name in args.corner or list(known):
+        if name not in known:
+            sys.exit(f"unknown corner {name}; the corners are {', '.join(known)}")
+        deck = write_wrapper(args.work / name, known[name], schematics(), args.periods)
+        start = time.monotonic()
+        text = run(deck)
+        print(f"{name} ({time.monotonic() - start:.0f} s)")
+        try:
+            for figure, value in read_figures(text).items():
+                print(f"  {figure:28s} {value:.4f}")
+        except BenchError as error:
+            failed = True
+            print(f"  FAILED: {error}; see {deck.parent / 'ngspice.log'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -40,6 +40,35 @@ The entry at 0.2 ns and 0.015 pF gives the pin capacitance and the Verilog `spec
 
 `kahv_tap` and `kahv_fill_1` have no signal pin, so their Liberty entries hold the area, a footprint, `dont_touch`, `dont_use`, the power pins and the leakage from their own `op` deck. Sign-off takes a bench in place of its logic and arcs checks for them. `char/benches/row_cells.sp` (bench `row_cells`) powers both cells from the corner's supply, and two [[spec]] rows hold their supply current at or below 1 pA. Magic extracts no well diode from either cell, so that bench sees the wiring capacitance only.
 
+## Power-clocked cells
+
+The PFAL cells have rows of kind `pfal` in `cells/kahv_cells.csv`. Their inputs are the dual-rail data pairs and the power clock (`A A_N PC` for `kahv_pfal_inv_1`), their outputs are Y and Y_N, and their functions are written over the true rails only (`Y=A&B;Y_N=!(A&B)` for `kahv_pfal_and2_1`). `char/functions.py` refuses a row without PC, an input without its partner, a function that reads PC or an `_N` input, and a Y_N that is not the complement of Y for every input value.
+
+The static characteriser leaves these cells out, so the static Liberty files hold the static and row cells only. The PFAL cells will get Liberty files of their own. Until then their Verilog models have no `specify` block. Each model loads the function of Y into a register on the rising edge of PC and drives Y and Y_N from it while PC is high, whatever the inputs do, including a (0,0) pair. While PC is low both outputs read 0. `tests/test_70_char.py` drives both models through every legal input value in iverilog, and shows that a latch planted by `tests/faults/pfal_latch.patch` fails the hold steps.
+
+## Trapezoid bench
+
+`char/benches/pfal_trapezoid.sp` (bench `pfal_trapezoid`) drives both PFAL cells with a trapezoid PC that rises, holds, falls and waits for T each. Every input pair is valid through PC's rise and (0,0) from just after its peak, and every measured cycle follows one cycle of the opposite data. The sweep covers T = 9, 15, 25 and 50 ns with 10 and 50 fF on each output and every legal data value, all in one ngspice process. T = 9 ns is the shortest ramp, rounded up, at which the AND2 at ss with 50 fF still reaches 90% of the PC peak by the end of the rise (89.92% at 8.30 ns, 90.01% at 8.35 ns on the schematic).
+
+| Figure | Meaning |
+|---|---|
+| `inv_peak_pct`, `and2_peak_pct` | Least share of the PC peak that the output meant to be high reaches by the end of PC's rise |
+| `inv_residual_v`, `and2_residual_v` | Greatest voltage on the output that was high, from the end of PC's fall through the whole wait |
+| `inv_held_ok`, `and2_held_ok` | 1 when, at the end of every hold, the output that the Verilog model makes 1 is above 90% of the peak and the other is within 10% of ground |
+
+The same deck runs the two cells without their clamps, as subcircuits of its own, so that the clamps' effect stands beside the cells' figures. These are the worst figures of `signoff sim signoff/kahv.toml pfal_trapezoid` on the extracted netlists, with the clamped schematic beside them from `python3 char/benches/run_trapezoid.py`:
+
+| Figure | typ_3p30V_25C | slow_3p00V_125C | Schematic, typ / slow |
+|---|---|---|---|
+| `inv_peak_pct` | 95.07 | 91.04 | 95.27 / 91.46 |
+| `inv_residual_v` | 1.210 | 1.259 | 1.204 / 1.254 |
+| `and2_peak_pct` | 95.04 | 90.47 | 95.24 / 91.05 |
+| `and2_residual_v` | 1.211 | 1.260 | 1.205 / 1.256 |
+| Unclamped inverter (a schematic subcircuit in every run), peak / residual | 95.30 / 1.486 | 91.15 / 1.463 | |
+| Unclamped AND2 (likewise), peak / residual | 95.26 / 1.487 | 87.35 / 1.464 | |
+
+The clamps take 0.20 to 0.28 V off the residual. The highest 0 of a power-clocked output is declared as the worst extracted residual plus `levels.residual_margin`, 1.26 + 0.15 = 1.41 V, and the residual rows of `signoff/kahv.toml` hold both cells below it at both corners. `tests/test_75_trapezoid.py` checks the measurements on stand-in cells with set waveforms, a case just past each limit, a run that stops, a missing cell and garbled logs, and reads one run's waveforms in Python as a second measurement.
+
 ## Figures
 
 `make` prints the FO4 delay, the area and the input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1` at its nominal corner (`char/figures.py`). The FO4 delay is read from the tables at the chain's fixed point: each stage drives four copies of itself, and its input slew is the transition of a stage like it. These are the figures of `make` on this tree:
