@@ -9,7 +9,7 @@ on Metal2. Everything of PC that is not the bar runs on one wire above the PMOS 
 from dataclasses import dataclass
 
 from layout import devices
-from layout.wiring import horizontal, m2_tracks, vertical, via1, via_pad
+from layout.wiring import horizontal, vertical, via1, via_pad
 
 
 @dataclass
@@ -134,7 +134,3 @@ def input_pin(row, nmos, at, k, track, name):
     vertical(row, x, contact_span(row, nmos, k)[0], at.pin + along)
     row.box("Metal1", min(track - across // 2, x - half), at.pin, max(track + across // 2, x + half), at.pin + along)
     row.label("Metal1.label", name, track, at.pin + along // 2)
-
-
-def tracks(row):
-    return m2_tracks(row)

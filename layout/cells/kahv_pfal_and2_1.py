@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from layout import devices, pfal, template  # noqa: E402
+from layout import devices, pfal, template, wiring  # noqa: E402
 
 
 def build(rules=None):
@@ -30,7 +30,7 @@ def build(rules=None):
     pfal.pc_wire(row, at, [(x[k], pfal.contact_span(row, nmos, k)[0]) for k in (0, 4, 14)])
 
     # pins over free Metal2 tracks
-    tracks = pfal.tracks(row)
+    tracks = wiring.m2_tracks(row)
     pfal.output_pin(row, nmos, at, [1, 2], tracks[2], "Y_N")
     pfal.output_pin(row, nmos, at, [15, 16], tracks[-2], "Y")
     for k, track, name in ((3, tracks[3], "A_N"), (5, tracks[5], "B_N"), (11, tracks[10], "B"), (13, tracks[11], "A")):

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from layout import devices, pfal, template  # noqa: E402
+from layout import devices, pfal, template, wiring  # noqa: E402
 from layout.wiring import horizontal, vertical  # noqa: E402
 
 
@@ -34,7 +34,7 @@ def build(rules=None):
     pfal.pc_wire(row, at, [(x[1], at.y_n - half), (x[11], at.y_n - half)])
 
     # pins over free Metal2 tracks
-    tracks = pfal.tracks(row)
+    tracks = wiring.m2_tracks(row)
     pfal.output_pin(row, nmos, at, [0, 1], tracks[1], "Y")
     pfal.output_pin(row, nmos, at, [11, 12], tracks[-2], "Y_N")
     pfal.input_pin(row, nmos, at, 3, tracks[3], "A")
