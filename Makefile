@@ -17,13 +17,14 @@ VERILOG := build/verilog/kahv.v
 LAYOUT_LIB := $(wildcard layout/*.py) rules/table.py rules/kahv_rules.csv
 QA_DECKS := decks/run_qa.py decks/guard_ring.drc decks/ring_ties.lvs decks/ring_supplies.csv rules/kahv_rules.csv
 STDCELL_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-CHAR_LIB := char/characterise.py char/waveform.py char/functions.py char/static.toml $(wildcard char/templates/*.sp.j2) \
+CHAR_LIB := char/characterise.py char/waveform.py char/functions.py char/static.toml \
+	char/templates/header.sp.j2 char/templates/static.sp.j2 char/templates/fo4.sp.j2 \
 	char/templates/static.lib.j2 cells/kahv_cells.csv signoff/kahv.limits.toml
 
 # step timing
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study clean
+.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy clean
 .DELETE_ON_ERROR:
 
 all: cells lef lib verilog figures qa stdcell-qa
@@ -97,6 +98,10 @@ signoff: all
 
 study:
 	$(PYTHON) char/study/run_study.py
+
+# energy study of kahv_pfal_inv_1 against kahv_inv_1: sweep, estimates, cross-check and sizing
+energy: $(NETLISTS)
+	$(call timed,$(PYTHON) char/energy.py --netlists build/extracted --work build/energy,energy)
 
 clean:
 	rm -rf build

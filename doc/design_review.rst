@@ -35,7 +35,7 @@ Findings
        switching point above the highest 0.
      - For the PFAL cells, the residual rows of the trapezoid bench
        (``char/benches/pfal_trapezoid.sp``) hold at both corners in
-       ``signoff run``, below a highest 0 of 1.41 V. ``open``, step 2 for
+       ``signoff run``, below a highest 0 of 1.32 V. ``open``, step 2 for
        ``levels`` in sign-off's logic check and the reader-threshold row,
        and step 7 for ``kahv_ecrl_inv_1``
    * - DR2
@@ -128,7 +128,12 @@ Findings
        Vds·Id plus the change in stored energy, must agree with the energy
        drawn from the PC source within 10%, and a test with the sign of the
        PC current flipped must fail. The estimates stay printed comparisons.
-     - ``open``, step 6 (energy study test)
+     - ``tests/test_85_energy.py`` in CI: at T = 10 ns on alternating data
+       the device sum plus the stored energy agrees with the sources within
+       1% for ``kahv_pfal_inv_1`` and ``kahv_inv_1`` at both corners, and
+       the copy with the PC current's sign flipped
+       (``tests/faults/energy_pc_sign.patch``) fails. The estimates are
+       printed beside the figures of ``doc/energy.md`` (``make energy``)
 
 Not covered by this review are the balance tolerance against the unequal
 networks of an AND2, current density in the PC bar, Via2 and Metal3 straps,

@@ -93,7 +93,10 @@ def test_pfal_devices(name, clamps, functions):
     gates = (region(row, "GatPoly") & region(row, "Activ")).merged()
     sizes = sorted((gate.bbox().width(), gate.bbox().height()) for gate in gates.each())
     # clamps, latch and function NMOS, then the PMOS pair
-    assert sizes == sorted([(450, 300)] * clamps + [(450, 500)] * (2 + functions) + [(450, 660)] * 2)
+    nm = row.nm
+    expected = [(450, nm("pfal.clamp_w"))] * clamps + [(450, nm("pfal.latch_w"))] * 2
+    expected += [(450, nm("pfal.function_w"))] * functions + [(450, nm("template.wp"))] * 2
+    assert sizes == sorted(expected)
     assert (gates - region(row, "ThickGateOx")).is_empty()
 
 

@@ -6,21 +6,21 @@
 .subckt pfal_inv_unclamped A A_N PC Y Y_N VDD VSS
 XMP0 Y Y_N PC VDD sg13_hv_pmos m=1 w=0.66u l=0.45u ng=1
 XMP1 Y_N Y PC VDD sg13_hv_pmos m=1 w=0.66u l=0.45u ng=1
-XMN0 Y Y_N VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
-XMN1 Y_N Y VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
-XMN2 PC A_N Y VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
-XMN3 PC A Y_N VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+XMN0 Y Y_N VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+XMN1 Y_N Y VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+XMN2 PC A_N Y VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+XMN3 PC A Y_N VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 .ends
 
 .subckt pfal_and2_unclamped A A_N B B_N PC Y Y_N VDD VSS
 XMP0 Y Y_N PC VDD sg13_hv_pmos m=1 w=0.66u l=0.45u ng=1
 XMP1 Y_N Y PC VDD sg13_hv_pmos m=1 w=0.66u l=0.45u ng=1
-XMN0 Y Y_N VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
-XMN1 Y_N Y VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
-XMN2 PC A n1 VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
-XMN3 n1 B Y VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
-XMN4 PC A_N Y_N VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
-XMN5 PC B_N Y_N VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+XMN0 Y Y_N VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+XMN1 Y_N Y VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+XMN2 PC A n1 VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+XMN3 n1 B Y VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+XMN4 PC A_N Y_N VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+XMN5 PC B_N Y_N VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 .ends
 
 * the same load on both outputs
@@ -101,11 +101,11 @@ Xand2_unclamped_a1b1_50f_load and2_unclamped_a1b1_50f_hi and2_unclamped_a1b1_50f
 set num_threads=1
 
 * sweep
-* The shortest ramp is 8.35 ns rounded up, where the AND2 at ss with 50 fF just
-* reaches 90% of the peak by the end of PC's rise. A wrapper may set periods
-* first to run other ramps, and waveforms to have each case written with wrdata.
+* The shortest ramp is 9.35 ns rounded up, where the extracted AND2 at ss with
+* 50 fF just reaches 90% of the peak by the end of PC's rise. A wrapper may set
+* periods first to run other ramps, and waveforms to have each case written with wrdata.
 if $?periods eq 0
-  set periods = ( 9e-9 15e-9 25e-9 50e-9 )
+  set periods = ( 10e-9 15e-9 25e-9 50e-9 )
 end
 set cases = ( inv_a0 inv_a1 inv_unclamped_a0 inv_unclamped_a1 )
 set cases = ( $cases and2_a0b0 and2_a0b1 and2_a1b0 and2_a1b1 )

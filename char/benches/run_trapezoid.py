@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the PFAL trapezoid bench by hand on the schematics, at the corners of the specification."""
+"""Run the PFAL trapezoid bench by hand on the schematics or the extracted netlists, at the corners of the specification."""
 
 import argparse
 import math
@@ -73,6 +73,14 @@ def schematics():
     return "".join(for_ngspice((ROOT / "cells" / f"{cell}.cdl").read_text()) for cell in CELLS)
 
 
+def extracted(folder):
+    """The netlists of signoff extract, whose devices are already subcircuit calls."""
+    paths = [Path(folder) / f"{cell}.spice" for cell in CELLS]
+    if missing := [str(path) for path in paths if not path.is_file()]:
+        sys.exit(f"no extracted netlist {', '.join(missing)}: run make extract first")
+    return "".join(path.read_text() for path in paths)
+
+
 def run(deck):
     """Run ngspice on the wrapper in its folder and return the log's text."""
     folder = Path(deck).parent
@@ -111,6 +119,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", help="a corner of signoff/kahv.limits.toml (default: every corner)")
     parser.add_argument("--periods", type=float, nargs="+", help="ramp times in seconds, in place of the bench's sweep")
+    parser.add_argument("--netlists", type=Path, help="folder of the extracted netlists, in place of the schematics")
     parser.add_argument("--work", type=Path, default=WORK)
     args = parser.parse_args()
     if "PDK_ROOT" not in os.environ:
@@ -121,7 +130,8 @@ def main():
     for name in args.corner or list(known):
         if name not in known:
             sys.exit(f"unknown corner {name}; the corners are {', '.join(known)}")
-        deck = write_wrapper(args.work / name, known[name], schematics(), args.periods)
+        cells = extracted(args.netlists) if args.netlists else schematics()
+        deck = write_wrapper(args.work / name, known[name], cells, args.periods)
         start = time.monotonic()
         text = run(deck)
         print(f"{name} ({time.monotonic() - start:.0f} s)")

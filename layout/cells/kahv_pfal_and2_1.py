@@ -11,12 +11,13 @@ def build(rules=None):
     row = template.Row("kahv_pfal_and2_1", sites=16, rules=rules)
     row.draw_template()
     nm = row.nm
-    wn, clamp = nm("template.wn"), nm("template.clamp_w")
+    clamp, latch, function = nm("pfal.clamp_w"), nm("pfal.latch_w"), nm("pfal.function_w")
 
     # NMOS chain: PC [clamp] Y_N [A_N] PC [B_N] Y_N [latch] VSS [latch] Y [B] n1 [A] PC [clamp] Y
     # The series node n1 needs no contact.
     left = (row.width - devices.chain_length(row, 8)) // 2
-    nmos = devices.chain(row, "nmos", left, [clamp, wn, wn, wn, wn, wn, wn, clamp], (row.nmos_y, row.nmos_y + wn), bare=(6,))
+    widths = [clamp, function, function, latch, latch, function, function, clamp]
+    nmos = devices.chain(row, "nmos", left, widths, (row.nmos_y, row.nmos_y + nm("template.wn")), bare=(6,))
     x = nmos.terminals
 
     # latch, PMOS pair and PC bar

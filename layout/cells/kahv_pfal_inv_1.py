@@ -13,11 +13,12 @@ def build(rules=None):
     row.draw_template()
     nm = row.nm
     half = nm("M1.a") // 2
-    wn, clamp = nm("template.wn"), nm("template.clamp_w")
+    clamp, latch, function = nm("pfal.clamp_w"), nm("pfal.latch_w"), nm("pfal.function_w")
 
     # NMOS chain: Y [clamp] PC [A] Y_N [latch] VSS [latch] Y [A_N] PC [clamp] Y_N
     left = (row.width - devices.chain_length(row, 6)) // 2
-    nmos = devices.chain(row, "nmos", left, [clamp, wn, wn, wn, wn, clamp], (row.nmos_y, row.nmos_y + wn))
+    widths = [clamp, function, latch, latch, function, clamp]
+    nmos = devices.chain(row, "nmos", left, widths, (row.nmos_y, row.nmos_y + nm("template.wn")))
     x = nmos.terminals
 
     # latch, PMOS pair and PC bar over the middle

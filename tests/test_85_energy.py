@@ -1,0 +1,417 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from char import characterise, energy
+from char.characterise import CharError
+from char.energy import EnergyError
+from char.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "energy"
+EXTRACTED = ROOT / "build" / "extracted"
+PFAL = "kahv_pfal_inv_1"
+TYPICAL = characterise.typical()
+FEMTO = 1e-15
+
+
+def extracted(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make first")
+    return path.read_text()
+
+
+def ramp_charge(resistance, capacitance, ramp, level, points=40001):
+    """A capacitor charged through a resistor by a ramp of time ramp, then held: time, source volts, current."""
+    tau = resistance * capacitance
+    time = np.linspace(0, 3 * ramp, points)
+    slope = level / ramp
+    late = capacitance * slope * (1 - math.exp(-ramp / tau)) * np.exp(-np.maximum(time - ramp, 0) / tau)
+    current = np.where(time <= ramp, capacitance * slope * (1 - np.exp(-time / tau)), late)
+    return time, np.minimum(slope * time, level), current
+
+
+def exact_charge(resistance, capacitance, ramp, level):
+    """C·V²/2 stored plus what the resistor dissipates over the ramp and the settling after it."""
+    share = resistance * capacitance / ramp
+    return capacitance * level ** 2 * (0.5 + share * (1 - share * (1 - math.exp(-1 / share))))
+
+
+# hand calculation of the energy integral
+
+@pytest.mark.parametrize("ramp", [2e-9, 9e-9, 50e-9])
+def test_ramp_charge_through_a_resistor_draws_half_cv2_plus_rc_over_t(ramp):
+    resistance, capacitance, level = 10e3, 10 * FEMTO, 3.3
+    time, volts, amps = ramp_charge(resistance, capacitance, ramp, level)
+    found = energy.drawn(time, volts, amps, 0, time[-1])
+    assert found == pytest.approx(exact_charge(resistance, capacitance, ramp, level), rel=1e-3)
+    textbook = capacitance * level ** 2 / 2 + resistance * capacitance / ramp * capacitance * level ** 2
+    assert found == pytest.approx(textbook, rel=3e-3)
+    assert found - capacitance * level ** 2 / 2 == pytest.approx(textbook - capacitance * level ** 2 / 2, rel=0.1)
+
+
+def rc_bench(folder, ramp=9e-9):
+    netlist = (CASES / "rc_cell.spice").read_text()
+    ports = ["A", "A_N", "PC", "Y", "Y_N", "VDD", "VSS"]
+    pattern = energy.Pattern("same_1", (1, 1, 1))
+    instance = energy.Instance("rc", "rc_cell", "pfal", pattern, 10 * FEMTO)
+    return energy.Bench("rc hand calculation", folder, TYPICAL, netlist, [instance], [ramp], 1, 2, 200,
+                        {"rc_cell": ports})
+
+
+def test_rc_cell_in_the_bench_matches_the_hand_calculation(tmp_path):
+    results, _ = energy.run(rc_bench(tmp_path))
+    (figures,) = results["rc"].values()
+    resistance, capacitance, level, ramp = 10e3, 10 * FEMTO, TYPICAL.vdd, 9e-9
+    share = resistance * capacitance / ramp
+    stored = capacitance * level ** 2 / 2
+    lost = exact_charge(resistance, capacitance, ramp, level) - stored
+    phases = figures["phases"]
+    # two outputs, each charged by PC's rise and finished during the hold, then discharged into its fall
+    assert phases["rise"] + phases["hold"] == pytest.approx(2 * (stored + lost), rel=5e-3)
+    assert phases["hold"] == pytest.approx(2 * capacitance * level ** 2 * share, rel=0.02)
+    assert phases["fall"] + phases["wait"] == pytest.approx(2 * (lost - stored), rel=5e-3)
+    assert figures["energy"] == pytest.approx(4 * lost, rel=0.02)
+    assert all(abs(charge) < 1e-18 for charge in figures["vss_charge"].values())
+
+
+# cross-check verdict
+
+@pytest.mark.parametrize("share,ok", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_balance_just_inside_and_outside_ten_percent(share, ok):
+    supplied = {"PC": 30 * FEMTO, "VDD": 0.2 * FEMTO, "A": 5 * FEMTO, "A_N": -5 * FEMTO}
+    total = sum(supplied.values())
+    found = energy.balance(share * total - 2 * FEMTO, 2 * FEMTO, supplied, 0.10)
+    assert found["ok"] is ok
+    assert found["ratio"] == pytest.approx(share)
+
+
+def test_balance_with_the_sources_drawing_back_fails():
+    found = energy.balance(30 * FEMTO, 0.0, {"PC": -30 * FEMTO, "VDD": 0.0}, 0.10)
+    assert not found["ok"]
+
+
+# phase boundaries, peak and residual windows
+
+def pfal_wave(period, cycles, power_at=None, bump_at=None, bump=0.0):
+    """Stand-in waveforms of one instance 'w' on A = 0 every cycle: Y rises in each rise and falls in each
+    fall to 1.0 V; PC carries a 1 fJ pulse at power_at and Y a bump to bump V at bump_at."""
+    time = np.linspace(0, (4 * cycles + 1) * period, 40 * (4 * cycles + 1) + 1)
+    fine = np.sort(np.concatenate([time, *[np.linspace(at - 0.02 * period, at + 0.02 * period, 41)
+                                           for at in (power_at, bump_at) if at is not None]]))
+    time = np.unique(fine)
+    phase = (time / period - 1) % 4
+    pc = np.interp(phase, [0, 1, 2, 3, 4], [0, 3.3, 3.3, 0, 0]) * (time >= period)
+    y = np.interp(phase, [0, 1, 2, 3, 4], [0.4, 3.3, 3.3, 1.0, 0.4]) * (time >= period)
+    current = np.zeros_like(time)
+    if power_at is not None:
+        width = 0.01 * period
+        inside = np.abs(time - power_at) <= width / 2
+        current[inside] = FEMTO / (3.3 * width)
+        pc = np.where(inside, 3.3, pc)
+    if bump_at is not None:
+        y = np.maximum(y, np.where(np.abs(time - bump_at) <= 0.005 * period, bump, 0.0))
+    return {"time": time, "v(pc)": pc, "i(vpc_w)": current, "i(vdd_w)": np.zeros_like(time),
+            "i(vss_w)": current, "v(y_w)": y, "v(yn_w)": np.full_like(time, 0.01)}
+
+
+def standin(cycles):
+    return energy.Instance("w", "standin", "pfal", energy.Pattern("same_0", (0,) * cycles), 10 * FEMTO)
+
+
+@pytest.mark.parametrize("boundary", range(1, 4))
+@pytest.mark.parametrize("side", [-1, 1])
+def test_energy_just_either_side_of_a_phase_boundary(boundary, side):
+    period = 1e-9
+    start = 5 * period
+    wave = pfal_wave(period, 2, power_at=start + boundary * period + side * 0.015 * period)
+    figures = energy.measure_pfal(wave, standin(2), period, 3.3, 1)
+    total = energy.drawn(wave["time"], wave["v(pc)"], wave["i(vpc_w)"], start, start + 4 * period)
+    assert total == pytest.approx(FEMTO, rel=0.15)
+    expected = energy.PHASES[boundary - 1 if side < 0 else boundary]
+    for phase in energy.PHASES:
+        share = 1.0 if phase == expected else 0.0
+        assert figures["phases"][phase] == pytest.approx(share * total, abs=1e-6 * FEMTO)
+        assert figures["vss_charge"][phase] == pytest.approx(share * total / 3.3, abs=1e-6 * FEMTO)
+
+
+@pytest.mark.parametrize("side,counted", [(-1, False), (1, True)])
+def test_residual_starts_at_the_end_of_the_fall(side, counted):
+    period = 1e-9
+    fall_end = (1 + 4 + 3) * period
+    figures = energy.measure_pfal(pfal_wave(period, 3, bump_at=fall_end + side * 0.01 * period, bump=1.3),
+                                  standin(3), period, 3.3, 1)
+    assert figures["residual_v"] == pytest.approx(1.3 if counted else 1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("side,counted", [(-1, True), (1, False)])
+def test_residual_ends_with_the_wait(side, counted):
+    period = 1e-9
+    wait_end = (1 + 4 + 4) * period
+    figures = energy.measure_pfal(pfal_wave(period, 3, bump_at=wait_end + side * 0.01 * period, bump=1.3),
+                                  standin(3), period, 3.3, 1)
+    assert figures["residual_v"] == pytest.approx(1.3 if counted else 1.0, abs=1e-6)
+    assert figures["peak_pct"] == pytest.approx(100.0)
+    assert figures["wrong_cycles"] == 0
+
+
+def test_output_below_half_at_the_end_of_the_hold_is_a_wrong_cycle():
+    period = 1e-9
+    wave = pfal_wave(period, 2)
+    wave["v(y_w)"] = np.minimum(wave["v(y_w)"], 1.6)
+    assert energy.measure_pfal(wave, standin(2), period, 3.3, 1)["wrong_cycles"] == 1
+
+
+# best ratio and the sizing choice
+
+@pytest.mark.parametrize("ratios,best", [
+    ({10: 0.74, 20: 0.55, 50: 0.56}, (20, 0.55)),
+    ({50: 0.56, 20: 0.55, 10: 0.74}, (20, 0.55)),
+    ({10: 0.55, 50: 0.56}, (10, 0.55)),
+    ({10: 0.56, 50: 0.55}, (50, 0.55)),
+    ({50: 0.55, 10: 0.55}, (10, 0.55)),
+])
+def test_best_ratio_is_the_least_in_either_order(ratios, best):
+    assert energy.best_ratio(ratios) == best
+
+
+def candidate(name, clamp, typical, slow=20.0, peak=95.0, residual=1.2, wrong=0):
+    return {"name": name, "change": "", "clamp": clamp, "latch": 0.5, "function": 0.5, "pmos": 0.66,
+            "eligible": clamp > 0, "meets": peak >= 90.0 and residual <= 1.32 and wrong == 0,
+            "corners": {"typ": {"energy": typical * FEMTO}, "slow": {"energy": slow * FEMTO}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_energy_wins_in_either_order(order):
+    rows = [candidate("a", 0.3, 23.7), candidate("b", 0.4, 23.4), candidate("c", 0.5, 23.5)][::order]
+    assert energy.choose(rows, "typ")["name"] == "b"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_cheaper_candidate_past_a_limit_or_unclamped_is_passed_over(order):
+    rows = [candidate("fine", 0.3, 23.7), candidate("low", 0.3, 20.0, peak=89.99),
+            candidate("high", 0.3, 20.0, residual=1.321), candidate("wrong", 0.3, 20.0, wrong=1),
+            candidate("bare", 0.0, 19.0)][::order]
+    assert energy.choose(rows, "typ")["name"] == "fine"
+
+
+def test_objective_is_the_named_corner():
+    rows = [candidate("a", 0.3, 23.0, slow=25.0), candidate("b", 0.3, 24.0, slow=21.0)]
+    assert energy.choose(rows, "typ")["name"] == "a"
+    assert energy.choose(rows, "slow")["name"] == "b"
+
+
+def check_rows(variant, peaks, residuals):
+    return {f"{variant}_{case}_{load}f": {10.0: {"peak_pct": peak, "residual_v": residual, "wrong_cycles": 0}}
+            for (case, load), peak, residual in zip([("a0", 10), ("a0", 50), ("a1", 10), ("a1", 50)], peaks, residuals)}
+
+
+@pytest.mark.parametrize("peak,residual,meets", [(90.0, 1.32, True), (89.99, 1.25, False), (95.0, 1.3201, False)])
+def test_sizing_limits_are_taken_at_the_worst_case(peak, residual, meets):
+    variant = energy.Variant(energy.Sizes(0.3, 0.5, 0.5, 0.66))
+    checks = {corner: check_rows(variant.name, [96.0, peak, 95.5, 97.0], [1.2, 1.1, residual, 1.0])
+              for corner in ("typ", "slow")}
+    energies = {corner: {f"{variant.name}_random": {20.0: {"energy": 23e-15, "wrong_cycles": 0, "run": "x"}}}
+                for corner in ("typ", "slow")}
+    limits = {"peak_pct": 90.0, "residual_v": 1.32}
+    (row,) = energy.sizing_candidates([variant], checks, energies, ["typ", "slow"], limits)
+    assert row["corners"]["typ"]["peak_pct"] == peak
+    assert row["corners"]["slow"]["residual_v"] == max(1.2, residual)
+    assert row["meets"] is meets
+
+
+# netlist rewriting
+
+def test_roles_of_the_extracted_inverter():
+    _, devices, _ = energy.parse_cell(extracted(PFAL), PFAL)
+    found = energy.roles(devices)
+    assert sorted(found.values()) == sorted([role for role in energy.ROLES for _ in range(2)])
+    clamps = [device for device in devices if found[device.name] == "clamp"]
+    assert all(device.nodes[1] in device.nodes[::2] and "PC" in device.nodes[::2] for device in clamps)
+
+
+def test_unclamped_variant_drops_the_two_clamps_and_keeps_every_capacitor():
+    text = extracted(PFAL)
+    _, devices, capacitors = energy.parse_cell(text, PFAL)
+    drawn = energy.drawn_sizes(devices)
+    variant = energy.Variant(energy.Sizes(0.0, drawn.latch, drawn.function, drawn.pmos))
+    _, kept, wiring = energy.parse_cell(energy.variant_cell(text, PFAL, variant), f"{PFAL}_{variant.name}")
+    assert len(kept) == len(devices) - 2
+    assert not [device for device in kept if device.nodes[1] in (device.nodes[0], device.nodes[2])]
+    assert [(c.nodes, c.farads) for c in wiring] == [(c.nodes, pytest.approx(c.farads, rel=1e-5)) for c in capacitors]
+
+
+def test_drawn_sizes_rewrite_to_the_same_devices():
+    text = extracted(PFAL)
+    _, devices, _ = energy.parse_cell(text, PFAL)
+    variant = energy.Variant(energy.drawn_sizes(devices))
+    _, rewritten, _ = energy.parse_cell(energy.variant_cell(text, PFAL, variant), f"{PFAL}_{variant.name}")
+    assert [device.line() for device in rewritten] == [device.line() for device in devices]
+
+
+def test_scaling_keeps_the_diffusion_length_and_its_sides():
+    params = [("ad", "95f"), ("pd", "0.88u"), ("as", "0.102p"), ("ps", "1.28u"), ("w", "0.5u"), ("l", "0.45u")]
+    device = energy.Device("X2", ["Y", "Y_N", "VSS", "VSS"], "sg13_hv_nmos", params)
+    narrow = dict(energy.scaled(device, 0.3).params)
+    assert energy.spice_number(narrow["w"]) == pytest.approx(0.3e-6)
+    assert energy.spice_number(narrow["ad"]) == pytest.approx(57e-15)
+    assert energy.spice_number(narrow["pd"]) == pytest.approx(0.38e-6 + 0.5e-6 * 0.6)
+    assert energy.spice_number(narrow["as"]) == pytest.approx(0.102e-12 * 0.6)
+    assert energy.spice_number(narrow["ps"]) == pytest.approx(2 * 0.204e-6 + (1.28e-6 - 2 * 0.204e-6) * 0.6)
+    assert narrow["l"] == "0.45u"
+
+
+@pytest.mark.parametrize("case", ["pfal_stray_device", "pfal_resistor"])
+def test_a_netlist_beyond_a_pfal_inverter_is_refused(case):
+    cell = case.replace("_device", "")
+    text = (CASES / f"{case}.spice").read_text()
+    with pytest.raises(EnergyError):
+        energy.roles(energy.parse_cell(text, cell)[1])
+
+
+@pytest.mark.parametrize("role,width,ok", [("latch", 0.30, True), ("latch", 0.29, False), ("function", 0.50, True),
+                                           ("function", 0.51, False), ("pmos", 0.66, True), ("pmos", 0.67, False),
+                                           ("clamp", 0.0, True), ("clamp", 0.2, False)])
+def test_widths_stay_inside_the_template(role, width, ok):
+    sizing = {f"{name}_um": [0.4] for name in energy.ROLES} | {f"{role}_um": [width]}
+    if ok:
+        energy.check_widths(sizing, energy.width_limits())
+    else:
+        with pytest.raises(EnergyError):
+            energy.check_widths(sizing, energy.width_limits())
+
+
+def test_metered_cell_has_a_meter_on_every_device_terminal():
+    text = extracted(PFAL)
+    _, devices, capacitors = energy.parse_cell(text, PFAL)
+    instance = energy.Instance("check", PFAL, "pfal", energy.Pattern("alternating", (0, 1)), 10 * FEMTO)
+    found = energy.metered(text, PFAL, instance)
+    assert len(found.meters) == 4 * len(devices)
+    assert len(found.capacitors) == len(capacitors) + 2
+
+
+# shapes of the drive
+
+def test_rails_follow_the_four_phase_discipline():
+    bits = (0, 1, 1, 0)
+    for level, name in ((1, "a"), (0, "an")):
+        rail = energy.rail(name, bits, level, 3.3)
+        times = [scale * 1.0 + offset for scale, offset in zip(rail.scale[::2], rail.fixed[::2])]
+        volts = rail.fixed[1::2]
+        assert all(b > a for a, b in zip(times, times[1:]))
+        for cycle, bit in enumerate(bits):
+            at_peak = np.interp(2 + 4 * cycle, times, volts)
+            after = np.interp(2 + 4 * cycle + 2 * energy.RAIL_FALL, times, volts)
+            assert at_peak == pytest.approx(3.3 if bit == level else 0.0)
+            assert after == 0.0
+
+
+def test_static_input_switches_once_per_change():
+    ramp = 0.2e-9 / 0.6
+    shape = energy.static_input("a", (0, 1, 1, 0), 3.3, ramp)
+    period = 9e-9
+    times = [scale * period + offset for scale, offset in zip(shape.scale[::2], shape.fixed[::2])]
+    volts = shape.fixed[1::2]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    for cycle, bit in enumerate((0, 1, 1, 0)):
+        assert np.interp((1 + 4 * cycle) * period + ramp + 0.2e-9, times, volts) == pytest.approx(3.3 * bit)
+    assert sum(1 for a, b in zip(volts, volts[1:]) if a != b) == 2
+
+
+# missing or garbled ngspice output
+
+@pytest.mark.parametrize("case", ["estimate_no_path", "estimate_garbled", "estimate_short", "estimate_shifted",
+                                  "estimate_reversed"])
+def test_estimates_from_a_broken_log_fail(case):
+    levels = [0.6, 1.2, 1.8]
+    good = energy.estimates((CASES / "estimate_good.txt").read_text(), levels)
+    assert good["vtp"][1] == pytest.approx((1.2, 1.356906))
+    with pytest.raises(EnergyError):
+        energy.estimates((CASES / f"{case}.txt").read_text(), levels)
+
+
+def standin_static_bench(folder):
+    instance = energy.Instance("s", "standin", "static", energy.Pattern("same_0", (0, 0, 0)), 10 * FEMTO)
+    ports = {"standin": ["A", "Y", "VDD", "VSS"]}
+    return energy.Bench("stand-in", folder, TYPICAL, "", [instance], [1e-9], 1, 2, 200, ports)
+
+
+@pytest.mark.parametrize("case,error", [("point_clean", None), ("point_garbled", MeasureError),
+                                        ("point_short", EnergyError), ("point_wrong_column", MeasureError),
+                                        (None, MeasureError)])
+def test_a_missing_or_garbled_waveform_fails(tmp_path, monkeypatch, case, error):
+    def ngspice(deck):
+        if case:
+            shutil.copy(CASES / f"{case}.txt", deck.parent / "point_0")
+        return "deck complete", 0.0
+
+    monkeypatch.setattr(characterise, "run_deck", ngspice)
+    bench = standin_static_bench(tmp_path)
+    if error is None:
+        results, _ = energy.run(bench)
+        # one 1 uA sample a cycle, 0.1 ns from its neighbours
+        assert results["s"][1.0]["energy"] == pytest.approx(TYPICAL.vdd * 1e-6 * 0.1e-9, rel=1e-6)
+    else:
+        with pytest.raises(error):
+            energy.run(bench)
+
+
+def test_a_cell_missing_from_the_netlist_fails_in_ngspice(tmp_path):
+    bench = rc_bench(tmp_path)
+    bench.netlist = bench.netlist.replace("rc_cell", "other_cell")
+    with pytest.raises(CharError):
+        energy.run(bench)
+
+
+# CI point: one ramp time per cell and corner with the cross-check, on build/extracted from make
+
+@pytest.fixture(scope="module")
+def ci_points(tmp_path_factory):
+    for cell in (PFAL, "kahv_inv_1"):
+        extracted(cell)
+    study = energy.open_study(EXTRACTED, tmp_path_factory.mktemp("energy"), energy.settings())
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        jobs = energy.run_crosschecks(study, pool, ("pfal", "static"), study.corners)
+        found = {}
+        for key, job in jobs.items():
+            results, _, bench = job.result()
+            found[key] = energy.crosscheck_result(results, bench)
+        return found
+
+
+@pytest.mark.parametrize("kind", ["pfal", "static"])
+@pytest.mark.parametrize("corner", [corner.name for corner in characterise.corners()])
+def test_ci_point_crosscheck_agrees(ci_points, kind, corner):
+    result = ci_points[kind, corner]
+    assert result["ok"], result["windows"]
+    assert set(result["windows"]) >= {"cycle_2", "cycle_3", "all"}
+    for window in result["windows"].values():
+        assert window["ratio"] == pytest.approx(1.0, abs=0.10)
+    assert 10 * FEMTO < result["energy"] < 200 * FEMTO
+
+
+def test_pc_current_with_its_sign_flipped_fails_the_crosscheck(tmp_path):
+    extracted(PFAL)
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "char", tree / "char", ignore=shutil.ignore_patterns("__pycache__", "benches", "study"))
+    shutil.copytree(ROOT / "rules", tree / "rules", ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ("cells/kahv_cells.csv", "signoff/kahv.limits.toml"):
+        (tree / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tree / name)
+    patch = ROOT / "tests" / "faults" / "energy_pc_sign.patch"
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=tree, check=True, capture_output=True)
+    assert "deliberate test bug" in (tree / "char" / "energy.py").read_text()
+
+    run = subprocess.run([sys.executable, str(tree / "char" / "energy.py"), "--crosscheck", "--kind", "pfal",
+                          "--corner", TYPICAL.name, "--netlists", str(EXTRACTED), "--work", str(tmp_path / "work"),
+                          "--jobs", "1"], capture_output=True, text=True)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert f"cross-check {PFAL} {TYPICAL.name}: DISAGREES" in run.stdout, run.stdout + run.stderr

@@ -48,7 +48,7 @@ The static characteriser leaves these cells out, so the static Liberty files hol
 
 ## Trapezoid bench
 
-`char/benches/pfal_trapezoid.sp` (bench `pfal_trapezoid`) drives both PFAL cells with a trapezoid PC that rises, holds, falls and waits for T each. Every input pair is valid through PC's rise and (0,0) from just after its peak, and every measured cycle follows one cycle of the opposite data. The sweep covers T = 9, 15, 25 and 50 ns with 10 and 50 fF on each output and every legal data value, all in one ngspice process. T = 9 ns is the shortest ramp, rounded up, at which the AND2 at ss with 50 fF still reaches 90% of the PC peak by the end of the rise (89.92% at 8.30 ns, 90.01% at 8.35 ns on the schematic).
+`char/benches/pfal_trapezoid.sp` (bench `pfal_trapezoid`) drives both PFAL cells with a trapezoid PC that rises, holds, falls and waits for T each. Every input pair is valid through PC's rise and (0,0) from just after its peak, and every measured cycle follows one cycle of the opposite data. The sweep covers T = 10, 15, 25 and 50 ns with 10 and 50 fF on each output and every legal data value, all in one ngspice process. T = 10 ns is the shortest ramp, rounded up, at which the extracted AND2 at ss with 50 fF still reaches 90% of the PC peak by the end of the rise (89.25% at 9 ns, 90.32% at 9.5 ns and 91.20% at 10 ns, each from `python3 char/benches/run_trapezoid.py --netlists build/extracted --corner slow_3p00V_125C --periods T`).
 
 | Figure | Meaning |
 |---|---|
@@ -56,18 +56,18 @@ The static characteriser leaves these cells out, so the static Liberty files hol
 | `inv_residual_v`, `and2_residual_v` | Greatest voltage on the output that was high, from the end of PC's fall through the whole wait |
 | `inv_held_ok`, `and2_held_ok` | 1 when, at the end of every hold, the output that the Verilog model makes 1 is above 90% of the peak and the other is within 10% of ground |
 
-The same deck runs the two cells without their clamps, as subcircuits of its own, so that the clamps' effect stands beside the cells' figures. These are the worst figures of `signoff sim signoff/kahv.toml pfal_trapezoid` on the extracted netlists, with the clamped schematic beside them from `python3 char/benches/run_trapezoid.py`:
+The same deck runs the two cells without their clamps, as subcircuits of its own with the schematic's sizes, so that the clamps' effect stands beside the cells' figures. These are the worst figures of `signoff sim signoff/kahv.toml pfal_trapezoid` on the extracted netlists, with the schematics beside them from `python3 char/benches/run_trapezoid.py` (no `--netlists`):
 
 | Figure | typ_3p30V_25C | slow_3p00V_125C | Schematic, typ / slow |
 |---|---|---|---|
-| `inv_peak_pct` | 95.07 | 91.04 | 95.27 / 91.46 |
-| `inv_residual_v` | 1.210 | 1.259 | 1.204 / 1.254 |
-| `and2_peak_pct` | 95.04 | 90.47 | 95.24 / 91.05 |
-| `and2_residual_v` | 1.211 | 1.260 | 1.205 / 1.256 |
-| Unclamped inverter (a schematic subcircuit in every run), peak / residual | 95.30 / 1.486 | 91.15 / 1.463 | |
-| Unclamped AND2 (likewise), peak / residual | 95.26 / 1.487 | 87.35 / 1.464 | |
+| `inv_peak_pct` | 95.67 | 91.98 | 95.85 / 92.43 |
+| `inv_residual_v` | 1.097 | 1.165 | 1.090 / 1.159 |
+| `and2_peak_pct` | 95.65 | 91.20 | 95.84 / 91.92 |
+| `and2_residual_v` | 1.098 | 1.166 | 1.091 / 1.159 |
+| Unclamped inverter (a schematic subcircuit in every run), peak / residual | 95.88 / 1.466 | 91.53 / 1.439 | |
+| Unclamped AND2 (likewise), peak / residual | 95.83 / 1.467 | 82.24 / 1.440 | |
 
-The clamps take 0.20 to 0.28 V off the residual. The highest 0 of a power-clocked output is declared as the worst extracted residual plus `levels.residual_margin`, 1.26 + 0.15 = 1.41 V, and the residual rows of `signoff/kahv.toml` hold both cells below it at both corners. `tests/test_75_trapezoid.py` checks the measurements on stand-in cells with set waveforms, a case just past each limit, a run that stops, a missing cell and garbled logs, and reads one run's waveforms in Python as a second measurement.
+The clamps take 0.27 to 0.37 V off the residual. Without them the AND2 does not reach 90% at the slow corner, because the old high output's residual keeps the opposite latch NMOS on while PC rises. The highest 0 of a power-clocked output is declared as the worst extracted residual plus `levels.residual_margin`, 1.166 + 0.15 V, rounded up to 1.32 V, and the residual rows of `signoff/kahv.toml` hold both cells below it at both corners. `tests/test_75_trapezoid.py` checks the measurements on stand-in cells with set waveforms, a case just past each limit, a run that stops, a missing cell and garbled logs, and reads one run's waveforms in Python as a second measurement.
 
 ## Figures
 

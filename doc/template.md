@@ -53,12 +53,12 @@ Across the cell the devices keep `ring.diffusion_gap` (pSD.c1 + pSD.d, 0.21 um) 
 | `kahv_inv_1` | 4 | One `sg13_hv_nmos` (W 0.50 um) and one `sg13_hv_pmos` (W 0.66 um), L 0.45 um |
 | `kahv_tap` | 1 | Solid ring bands with a column of contacts from each rail across its whole band, including the inner ring side |
 | `kahv_fill_1` | 1 | Rails, solid ring bands, NWell and ThickGateOx |
-| `kahv_pfal_inv_1` | 13 | Six `sg13_hv_nmos` in one chain (two clamps of W 0.30 um, four of W 0.50 um) and two `sg13_hv_pmos` (W 0.66 um) |
-| `kahv_pfal_and2_1` | 16 | Eight `sg13_hv_nmos` in one chain (two clamps of W 0.30 um, six of W 0.50 um) and two `sg13_hv_pmos` (W 0.66 um) |
+| `kahv_pfal_inv_1` | 13 | Six `sg13_hv_nmos` in one chain (two clamps of W 0.50 um, the latch pair and the function pair of W 0.30 um) and two `sg13_hv_pmos` (W 0.66 um) |
+| `kahv_pfal_and2_1` | 16 | Eight `sg13_hv_nmos` in one chain (two clamps of W 0.50 um, the latch pair and four function devices of W 0.30 um) and two `sg13_hv_pmos` (W 0.66 um) |
 
 ## PFAL cells
 
-A PFAL cell puts all its NMOS in one diffusion chain across the NMOS band, with the clamps at the two ends and the latch in the middle as Y_N [Y] VSS [Y_N] Y. The chain's pitch is one contacted diffusion plus one gate, 0.83 um, so the inverter's six gates take 5.28 um and the AND2's eight 6.94 um. With `ring.diffusion_gap` and half a ring side at each end that gives 13 sites (6.24 um) and 16 sites (7.68 um, 0.02 um to spare). The clamps are narrower than the other devices and lie against the gate-contact side of the band. In the diffusion between a clamp and a wider device, the wide part reaches back only Act.c (0.23 um) from the wider gate, so the step in the Activ edge keeps clear of both gates and of the contact. The AND2's series node between A and B has no contact.
+A PFAL cell puts all its NMOS in one diffusion chain across the NMOS band, with the clamps at the two ends and the latch in the middle as Y_N [Y] VSS [Y_N] Y. The chain's pitch is one contacted diffusion plus one gate, 0.83 um, so the inverter's six gates take 5.28 um and the AND2's eight 6.94 um. With `ring.diffusion_gap` and half a ring side at each end that gives 13 sites (6.24 um) and 16 sites (7.68 um, 0.02 um to spare). The widths come from the energy study (`pfal.clamp_w`, `pfal.latch_w` and `pfal.function_w`), so the clamps are wider than the devices beside them. A narrower device lies against the gate-contact side of the band. In the diffusion between a narrower and a wider device, the wide part reaches back only Act.c (0.23 um) from the wider gate, so the step in the Activ edge keeps clear of both gates and of the contact. The AND2's series node between A and B has no contact.
 
 The PMOS pair sits over the latch as Y_N [Y] PC [Y_N] Y, so each latch terminal runs straight up to its PMOS twin. Y and Y_N cross once, one wire level apart, and each hops the other's column on a short Metal2 wire. The latch source runs down to VSS, and the wires under the chain join each output's clamp gate and end diffusion to the latch terminal of the same net on that side. Every PC diffusion runs up to one Metal1 wire above the PMOS pair, which the PMOS source joins. The source also drops a Via1 onto the PC pin, a Metal2 bar over the middle of the cell from 1.115 to 3.925 um that covers the Via2 pad at each of the four Metal3 strap heights (1.26 to 3.78 um, Via2 0.19 um with a 0.05 um endcap).
 
