@@ -143,20 +143,11 @@ def test_energy_just_either_side_of_a_phase_boundary(boundary, side):
         assert figures["vss_charge"][phase] == pytest.approx(share * total / 3.3, abs=1e-6 * FEMTO)
 
 
-@pytest.mark.parametrize("side,counted", [(-1, False), (1, True)])
-def test_residual_starts_at_the_end_of_the_fall(side, counted):
+@pytest.mark.parametrize("edge,side,counted", [(3, -1, False), (3, 1, True), (4, -1, True), (4, 1, False)])
+def test_residual_window_runs_from_the_end_of_the_fall_to_the_end_of_the_wait(edge, side, counted):
     period = 1e-9
-    fall_end = (1 + 4 + 3) * period
-    figures = energy.measure_pfal(pfal_wave(period, 3, bump_at=fall_end + side * 0.01 * period, bump=1.3),
-                                  standin(3), period, 3.3, 1)
-    assert figures["residual_v"] == pytest.approx(1.3 if counted else 1.0, abs=1e-6)
-
-
-@pytest.mark.parametrize("side,counted", [(-1, True), (1, False)])
-def test_residual_ends_with_the_wait(side, counted):
-    period = 1e-9
-    wait_end = (1 + 4 + 4) * period
-    figures = energy.measure_pfal(pfal_wave(period, 3, bump_at=wait_end + side * 0.01 * period, bump=1.3),
+    at = (1 + 4 + edge) * period
+    figures = energy.measure_pfal(pfal_wave(period, 3, bump_at=at + side * 0.01 * period, bump=1.3),
                                   standin(3), period, 3.3, 1)
     assert figures["residual_v"] == pytest.approx(1.3 if counted else 1.0, abs=1e-6)
     assert figures["peak_pct"] == pytest.approx(100.0)
