@@ -12,7 +12,9 @@ CORNERS := typ_3p30V_25C slow_3p00V_125C
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kahv_site.lef
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
-LIB := $(CORNERS:%=build/lib/kahv_%.lib)
+STATIC_LIB := $(CORNERS:%=build/lib/kahv_%.lib)
+PC_LIB := $(CORNERS:%=build/lib/kahv_pc_%.lib)
+LIB := $(STATIC_LIB) $(PC_LIB)
 VERILOG := build/verilog/kahv.v
 LAYOUT_LIB := $(wildcard layout/*.py) rules/table.py rules/kahv_rules.csv
 QA_DECKS := decks/run_qa.py decks/guard_ring.drc decks/ring_ties.lvs decks/ring_supplies.csv rules/kahv_rules.csv
@@ -20,6 +22,9 @@ STDCELL_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell
 CHAR_LIB := char/characterise.py char/waveform.py char/functions.py char/static.toml \
 	char/templates/header.sp.j2 char/templates/static.sp.j2 char/templates/fo4.sp.j2 \
 	char/templates/static.lib.j2 cells/kahv_cells.csv signoff/kahv.limits.toml
+CHAR_PC := char/power_clocked.py char/power_clocked.toml char/characterise.py char/waveform.py char/functions.py \
+	char/templates/header.sp.j2 char/templates/pc.sp.j2 char/templates/pc.lib.j2 cells/kahv_cells.csv \
+	signoff/kahv.limits.toml rules/table.py rules/kahv_rules.csv
 
 # step timing
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
@@ -52,10 +57,13 @@ build/lef/%.lef: build/gds/%.gds cells/%.cdl layout/lef.py
 $(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) signoff/kahv.toml
 	$(SIGNOFF) extract signoff/kahv.toml
 
-$(LIB) &: $(NETLISTS) $(LEF) $(CHAR_LIB)
+$(STATIC_LIB) &: $(NETLISTS) $(LEF) $(CHAR_LIB)
 	$(PYTHON) char/characterise.py --netlists build/extracted --lef build/lef --work build/char --out build/lib
 
-$(VERILOG): $(LIB) char/verilog.py char/liberty.py char/templates/kahv.v.j2 cells/kahv_cells.csv
+$(PC_LIB) &: $(NETLISTS) $(LEF) $(CHAR_PC)
+	$(PYTHON) char/power_clocked.py --netlists build/extracted --lef build/lef --work build/char_pc --out build/lib
+
+$(VERILOG): $(LIB) char/verilog.py char/liberty.py char/power_clocked.toml char/templates/kahv.v.j2 cells/kahv_cells.csv
 	$(PYTHON) char/verilog.py --lib build/lib --out $@
 
 figures: $(LIB)

@@ -35,9 +35,12 @@ Findings
        switching point above the highest 0.
      - For the PFAL cells, the residual rows of the trapezoid bench
        (``char/benches/pfal_trapezoid.sp``) hold at both corners in
-       ``signoff run``, below a highest 0 of 1.32 V. ``open``, step 2 for
-       ``levels`` in sign-off's logic check and the reader-threshold row,
-       and step 7 for ``kahv_ecrl_inv_1``
+       ``signoff run``, below a highest 0 of 1.32 V, and sign-off's logic
+       check passes both cells at both corners with ``levels`` of 1.32 V and
+       90% of the peak. ``open``: the reader-threshold row
+       (``char/benches/reader_threshold.sp``) is missed, because
+       ``kahv_inv_1`` switches at 1.310 V at the slow corner; and step 7 for
+       ``kahv_ecrl_inv_1``
    * - DR2
      - The characteriser and sign-off drive PC differently. With a 5 ns
        index taken as the full ramp the bench gives a Y transition of
@@ -49,8 +52,12 @@ Findings
        thresholds. Clear arcs are characterised with the evaluated pair held
        through the fall, and (0,0) falls are left to our own benches. This
        fix does not reach ECRL cells (see R4).
-     - ``open``, step 2 (sign-off arcs on ``kahv_pfal_inv_1`` and
-       ``kahv_pfal_and2_1`` at both corners)
+     - Sign-off's arcs check on ``kahv_pfal_inv_1`` and
+       ``kahv_pfal_and2_1`` at both corners in ``signoff run``: every
+       rising-edge and clear delay and slew of the power-clocked files
+       agrees with its fresh ngspice run, with index_1 as PC's transition
+       between the files' slew thresholds and the clear arcs measured with
+       the pair held
    * - DR3
      - Hold behaviour differs by family. A pair that flips 2.5 ns into the
        hold is followed completely by an ECRL gate, while PFAL Y_N rises to
@@ -73,10 +80,11 @@ Findings
      - Blocks if the table reaches 1 ns
      - Every bench runs one cycle of opposite data before the measured one,
        and the index range ends where ss still reaches 90% of the peak.
-     - The trapezoid bench runs a cycle of opposite data before every
-       measured cycle, and its peak, residual and held-value rows hold at
-       tt and ss in ``signoff run``. ``open``, step 2 for the index range of
-       the power-clocked Liberty
+     - The trapezoid bench and the power-clocked characteriser run a
+       cycle of opposite data before every measured cycle, and the
+       trapezoid rows hold at tt and ss in ``signoff run``. The tables'
+       range starts at T = 10 ns, where the AND2 at ss with 50 fF still
+       reaches 91.2% of the peak (``run_trapezoid.py --netlists``)
    * - DR5
      - The template fails the kit's DRC. ``kahv_fill_1`` as first drawn had
        ThickGateOx 0.48 um wide (TGO.f 0.86 um), a ring hole of 0.18 um
@@ -225,11 +233,12 @@ and the plan has no fix for it yet.
        ECRL residual is already 46.8% of the peak (ss, 20 fF) and grows with
        load, so the lower threshold would land on the 50% delay threshold,
        and it would apply to the static cells as well.
-     - Still open for the power-clocked cells. The plan now gives them their
-       own Liberty file per corner, with every slew and delay threshold above
-       the worst extracted residual plus ``levels.residual_margin`` (step 2).
-       The static files ``kahv_typ_3p30V_25C.lib`` and
-       ``kahv_slow_3p00V_125C.lib`` keep 20%, 50% and 80%.
+     - Covered for the PFAL cells. ``kahv_pc_typ_3p30V_25C.lib`` and
+       ``kahv_pc_slow_3p00V_125C.lib`` put their slew thresholds at 60% and
+       90% and their delay thresholds at 75% on both edges, above the
+       worst extracted residual plus ``levels.residual_margin`` (1.32 V),
+       and sign-off's arcs check passes on them. The static files keep
+       20%, 50% and 80%. Open for ``kahv_ecrl_inv_1`` (step 7).
 
 Later review rounds
 -------------------
@@ -267,16 +276,21 @@ added to every PFAL gate (K1 to K3).
        preset arc with a fall table is dropped without a warning.
      - Both output falls are clear arcs, and every OpenSTA and OpenROAD
        script sets the switch.
-     - ``open``, step 3 (block STA test counting clear arcs and
-       falling-rail hold checks)
+     - ``tests/test_88_sta.py`` reads both files of each corner into
+       OpenSTA with a PC0 to PC1 chain and finds the clear arcs of both
+       outputs with the switch and disabled without it. ``open``: the
+       falling-rail hold check waits for the setup and hold values (a
+       listed miss in that test), and step 3 for the block's scripts
    * - C4
      - The residual grows as T shortens and the load grows (ss, 20 fF: 47%
        of the peak at 5 ns, 57% at 1.5 ns; 59% with 50 fF at 3 ns), so
        thresholds taken at 5 ns would be crossed.
      - The worst residual is taken at the corners of the table, whose range
        ends where ss with the largest load still reaches 90%.
-     - ``open``, step 2 (residual study and [[spec]] row of the
-       power-clocked Liberty)
+     - The trapezoid bench finds the worst residual at the table's
+       corner (1.166 V, AND2, ss, T = 10 ns, 50 fF), and the [[spec]] rows
+       ``pfal_*_residual_below_slew`` hold it plus the margin below the
+       60% slew threshold at both corners in ``signoff run``
    * - C5
      - Ring supply names are not always VDD and VSS. The kit's IO cells tie
        their rings to iovss and iovdd.

@@ -455,11 +455,12 @@ def modules(text):
     return dict(re.findall(r"^module (\w+) .*?$(.*?)^endmodule", text, re.M | re.S))
 
 
-def test_only_the_static_cells_have_specify_blocks():
+def test_only_the_cells_with_arcs_have_specify_blocks():
     found = modules((ROOT / "verilog" / "kahv.v").read_text())
     assert set(found) == set(functions.read())
-    assert "specify" in found["kahv_inv_1"]
-    assert "specify" not in found["kahv_pfal_inv_1"] and "specify" not in found["kahv_pfal_and2_1"]
+    for name in ("kahv_inv_1", "kahv_pfal_inv_1", "kahv_pfal_and2_1"):
+        assert "specify" in found[name]
+    assert "specify" not in found["kahv_tap"] and "specify" not in found["kahv_fill_1"]
 
 
 def test_yosys_reads_the_models():

@@ -1,4 +1,4 @@
-# Characterisation of the static and row cells
+# Characterisation of the kahv cells
 
 The static cells are characterised on the netlists that `signoff extract signoff/kahv.toml` writes to `build/extracted/`, never on the schematics, so the tables see the same devices and wiring capacitance that sign-off simulates again. `char/characterise.py` writes one ngspice deck per cell and corner from `char/templates/static.sp.j2`. Each deck loads the kit's hv models once, solves the leakage of every input state with `op`, and then runs one transient per table point inside a single `.control` loop. The waveforms go to `build/char/CELL/CORNER/point_N`, and the measurements are made in Python (`char/waveform.py`). Every deck runs in its own folder with one ngspice thread and `.option seed=1`, and the decks run in a pool as wide as the machine's cores. The Liberty files come out of `char/templates/static.lib.j2` as `build/lib/kahv_typ_3p30V_25C.lib` and `build/lib/kahv_slow_3p00V_125C.lib`, and `make views` copies them to `lib/`.
 
@@ -44,7 +44,7 @@ The entry at 0.2 ns and 0.015 pF gives the pin capacitance and the Verilog `spec
 
 The PFAL cells have rows of kind `pfal` in `cells/kahv_cells.csv`. Their inputs are the dual-rail data pairs and the power clock (`A A_N PC` for `kahv_pfal_inv_1`), their outputs are Y and Y_N, and their functions are written over the true rails only (`Y=A&B;Y_N=!(A&B)` for `kahv_pfal_and2_1`). `char/functions.py` refuses a row without PC, an input without its partner, a function that reads PC or an `_N` input, and a Y_N that is not the complement of Y for every input value.
 
-The static characteriser leaves these cells out, so the static Liberty files hold the static and row cells only. The PFAL cells will get Liberty files of their own. Until then their Verilog models have no `specify` block. Each model loads the function of Y into a register on the rising edge of PC and drives Y and Y_N from it while PC is high, whatever the inputs do, including a (0,0) pair. While PC is low both outputs read 0. `tests/test_70_char.py` drives both models through every legal input value in iverilog, and shows that a latch planted by `tests/faults/pfal_latch.patch` fails the hold steps.
+The static characteriser leaves these cells out, so the static Liberty files hold the static and row cells only. The PFAL cells have Liberty files of their own (section Power-clocked Liberty files). Each Verilog model loads the function of Y into a register on the rising edge of PC and drives Y and Y_N from it while PC is high, whatever the inputs do, including a (0,0) pair. While PC is low both outputs read 0. `tests/test_70_char.py` drives both models through every legal input value in iverilog, and shows that a latch planted by `tests/faults/pfal_latch.patch` fails the hold steps. The delays of their `specify` blocks come from the typical power-clocked file.
 
 ## Trapezoid bench
 
@@ -68,6 +68,106 @@ The same deck runs the two cells without their clamps, as subcircuits of its own
 | Unclamped AND2 (likewise), peak / residual | 95.83 / 1.467 | 82.24 / 1.440 | |
 
 The clamps take 0.27 to 0.37 V off the residual. Without them the AND2 does not reach 90% at the slow corner, because the old high output's residual keeps the opposite latch NMOS on while PC rises. The highest 0 of a power-clocked output is declared as the worst extracted residual plus `levels.residual_margin`, 1.166 + 0.15 V, rounded up to 1.32 V, and the residual rows of `signoff/kahv.toml` hold both cells below it at both corners. `tests/test_75_trapezoid.py` checks the measurements on stand-in cells with set waveforms, a case just past each limit, a run that stops, a missing cell and garbled logs, and reads one run's waveforms in Python as a second measurement.
+
+## Power-clocked Liberty files
+
+The PFAL cells go into `kahv_pc_typ_3p30V_25C.lib` and `kahv_pc_slow_3p00V_125C.lib`. `char/power_clocked.py` writes them to `build/lib/` from the extracted netlists with the settings in `char/power_clocked.toml`, `make lib` runs it, and `make views` copies both files to `lib/` beside the static ones. Each corner of `signoff/kahv.toml` lists its static and its power-clocked file.
+
+Each cell is an `ff (IQ, IQN)` clocked on PC, whose `next_state` is the function of Y over the true rails (`!A` for the inverter, `(A & B)` for the AND2). `clear` and `preset` are both `!PC` with both `clear_preset_var` at `L`, so Y (`IQ`) and Y_N (`IQN`) read 0 together while PC is low. PC is the clock pin, and each output has two arcs from it:
+
+| Arc | `timing_type` | Tables | Measured while |
+|---|---|---|---|
+| Output rises with PC | `rising_edge` | `cell_rise`, `rise_transition` | PC rises with a valid pair |
+| Output falls with PC | `clear`, `positive_unate` | `cell_fall`, `fall_transition` | PC falls with the pair still held |
+
+A rising PC can only raise an output, so the rising-edge arcs have no fall tables. The falls are clear arcs because OpenSTA drops a preset arc with a fall table without a warning (Design review, C3). The energy per cycle goes into the `internal_power` of PC. Setup and hold of the data pins are left to the setup and hold bench.
+
+### Thresholds
+
+When PC falls with the pair at (0,0), as in four-phase operation, the output that was high is left floating at its residual. The worst residual on the extracted netlists is 1.166 V (section Trapezoid bench), so the highest 0 is 1.32 V, which is 44% of the slow corner's 3.0 V peak. Thresholds hold for a whole file, and every threshold of the power-clocked files, on both edges, must sit above that level:
+
+| Threshold | Share of the PC peak | `typ_3p30V_25C` | `slow_3p00V_125C` |
+|---|---|---|---|
+| Slew, lower | 60% | 1.98 V | 1.80 V |
+| Delay, input and output | 75% | 2.475 V | 2.25 V |
+| Slew, upper | 90% | 2.97 V | 2.70 V |
+
+The upper slew threshold is also the lowest 1 that sign-off is given. The characteriser takes the residual from its settings and `levels.residual_margin` from the rule table, and refuses a lower slew threshold that is not above the highest 0 at every corner. The static files keep 20, 50 and 80%.
+
+### Bench
+
+PC is a trapezoid of four equal quarters (rise, hold, fall and wait), as in the trapezoid bench. Its straight ramps take `index_1` between 60 and 90%, which is how sign-off drives PC, so a quarter lasts `index_1` / 0.3 (10 ns at 3 ns). Each table point is one transient of three cycles after a quarter at 0 V:
+
+| Cycle | Quarters | Pair |
+|---|---|---|
+| First | 1 to 5 | A pair that drives the other output high, held throughout |
+| Measured | 5 to 9 | The measured pair, set at 4.5 while PC is low and held through the rise, the hold and the fall |
+| Energy | 9 to 13 | The first pair again, set at 8.5, and (0,0) from PC's peak on |
+
+Each rail switches in a twentieth of a quarter. The measured cycle follows a cycle of opposite data (Design review, DR4) and keeps its pair as the `vectors` of `signoff/kahv.toml` do, so it is the cycle that sign-off simulates again. With the pair held through the fall the outputs follow PC back to 0 V, so the measured cycle starts from empty outputs. The energy cycle follows four-phase order instead, and its output keeps its residual.
+
+The deck holds one instance of the cell for every legal pair after every pair that drives the other output high, which is 2 instances for the inverter and 6 for the AND2. Each instance has its own loads (the same on Y and Y_N) and zero-volt meters on PC, VDD and every rail, and all of them share one PC source. One ngspice process per cell and corner loads the kit's models once, solves the leakage states and then runs every table point in one `.control` loop, with one thread, `.option seed=1` and a largest time step of a hundredth of a quarter. The runs work in `build/char_pc/CELL/CORNER/`, where `point_N` is the waveform of the N-th point (slews outer, loads inner). They run in a pool as wide as the machine's cores, the AND2 first.
+
+| Liberty figure | Measured as |
+|---|---|
+| `cell_rise` | 75% of PC rising to 75% of the output rising |
+| `rise_transition` | 60 to 90% of the output, where 90% must come before PC's rise ends |
+| `cell_fall` | 75% of PC falling to 75% of the output falling, before the measured cycle ends |
+| `fall_transition` | 90 to 60% of the output, likewise |
+| PC `rise_power`, `fall_power` | Energy into PC over the energy cycle's rise and hold, and over its fall and wait |
+| PC `rise_capacitance`, `fall_capacitance` | Charge into PC over the measured cycle's rise and hold, or its fall and wait, less the charge on both loads, over the peak |
+| Data pin `rise_capacitance`, `fall_capacitance` | Charge into the rail while it switches with PC low, over the peak |
+| `leakage_power` | Power from PC, VDD and the rails at the operating point, one group for each legal pair with PC at 0 V and at its peak |
+
+Every percentage is of the corner's PC peak, and delays and transitions come from the measured cycle. Each table entry is the worst over the instances that switch that output. The energy is that of the instance with the greatest energy per cycle, and each capacitance is the greatest. The sum of `rise_power` and `fall_power` is the energy per cycle, and it includes what charging the load costs, because PC takes most of the load's charge back as it falls. A point fails, and with it the whole run, if the output does not reach 90% before PC's rise ends, if a crossing falls outside its cycle, or if the output that should stay low passes the highest 0 in the measured cycle. With PC at its peak the cross-coupled latch also has a balanced solution near mid-rail that draws about 0.1 mA, so each leakage state starts from a `.nodeset` of the state that its pair evaluates.
+
+### Table points
+
+| Index | Points |
+|---|---|
+| `index_1`, PC transition (ns) | 3, 4.5, 6, 9, 12, 15 (T = 10 to 50 ns) |
+| `index_2`, load on each output (pF) | 0.001, 0.0025, 0.005, 0.01, 0.02, 0.035, 0.05 |
+
+The range ends at 3 ns and 50 fF because T = 10 ns is the shortest ramp, rounded up, at which the trapezoid bench finds the extracted AND2 at the slow corner with 50 fF still reaching 90% of the peak by the end of PC's rise. The delays grow almost linearly with the load and barely change with the ramp, and the transitions follow PC's own, so no table bends sharply (sign-off's arcs check found no bend to simulate). Pin capacitance and the `specify` delays of the PFAL models are taken at 3 ns and 0.01 pF, which is T = 10 ns with the trapezoid bench's smaller load. Each PFAL model gets `(PC => Y)` and `(PC => Y_N)`, with the rise from the rising-edge `cell_rise` and the fall from the clear `cell_fall` of the typical file, and `char/verilog.py` states the entry in the header of `verilog/kahv.v`.
+
+These are the entries at the corners of the range from `make lib` on this tree (`build/char_pc/summary.json`), in ps:
+
+| Cell | Corner | Output, table | 3 ns, 1 fF | 3 ns, 50 fF | 15 ns, 1 fF | 15 ns, 50 fF |
+|---|---|---|---|---|---|---|
+| `kahv_pfal_inv_1` | `typ_3p30V_25C` | Y, `cell_rise` | 69 | 615 | 68 | 609 |
+| | | Y, `cell_fall` | 67 | 573 | 68 | 591 |
+| | | Y_N, `cell_rise` | 69 | 615 | 68 | 609 |
+| | | Y_N, `cell_fall` | 67 | 573 | 68 | 591 |
+| `kahv_pfal_inv_1` | `slow_3p00V_125C` | Y, `cell_rise` | 111 | 1018 | 108 | 979 |
+| | | Y, `cell_fall` | 106 | 902 | 108 | 934 |
+| | | Y_N, `cell_rise` | 110 | 1017 | 108 | 978 |
+| | | Y_N, `cell_fall` | 106 | 901 | 107 | 934 |
+| `kahv_pfal_and2_1` | `typ_3p30V_25C` | Y, `cell_rise` | 71 | 651 | 70 | 612 |
+| | | Y, `cell_fall` | 68 | 575 | 69 | 593 |
+| | | Y_N, `cell_rise` | 70 | 615 | 69 | 610 |
+| | | Y_N, `cell_fall` | 68 | 574 | 69 | 592 |
+| `kahv_pfal_and2_1` | `slow_3p00V_125C` | Y, `cell_rise` | 113 | 1131 | 111 | 984 |
+| | | Y, `cell_fall` | 108 | 906 | 110 | 937 |
+| | | Y_N, `cell_rise` | 112 | 1019 | 110 | 980 |
+| | | Y_N, `cell_fall` | 107 | 903 | 109 | 936 |
+
+The transitions lie within 0.6 ns of the PC transition everywhere (2.42 to 3.57 ns at 3 ns, 14.42 to 15.54 ns at 15 ns). The AND2's Y, whose function network is two NMOS in series, is the slowest output. At 3 ns and 10 fF the energy per cycle is 23.8 fJ (typical) and 23.2 fJ (slow) for the inverter and 30.9 and 28.7 fJ for the AND2. The inverter's figures agree with the energy study's constant-data figures at T = 10 ns (23.9 and 23.3 fJ, from `make energy`), which is expected, because the energy cycle starts from empty outputs. The study's alternating data costs 9% more. PC's own capacitance, the mean of its rise and fall figures, is 8.2 to 8.3 fF for the inverter and 10.0 to 10.1 fF for the AND2, and each data rail carries 1.1 to 1.3 fF.
+
+### Sign-off and checks
+
+`signoff run signoff/kahv.toml --only logic,liberty,arcs` passes every delay, slew, capacitance and leakage item of both PFAL cells at both corners, and the logic check passes with the configured `legal`, `levels` and `vectors`. Sign-off takes PC's capacitance as charge over swing at its lightest load (1 fF), 9.2 to 10.9 fF, against 8.2 to 10.1 fF in the files, which leave the loads out. It does not compare PC's energy ('not simulated, since no allowed input sequence shows them: kahv_pfal_inv_1 energy/PC, kahv_pfal_and2_1 energy/PC'). The liberty check reports the setup and hold of the data pins as missing, because they will come from the setup and hold bench.
+
+`tests/test_72_pc_char.py` checks the characteriser's own measurements. Made-up waveforms place each crossing just inside and just outside its window, including an output that peaks at 89.9% and at 90.1% and a low output just under and over the highest 0. The tests also take the worst over instances given in either order and feed garbled or missing ngspice output, which must fail. The stand-in in `tests/cases/pc_char/standin.spice` has closed-form answers:
+
+| Figure | Stand-in | Hand calculation | Test window |
+|---|---|---|---|
+| `cell_rise`, `rise_transition` | Each output follows PC through 10 kOhm while it charges | Exact response of an RC to a ramp | 1% |
+| `cell_fall`, `fall_transition` | The same output discharges through 4 kOhm | Likewise, so a swapped edge is 2.5 times off | 1% |
+| PC energy | 5 fF on PC, and the output keeps its charge from its rail's fall on | Integral of V(PC)·I over the energy cycle | 1% |
+| Capacitance | 5, 1 and 2 fF on PC, A and A_N | The capacitors themselves | 2% |
+| Leakage | 100 GOhm on PC, 200 GOhm on VDD and 1 TOhm on each output | V²/R | 0.1% |
+
+On this 8-core machine `make lib` took 113 s for the power-clocked files, with 101 and 109 s for the two AND2 runs (2.4 and 2.6 s a point) and 28 s for each inverter run. Held to two cores (`taskset -c 0,1`), the step took 135 s.
 
 ## Figures
 

@@ -6,7 +6,7 @@ The cell studied is the redrawn `kahv_pfal_inv_1` (clamps 0.50 um, latch and fun
 
 ## Benches
 
-The PFAL inverter is driven as in the trapezoid bench (Characterisation of the static and row cells, section Trapezoid bench). PC waits, rises, holds and falls for T each, so a cycle lasts 4T. Each input rail rises while PC waits, holds through PC's rise and falls in T/20 from PC's peak, so the pair is valid through the rise and (0,0) from the peak on. The rails come from ideal sources. Each output carries 10 fF.
+The PFAL inverter is driven as in the trapezoid bench (Characterisation of the kahv cells, section Trapezoid bench). PC waits, rises, holds and falls for T each, so a cycle lasts 4T. Each input rail rises while PC waits, holds through PC's rise and falls in T/20 from PC's peak, so the pair is valid through the rise and (0,0) from the peak on. The rails come from ideal sources. Each output carries 10 fF.
 
 The static inverter sees the same data and the same 10 fF on Y. Its input switches once, at the start of each cycle whose data differs from the last one, in a ramp of 0.33 ns. That is the entry slew of the static characteriser (0.2 ns from 20 to 80%). Its cycle is also 4T, so the two cells are compared cycle by cycle.
 
@@ -160,7 +160,7 @@ The peak at the slow corner decides the PMOS. Every candidate with a PMOS pair n
 
 ### Rerun on the redrawn cell
 
-The rerun on the redrawn cell confirms the choice. It checks the peak and residual at T = 10 ns against a highest 0 of 1.32 V, and it chooses the drawn sizes again (energy runs `sizing/CORNER/grid_energy_5/point_0`). The drawn point reproduces the trapezoid bench's extracted figures for the inverter exactly (Characterisation of the static and row cells, section Trapezoid bench).
+The rerun on the redrawn cell confirms the choice. It checks the peak and residual at T = 10 ns against a highest 0 of 1.32 V, and it chooses the drawn sizes again (energy runs `sizing/CORNER/grid_energy_5/point_0`). The drawn point reproduces the trapezoid bench's extracted figures for the inverter exactly (Characterisation of the kahv cells, section Trapezoid bench).
 
 | Clamp | Latch | Function | PMOS | typ, fJ | slow, fJ | Peak typ / slow, % | Residual typ / slow, V | Meets |
 |---|---|---|---|---|---|---|---|---|
@@ -177,7 +177,7 @@ The full table of all 108 candidates is in `build/energy/energy.md`, and each ca
 
 The redrawn cell draws 18.73 fJ at typical and 16.96 fJ at slow, 0.10 fJ below what the first drawing's grid predicted for these sizes, so keeping the old wiring was a fair approximation. The first drawing's sizes on the new wiring likewise come out within 0.12 fJ of what that cell drew. The reasons hold as before. No PMOS pair below 0.66 um reaches 90% at slow (82.1 to 89.0% with clamps), no unclamped candidate meets the residual (1.44 to 1.63 V), and the function NMOS at 0.30 um saves 1.9 fJ. The 0.40 and 0.30 um clamps come within 0.22 fJ of the chosen one, which keeps the lowest residual and 0.15 V of margin to the highest 0 at slow. The peak margin at slow is 1.98 points at T = 10 ns.
 
-`kahv_pfal_and2_1` uses the same widths, with its four function NMOS at 0.30 um. Its peak at the slow corner with 50 fF sets the start of the power-clocked range. On the redrawn extracted AND2 it is 89.25% at T = 9 ns, 90.32% at 9.5 ns and 91.20% at 10 ns, so the range now starts at T = 10 ns (`python3 char/benches/run_trapezoid.py --netlists build/extracted --corner slow_3p00V_125C --periods T`, Characterisation of the static and row cells, section Trapezoid bench). The AND2's worst residual, 1.166 V at slow with 50 fF and T = 10 ns (`signoff sim signoff/kahv.toml pfal_trapezoid`), plus `levels.residual_margin` gives the highest 0 of 1.32 V.
+`kahv_pfal_and2_1` uses the same widths, with its four function NMOS at 0.30 um. Its peak at the slow corner with 50 fF sets the start of the power-clocked range. On the redrawn extracted AND2 it is 89.25% at T = 9 ns, 90.32% at 9.5 ns and 91.20% at 10 ns, so the range now starts at T = 10 ns (`python3 char/benches/run_trapezoid.py --netlists build/extracted --corner slow_3p00V_125C --periods T`, Characterisation of the kahv cells, section Trapezoid bench). The AND2's worst residual, 1.166 V at slow with 50 fF and T = 10 ns (`signoff sim signoff/kahv.toml pfal_trapezoid`), plus `levels.residual_margin` gives the highest 0 of 1.32 V.
 
 ### Other changes
 
