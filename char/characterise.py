@@ -340,23 +340,31 @@ def write_liberty(path, corner, cells, results, lef_folder, data):
     path.write_text(text)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def arguments(description, work, argv=None):
+    """The command line that both characterisers share."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the areas")
-    parser.add_argument("--work", default="build/char", help="run folders, one per cell and corner")
+    parser.add_argument("--work", default=work, help="run folders, one per cell and corner")
     parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
 
+
+def check_tools():
+    if "PDK_ROOT" not in os.environ:
+        raise CharError("PDK_ROOT is not set")
+    if shutil.which("ngspice") is None:
+        raise CharError("ngspice is not on PATH")
+
+
+def main(argv=None):
+    args = arguments(__doc__, "build/char", argv)
     start = time.monotonic()
     work = Path(args.work)
     (work / "summary.json").unlink(missing_ok=True)
     try:
-        if "PDK_ROOT" not in os.environ:
-            raise CharError("PDK_ROOT is not set")
-        if shutil.which("ngspice") is None:
-            raise CharError("ngspice is not on PATH")
+        check_tools()
         cells = static_cells()
         data, found = settings(), corners()
         jobs = {}

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Characterise the power-clocked cells on the netlists of signoff extract and write their Liberty files."""
 
-import argparse
 import itertools
 import json
 import math
 import os
-import shutil
 import sys
 import time
 import tomllib
@@ -396,22 +394,12 @@ def write_liberty(path, corner, cells, results, lef_folder, data):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
-    parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the areas")
-    parser.add_argument("--work", default="build/char_pc", help="run folders, one per cell and corner")
-    parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    args = parser.parse_args(argv)
-
+    args = characterise.arguments(__doc__, "build/char_pc", argv)
     start = time.monotonic()
     work = Path(args.work)
     (work / "summary.json").unlink(missing_ok=True)
     try:
-        if "PDK_ROOT" not in os.environ:
-            raise CharError("PDK_ROOT is not set")
-        if shutil.which("ngspice") is None:
-            raise CharError("ngspice is not on PATH")
+        characterise.check_tools()
         cells, found = power_clocked_cells(), characterise.corners()
         data = settings(corners=found)
         jobs = {}

@@ -44,21 +44,14 @@ def arcs(text):
     return found
 
 
+@pytest.mark.parametrize("enabled", [True, False])
 @pytest.mark.parametrize("corner", CORNERS)
-def test_clear_arcs_of_both_outputs_with_the_switch(tmp_path, corner):
-    found = arcs(edges(tmp_path, corner, enabled=True))
+def test_clear_arcs_of_both_outputs_only_with_the_switch(tmp_path, corner, enabled):
+    found = arcs(edges(tmp_path, corner, enabled))
     for stage in STAGES:
         for output in ("Y", "Y_N"):
-            assert found[stage, output, "Reg Set/Clr"] == ("v -> v", False), (stage, output)
+            assert found[stage, output, "Reg Set/Clr"] == ("v -> v", not enabled), (stage, output)
             assert found[stage, output, "Reg Clk to Q"] == ("^ -> ^", False), (stage, output)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_clear_arcs_are_dropped_without_the_switch(tmp_path, corner):
-    found = arcs(edges(tmp_path, corner, enabled=False))
-    for stage in STAGES:
-        for output in ("Y", "Y_N"):
-            assert found[stage, output, "Reg Set/Clr"] == ("v -> v", True), (stage, output)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the power-clocked files hold no setup or hold yet "
