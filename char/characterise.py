@@ -395,17 +395,22 @@ def main(argv=None):
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 
+    finish(summary, found, cells, work, start, args.jobs, "char")
+    return 0
+
+
+def finish(summary, found, cells, work, start, jobs, step):
+    """Print each run's time and the step's, and keep the summary."""
     for corner in found:
         by_cell = summary["corners"][corner.name]["cells"]
         for cell in cells:
             result = by_cell[cell.name]
             if result["points"]:
-                print(f"time char {cell.name} {corner.name}: {result['seconds']:.1f} s for {result['points']} points, "
+                print(f"time {step} {cell.name} {corner.name}: {result['seconds']:.1f} s for {result['points']} points, "
                       f"{result['seconds'] / result['points']:.3f} s a point")
     summary["seconds"] = time.monotonic() - start
     (work / "summary.json").write_text(json.dumps(summary, indent=1))
-    print(f"time char: {summary['seconds']:.1f} s with {args.jobs} ngspice runs at once")
-    return 0
+    print(f"time {step}: {summary['seconds']:.1f} s with {jobs} ngspice runs at once")
 
 
 if __name__ == "__main__":

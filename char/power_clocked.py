@@ -423,14 +423,7 @@ def main(argv=None):
         print(f"power_clocked: {error}", file=sys.stderr)
         return 1
 
-    for corner in found:
-        for cell in cells:
-            result = summary["corners"][corner.name]["cells"][cell.name]
-            print(f"time char_pc {cell.name} {corner.name}: {result['seconds']:.1f} s for {result['points']} points, "
-                  f"{result['seconds'] / result['points']:.3f} s a point")
-    summary["seconds"] = time.monotonic() - start
-    (work / "summary.json").write_text(json.dumps(summary, indent=1))
-    print(f"time char_pc: {summary['seconds']:.1f} s with {args.jobs} ngspice runs at once")
+    characterise.finish(summary, found, cells, work, start, args.jobs, "char_pc")
     return 0
 
 
