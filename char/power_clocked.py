@@ -26,6 +26,8 @@ KINDS = ("pfal",)
 OUTPUTS = ("Y", "Y_N")
 NODES = {"Y": "y", "Y_N": "yn"}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# timing type of each constraint group and the edge of the data rail that it holds
+CONSTRAINTS = (("setup_rising", "rise_constraint"), ("hold_rising", "fall_constraint"), ("hold_falling", "rise_constraint"))
 # ngspice substitutes $&stop with six digits, so every run goes a little past its last window
 STOP_MARGIN = 0.02
 
@@ -106,11 +108,43 @@ def settings(path=SETTINGS, corners=None, margin=None):
             raise CharError(f"{path}: {given['slew_lower_pct']}% of {corner.vdd} V at {corner.name} is not above "
                             f"the highest 0 of {zero:.2f} V")
 
+    given = data["constraints"]
+    rails = given["rail_slew_ns"]
+    if len(rails) < 2 or rails[0] <= 0 or any(b <= a for a, b in zip(rails, rails[1:])):
+        raise CharError(f"{path}: constraints.rail_slew_ns must be positive and increasing")
+    if given["check_pc_slew_ns"] not in slews or given["check_rail_slew_ns"] not in rails:
+        raise CharError(f"{path}: the constraints' check point is not an index point")
+    if not 0 <= given["setup_margin_share"] < 1:
+        raise CharError(f"{path}: constraints.setup_margin_share lies in [0, 1)")
+
     bench = data["bench"]
     if not 0 < bench["data_edge_share"] < 0.5 or bench["steps_per_quarter"] < 10:
         raise CharError(f"{path}: bench.data_edge_share lies in (0, 0.5) and bench.steps_per_quarter is at least 10")
     data["shares"], data["highest_zero"] = shares, zero
     return data
+
+
+def constraint_tables(data):
+    """Setup and hold of every data rail against PC, in ns, with PC's transition down the rows and the rail's across.
+
+    Each full ramp lasts its transition over the span of the slew thresholds, and every value runs between the
+    delay-threshold crossings. A rising rail must be complete as PC starts to rise, so it crosses the delay
+    threshold d of PC's ramp plus 1 - d of its own ahead of PC. That setup is raised, where it has to be, to the
+    least setup found by bisection plus the margin, both scaled to PC's ramp from the check point. A falling
+    rail may leave its full level once PC has peaked, 1 - d of both ramps after PC's crossing. A rising rail may
+    leave 0 V only once PC has fallen, d of both ramps after PC's falling crossing.
+    """
+    shares, given = data["shares"], data["constraints"]
+    span, share = shares.upper - shares.lower, shares.delay
+    edge = (given["setup_edge_ns"] - (1 - share) * given["check_rail_slew_ns"] / span) / (given["check_pc_slew_ns"] / span)
+    found = {name: np.zeros((len(data["table"]["slew_ns"]), len(given["rail_slew_ns"]))) for name, _ in CONSTRAINTS}
+    for row, slew in enumerate(data["table"]["slew_ns"]):
+        for column, rail_slew in enumerate(given["rail_slew_ns"]):
+            clock, rail = slew / span, rail_slew / span
+            found["setup_rising"][row, column] = max(share * clock, (edge + given["setup_margin_share"]) * clock) + (1 - share) * rail
+            found["hold_rising"][row, column] = (1 - share) * (clock + rail)
+            found["hold_falling"][row, column] = share * (clock + rail)
+    return found
 
 
 def power_clocked_cells(table=functions.TABLE):
@@ -346,7 +380,7 @@ def when(cell, values, clock):
     return "&".join(("" if levels[pin] else "!") + pin for pin in cell.inputs)
 
 
-def liberty_cell(cell, result, lef, entry):
+def liberty_cell(cell, result, lef, entry, constraints=None):
     """What the Liberty template needs of one power-clocked cell, in the library's units."""
     tables = {name: np.array(values) for name, values in result["tables"].items()}
     row, column = result["slews"].index(entry["slew_ns"]), result["loads"].index(entry["load_pf"])
@@ -358,11 +392,13 @@ def liberty_cell(cell, result, lef, entry):
                 "rise_range": f"{number(rise.min() / PICO)}, {number(rise.max() / PICO)}",
                 "fall_range": f"{number(fall.min() / PICO)}, {number(fall.max() / PICO)}"}
 
+    checks = [{"type": kind, "table": table, "values": rows(constraints[kind], 1)} for kind, table in CONSTRAINTS] if constraints else []
     inputs = []
     for pin in cell.inputs:
         if pin == functions.CLOCK:
             continue
-        inputs.append({"name": pin, **capacitance(tables[f"{pin}_rise_capacitance"], tables[f"{pin}_fall_capacitance"])})
+        inputs.append({"name": pin, **capacitance(tables[f"{pin}_rise_capacitance"], tables[f"{pin}_fall_capacitance"]),
+                       "constraints": checks})
     outputs = [{"name": output, "function": "IQ" if output == "Y" else "IQN",
                 "tables": {name: rows(tables[f"{output}_{name}"], 1 / NANO) for name in TABLES}} for output in OUTPUTS]
     return {
@@ -381,14 +417,20 @@ def liberty_cell(cell, result, lef, entry):
 
 def write_liberty(path, corner, cells, results, lef_folder, data):
     slews, loads = data["table"]["slew_ns"], data["table"]["load_pf"]
+    rails, given = data["constraints"]["rail_slew_ns"], data["constraints"]
     shares = data["shares"]
+    constraints = constraint_tables(data)
     text = characterise.TEMPLATES.get_template("pc.lib.j2").render(
         library=path.stem, corner=corner, size=f"{len(slews)}x{len(loads)}",
         slews=", ".join(map(number, slews)), loads=", ".join(map(number, loads)),
+        constraint_size=f"{len(slews)}x{len(rails)}", rails=", ".join(map(number, rails)),
+        check={"pc": number(given["check_pc_slew_ns"]), "rail": number(given["check_rail_slew_ns"]),
+               "edge": number(given["setup_edge_ns"]), "margin": round(100 * given["setup_margin_share"])},
         first_slew=number(slews[0]), max_slew=number(slews[-1]), max_load=number(loads[-1]), entry=data["entry"],
         lower=round(100 * shares.lower), upper=round(100 * shares.upper), delay=round(100 * shares.delay),
         zero=f"{data['highest_zero']:.2f}", residual=f"{data['residual']['worst_v']:.3f}",
-        cells=[liberty_cell(cell, results[cell.name], Path(lef_folder) / f"{cell.name}.lef", data["entry"]) for cell in cells])
+        cells=[liberty_cell(cell, results[cell.name], Path(lef_folder) / f"{cell.name}.lef", data["entry"], constraints)
+               for cell in cells])
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 

@@ -69,8 +69,14 @@ Findings
        the four-phase discipline. Setup and hold come from our own benches,
        and block inputs change only while PC0 is low. R1 and R2 show that
        the latch model and the hold bound still need work.
-     - ``open``, step 2 (own setup and hold bench with a case 30% short) and
-       step 8 (block bench on input timing)
+     - The setup and hold bench (``char/benches/pfal_setup_hold_*.sp``,
+       rows ``pfal_*_works``) holds both PFAL cells at each bound at both
+       corners in ``signoff run``, and the power-clocked files carry
+       ``setup_rising``, ``hold_rising`` and ``hold_falling`` on every rail.
+       ``open``: 30% short of each bound the cells still work, because the
+       bounds of the four-phase discipline are far looser than the cells
+       need (rows ``pfal_*_short_disturbed`` missed), and step 8 for the
+       block bench on input timing
    * - DR4
      - Evaluation depends on the previous cycle. At ss with T = 1 ns and
        20 fF, a cycle with Y = 1 leaves 1.6 V, and the next cycle of
@@ -202,8 +208,12 @@ and the plan has no fix for it yet.
        fall, since a rising low input disturbs the outputs as in DR3. The
        run shows a fall at the peak only and does not look for the earliest
        safe point.
-     - Not built yet, step 2 (setup and hold bench and Liberty notes of
-       ``kahv_pfal_inv_1``, with the bound split as above)
+     - Covered. The hold is split by rail edge: ``hold_rising`` lets a
+       falling rail go once PC has peaked and ``hold_falling`` keeps a
+       rising rail until PC has finished falling. Both cells work at both
+       bounds at both corners (``signoff run``, bench
+       ``pfal_setup_hold_*``), and ``tests/test_88_sta.py`` finds both hold
+       checks at the second stage of a PC0 to PC1 chain in OpenSTA
    * - R3
      - The ring-tie deck reports a ring whose net has no VDD or VSS label,
        so a ptap ring tied to VDD passes.
@@ -262,14 +272,23 @@ added to every PFAL gate (K1 to K3).
        0.2 ns at the start of PC's fall, and the next stage flips in its
        hold.
      - A rising rail may rise only after PC has finished falling.
-     - ``open``, step 2 (setup and hold bench, met and 30% short)
+     - The rows ``pfal_*_c1_disturbed`` of the setup and hold bench show
+       the disturbance at both corners in ``signoff run``: a rail rising in
+       0.2 ns as PC starts to fall lifts a low output above the highest 0
+       (the AND2 through A_N and B_N, since its series pair lifts Y only to
+       1.24 V at typ)
    * - C2
      - A setup of "rail high before PC's threshold" evaluates the wrong
        value. A rail complete with PC at 70 to 72% of its rise leaves
        ``kahv_pfal_inv_1`` inverted at both corners.
      - The rail is complete before PC starts to rise, and the Liberty value
        comes from bisection on the extracted netlist after opposite data.
-     - ``open``, step 2 (setup bench)
+     - The rows ``pfal_*_c2_disturbed`` show the wrong value with the rail
+       complete at 70% of PC's rise at both corners, and the bisected edge
+       (0.83 to 1.77 ns at a 3 ns PC) lies well inside the bound. ``open``:
+       in OpenSTA the bound flags an ordinary four-phase pipeline, whose
+       rails complete one clock-to-output delay after the next PC starts to
+       rise (0.06 to 0.54 ns short at T = 10 ns, typ)
    * - C3
      - OpenSTA times no falling power-clocked output by default. Clear arcs
        are ignored unless ``sta::set_preset_clr_arcs_enabled 1``, and a
@@ -278,9 +297,9 @@ added to every PFAL gate (K1 to K3).
        script sets the switch.
      - ``tests/test_88_sta.py`` reads both files of each corner into
        OpenSTA with a PC0 to PC1 chain and finds the clear arcs of both
-       outputs with the switch and disabled without it. ``open``: the
-       falling-rail hold check waits for the setup and hold values (a
-       listed miss in that test), and step 3 for the block's scripts
+       outputs with the switch and disabled without it, and both hold
+       checks of the second stage. ``open``, step 3 for the block's
+       scripts
    * - C4
      - The residual grows as T shortens and the load grows (ss, 20 fF: 47%
        of the peak at 5 ns, 57% at 1.5 ns; 59% with 50 fF at 3 ns), so

@@ -54,8 +54,6 @@ def test_clear_arcs_of_both_outputs_only_with_the_switch(tmp_path, corner, enabl
             assert found[stage, output, "Reg Clk to Q"] == ("^ -> ^", False), (stage, output)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the power-clocked files hold no setup or hold yet "
-                   "(signoff/pending, karingdeck:usecase:setup_hold_bench)")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_hold_check_of_the_falling_rail_at_the_second_stage(tmp_path, corner):
     script = tmp_path / "checks.tcl"
@@ -64,4 +62,6 @@ def test_hold_check_of_the_falling_rail_at_the_second_stage(tmp_path, corner):
         f"read_verilog {CASES / 'pc_chain.v'}", "link_design pc_chain", "sta::set_preset_clr_arcs_enabled 1",
         "report_edges -to [get_pins u1/A]", ""]))
     done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, cwd=tmp_path)
-    assert re.search(r"PC -> A (Reg )?(Setup/Hold|hold)", done.stdout, re.I), done.stdout
+    holds = re.findall(r"^PC -> A hold\n\s+([\^v] -> [\^v])", done.stdout, re.M)
+    # the falling rail against PC rising, and the rising rail against PC falling
+    assert sorted(holds) == ["^ -> v", "v -> ^"], done.stdout

@@ -80,7 +80,7 @@ Each cell is an `ff (IQ, IQN)` clocked on PC, whose `next_state` is the function
 | Output rises with PC | `rising_edge` | `cell_rise`, `rise_transition` | PC rises with a valid pair |
 | Output falls with PC | `clear`, `positive_unate` | `cell_fall`, `fall_transition` | PC falls with the pair still held |
 
-A rising PC can only raise an output, so the rising-edge arcs have no fall tables. The falls are clear arcs because OpenSTA drops a preset arc with a fall table without a warning (Design review, C3). The energy per cycle goes into the `internal_power` of PC. Setup and hold of the data pins are left to the setup and hold bench.
+A rising PC can only raise an output, so the rising-edge arcs have no fall tables. The falls are clear arcs because OpenSTA drops a preset arc with a fall table without a warning (Design review, C3). The energy per cycle goes into the `internal_power` of PC. Every data rail also carries setup and hold against PC (section Setup and hold).
 
 ### Thresholds
 
@@ -155,7 +155,7 @@ The transitions lie within 0.6 ns of the PC transition everywhere (2.42 to 3.57 
 
 ### Sign-off and checks
 
-`signoff run signoff/kahv.toml --only logic,liberty,arcs` passes every delay, slew, capacitance and leakage item of both PFAL cells at both corners, and the logic check passes with the configured `legal`, `levels` and `vectors`. Sign-off takes PC's capacitance as charge over swing at its lightest load (1 fF), 9.2 to 10.9 fF, against 8.2 to 10.1 fF in the files, which leave the loads out. It does not compare PC's energy ('not simulated, since no allowed input sequence shows them: kahv_pfal_inv_1 energy/PC, kahv_pfal_and2_1 energy/PC'). The liberty check reports the setup and hold of the data pins as missing, because they will come from the setup and hold bench.
+`signoff run signoff/kahv.toml --only logic,liberty,arcs` passes every delay, slew, capacitance and leakage item of both PFAL cells at both corners, and the logic check passes with the configured `legal`, `levels` and `vectors`. Sign-off takes PC's capacitance as charge over swing at its lightest load (1 fF), 9.2 to 10.9 fF, against 8.2 to 10.1 fF in the files, which leave the loads out. It does not compare PC's energy ('not simulated, since no allowed input sequence shows them: kahv_pfal_inv_1 energy/PC, kahv_pfal_and2_1 energy/PC'). The liberty check finds no arc, setup or hold missing now that the files hold the constraints of section Setup and hold, and it asks for no `$setup` or `$hold` in the Verilog models.
 
 `tests/test_72_pc_char.py` checks the characteriser's own measurements. Made-up waveforms place each crossing just inside and just outside its window, including an output that peaks at 89.9% and at 90.1% and a low output just under and over the highest 0. The tests also take the worst over instances given in either order and feed garbled or missing ngspice output, which must fail. The stand-in in `tests/cases/pc_char/standin.spice` has closed-form answers:
 
@@ -168,6 +168,82 @@ The transitions lie within 0.6 ns of the PC transition everywhere (2.42 to 3.57 
 | Leakage | 100 GOhm on PC, 200 GOhm on VDD and 1 TOhm on each output | V²/R | 0.1% |
 
 On this 8-core machine `make lib` took 113 s for the power-clocked files, with 101 and 109 s for the two AND2 runs (2.4 and 2.6 s a point) and 28 s for each inverter run. Held to two cores (`taskset -c 0,1`), the step took 135 s.
+
+## Setup and hold
+
+A PFAL gate takes its value while PC rises, so its data rails must be settled before the rise and must not move again too early. We state this as three rules of the four-phase discipline, and the power-clocked files carry each of them on every data rail (A, A_N, B and B_N) as a constraint against PC. Both rails of a pair get the same constraints, because a falling A_N is as real a path as a falling A, and OpenSTA checks a rail only where its pin has the group.
+
+| `timing_type` | Table | Rail | Bound | Value between 75% crossings |
+|---|---|---|---|---|
+| `setup_rising` | `rise_constraint` | Rising | Complete before PC starts to rise | 0.75·T<sub>PC</sub> + 0.25·T<sub>rail</sub> |
+| `hold_rising` | `fall_constraint` | Falling | Leaves its full level only once PC has reached its peak | 0.25·T<sub>PC</sub> + 0.25·T<sub>rail</sub> |
+| `hold_falling` | `rise_constraint` | Rising | Leaves 0 V only once PC has finished falling | 0.75·T<sub>PC</sub> + 0.75·T<sub>rail</sub> |
+
+T is a full ramp, the 60 to 90% transition over 0.3. We read a rail as the straight ramp that its transition describes, which is how OpenSTA and sign-off's driver see it, so "complete" and "starts" are the ends of that ramp. For example, with PC at its fastest (3 ns, so T<sub>PC</sub> = 10 ns) and a rail that switches in 0.2 ns (0.06 ns), PC crosses 75% 7.5 ns after it starts to rise. A rail complete just as PC starts crosses 75% 0.05 ns earlier, which gives a setup of 7.55 ns. The two holds are 2.55 ns and 7.65 ns at the same point. A falling rail that comes from the previous stage's clear arc first leaves its level as that stage's PC starts to fall, which is when this stage's PC peaks, so `hold_rising` lets the ordinary four-phase return through (Design review, R2). Note that `hold_falling` is a check against the falling edge of PC on a rising-edge `ff`. OpenSTA and sign-off's liberty check both read it without a complaint.
+
+The setup is also compared with the cell's own edge. The setup bench bisects the least setup with which the cell still works, and the file takes the larger of the bound and that edge plus a margin of 10% of PC's full ramp. The edge is found at one point (3 ns, 0.06 ns rail) and scaled with PC's ramp to the other rows, which is sound because it stays the same share of the ramp. The AND2's edge is 17.2% of the ramp at 3 ns and at 15 ns, and the inverter's is 6 to 9% at both (section Results). The margin covers that spread, the bisection's resolution of 1.6% of the ramp and loads between the three that are bisected. With the worst edge of 1.769 ns (AND2, typical) the edge plus margin is 0.27 of PC's ramp against 0.75 for the bound, so every entry of the files is the bound. The edge, the point it was found at and the margin are settings in `char/power_clocked.toml` (`[constraints]`), and a [[spec]] row keeps each cell's edge at least the margin inside the Liberty value.
+
+`index_1` of the constraint tables is PC's transition, as in every other table of the files, and `index_2` is the rail's (0.06, 0.5, 3, 9 and 15 ns). The values are linear in both, so OpenSTA's interpolation is exact. Because the values grow with PC's transition, a timing script must give each power clock its transition (`set_clock_transition`). With an ideal clock of zero transition OpenSTA extrapolates the setup at 0.06 ns to 0.05 ns.
+
+### Bench
+
+Sign-off does not simulate constraints for cells with `vectors`, so the benches `pfal_setup_hold_inv` and `pfal_setup_hold_and2` of `signoff/kahv.toml` hold them on the extracted netlists at both corners. Their decks, `char/benches/pfal_setup_hold_inv.sp` and `char/benches/pfal_setup_hold_and2.sp`, hold the instances and include `char/benches/pfal_setup_hold.inc`, which has the sources and the whole `.control` sequence. Each cell and corner is one ngspice process with one thread, `.option seed=1` and a largest step of a hundredth of PC's quarter.
+
+PC is a trapezoid of four equal quarters that starts to rise at 0. The first cycle (0 to 4 quarters) carries the opposite data, so that every check follows a cycle that left the other output's residual behind (Design review, DR4). The measured cycle rises from 4 to 5 quarters, holds to 6, falls to 7 and waits to 8. Each instance reads its tested rail from a source of its own and the rail's partner from a shared source. The AND2's other pair is held at (1,0), so the tested rail alone decides the outputs, and the rail of A or B drives Y through the two series NMOS.
+
+| Cell | Tested rails | Loads on each output | Instances |
+|---|---|---|---|
+| `kahv_pfal_inv_1` | A, A_N | 1, 10 and 50 fF | 6 |
+| `kahv_pfal_and2_1` | A, A_N, B, B_N | 1, 10 and 50 fF | 12 |
+
+The `.control` loop makes 15 transients, and in each of them every instance does the same check:
+
+| Run | Check | Tested rail, relative to PC |
+|---|---|---|
+| 0 | `setup_rising` at the bound | Complete as PC starts to rise |
+| 1 | `setup_rising` 30% short | Crosses 75% at 0.7 of the setup before PC's 75% |
+| 2 | C2 | Complete with PC at 70% of its rise |
+| 3, 4 | `hold_rising` at the bound and 30% short | Falls, crossing 75% the hold after PC's 75% |
+| 5, 6 | `hold_falling` at the bound and 30% short | The next data rises, crossing 75% the hold after PC's falling 75% |
+| 7 | C1 | The next data rises in 0.2 ns as PC starts to fall |
+| 8 | Far end of the bisection | Complete as PC reaches its peak |
+| 9 to 14 | Bisection of the setup | Halfway between the least setup that worked and the greatest that failed, per instance |
+
+An instance works when, at the end of the hold, the output that its Verilog model makes 1 is above 90% of the PC peak (the lowest 1) and the other is at or below 1.32 V (the highest 0). In the `hold_falling` runs it must also keep its low output at or below the highest 0 from the end of the hold to the end of the wait, and its high output must be at or below the highest 0 from the end of the fall on, which is where the clear arc leaves it. Any other outcome is a disturbance. The bisection starts from run 0, which must work everywhere, and run 8, which must fail everywhere, and after six halvings the edge is known to 1/64 of PC's ramp (0.16 ns at the check point). If either end does not hold, or a transient stops short, the deck prints an error and no figures, so every row of the bench fails.
+
+| Figure (prefix `inv_` or `and2_`) | Meaning |
+|---|---|
+| `setup_rising_works`, `hold_rising_works`, `hold_falling_works` | 1 when every instance works at the bound |
+| `setup_rising_short_disturbed`, `hold_rising_short_disturbed`, `hold_falling_short_disturbed` | 1 when every instance is disturbed 30% short of the bound |
+| `c2_disturbed` | 1 when every instance with 10 fF is disturbed in run 2 |
+| `c1_disturbed` | 1 when every instance with 1 fF is disturbed in run 7, for the AND2 those of A_N and B_N |
+| `setup_rising_edge_ns` | The greatest least setup that worked, over the instances |
+| `setup_rising_ns`, `hold_rising_ns`, `hold_falling_ns` | The values checked, which are the files' entries at the check point |
+
+`python3 char/benches/run_setup_hold.py --netlists build/extracted` runs the same decks by hand (`--cell`, `--corner`, and `--pc-slew` and `--rail-slew` in ns for another point), and without `--netlists` it runs the schematics.
+
+### Results
+
+These are the figures of `signoff sim signoff/kahv.toml pfal_setup_hold_inv` and `signoff sim signoff/kahv.toml pfal_setup_hold_and2`:
+
+| Figure | Inverter, typ | Inverter, slow | AND2, typ | AND2, slow |
+|---|---|---|---|---|
+| Each `*_works` | 1 | 1 | 1 | 1 |
+| Each `*_short_disturbed` | 0 | 0 | 0 | 0 |
+| `c2_disturbed`, `c1_disturbed` | 1 | 1 | 1 | 1 |
+| `setup_rising_edge_ns` | 0.831 | 0.988 | 1.769 | 1.613 |
+
+Both cells meet every bound, and both review cases show. A rail complete with PC at 70% of its rise leaves the opposite value with 10 fF on every rail at both corners. The AND2's A and B, whose series pair is the slower network, do so at every load. The inverter's rails and the AND2's A_N and B_N also do so with 1 fF at the slow corner, but not at the typical one, and with 50 fF at neither, because the edge moves with the load (run 2 in each log). A rail rising in 0.2 ns as PC starts to fall lifts the low output to 2.02 to 2.05 V (typical) and 1.49 to 1.53 V (slow) at 1 fF, and the outputs swap during the fall. At the AND2's Y the same rail has to pass two NMOS in series, and it lifts Y to 1.24 V (typical) and 0.65 V (slow) only, which is below the highest 0 (run 7).
+
+No cell is disturbed 30% short of any bound, at either corner. The bounds are rules that keep a four-phase pipeline safe, and the cells have room to spare against each of them. Thirty percent short, a rising rail is complete with PC at 23% of its rise, while the bisection finds the cells still working with the rail complete at 58 to 67% of the rise. A falling rail 30% short leaves its level with PC at 92% of its rise, long after the latch has decided. A rising rail 30% short starts to rise with PC at 23% of its swing, below the highest 0, so it cannot lift an output past that level. The six rows of `signoff/kahv.toml` that ask for these disturbances therefore fail.
+
+At PC's slowest transition (`python3 char/benches/run_setup_hold.py --netlists build/extracted --pc-slew 15`) the setup edges are 3.175 and 3.956 ns for the inverter and 8.644 and 7.863 ns for the AND2 (typical and slow), the same shares of the 50 ns ramp as at 3 ns within 1.6%. C2 does not show with 10 fF there, which is why the review cases are taken at the fastest PC.
+
+`signoff sim` took 19 s for the inverter and 44 s for the AND2 on this 8-core machine, both corners at once, and 19 s and 38 s held to two cores (`taskset -c 0,1`).
+
+### Checks
+
+`tests/test_74_setup_hold.py` runs both decks on stand-ins (`tests/cases/setup_hold/standins.sp`) that read their pair at set strobe times. A stand-in takes its value at the setup strobe and keeps the old one when the pair is (0,0) there, loses half of its high output when the pair is (0,0) at the `hold_rising` strobe, and lifts its low output when the rail that drives it is high at the `hold_falling` strobe. The tests put each strobe 20 ps either side of where the bench places the tested rail's 50% crossing at the bound, so each bound is met just inside and missed just past, and a setup missed at the bound voids the run. They also set the high output just above and below 90% of the peak, the low, lifted and residual outputs just either side of 1.32 V, and a stand-in that takes even a rail complete at PC's peak, which must void the run. The bisected edge must land within one step above the stand-in's own. A run whose analysis fails, a missing cell and garbled or empty logs must give no figures. The same module checks that `char/power_clocked.py` writes the bound formulas, takes the bisected edge where it is larger, refuses a broken `[constraints]` table, and that both committed files hold the three groups on every data rail with the values that the bench checks at its point.
 
 ## Figures
 
