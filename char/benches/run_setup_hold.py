@@ -2,7 +2,6 @@
 """Run the PFAL setup and hold benches by hand on the schematics or the extracted netlists, at the corners of the specification."""
 
 import argparse
-import math
 import os
 import re
 import shutil
@@ -75,26 +74,10 @@ def netlist(cell, folder=None):
 
 def read_figures(text, cell):
     """Every figure of the cell printed exactly once as a finite number, each flag 0 or 1, in a log with no ngspice error."""
-    errors = [line.strip() for line in text.splitlines() if trapezoid.ERROR.search(line)]
-    if errors:
-        raise BenchError(f"ngspice: {errors[0]}")
-
-    printed = {}
-    for name, value in PRINTED.findall(text):
-        printed.setdefault(name, []).append(value)
-    figures = {}
-    for name in figures_of(cell):
-        values = printed.get(name, [])
-        if len(values) != 1:
-            raise BenchError(f"{name} is printed {len(values)} times")
-        try:
-            figures[name] = float(values[0])
-        except ValueError:
-            raise BenchError(f"{name} = {values[0]} is no number") from None
-        if not math.isfinite(figures[name]):
-            raise BenchError(f"{name} = {values[0]}")
-        if name.removeprefix(f"{cell}_") in FLAGS and figures[name] not in (0, 1):
-            raise BenchError(f"{name} = {values[0]} is neither 0 nor 1")
+    figures = trapezoid.read_figures(text, figures_of(cell))
+    for name, value in figures.items():
+        if name.removeprefix(f"{cell}_") in FLAGS and value not in (0, 1):
+            raise BenchError(f"{name} = {value:g} is neither 0 nor 1")
     return figures
 
 

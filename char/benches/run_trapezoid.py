@@ -91,7 +91,7 @@ def run(deck):
     return (folder / "ngspice.log").read_text(errors="replace")
 
 
-def read_figures(text):
+def read_figures(text, names=FIGURES):
     """Every figure printed exactly once as a finite number, in a log with no ngspice error."""
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if errors:
@@ -99,10 +99,10 @@ def read_figures(text):
 
     printed = {}
     for name, value in PRINTED.findall(text):
-        if name in FIGURES:
+        if name in names:
             printed.setdefault(name, []).append(value)
     figures = {}
-    for name in FIGURES:
+    for name in names:
         values = printed.get(name, [])
         if len(values) != 1:
             raise BenchError(f"{name} is printed {len(values)} times")
