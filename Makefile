@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+OPENROAD ?= openroad
 
 CELLS := kahv_inv_1 kahv_tap kahv_fill_1 kahv_pfal_inv_1 kahv_pfal_and2_1
 KIND_kahv_tap := tap
@@ -29,10 +30,10 @@ CHAR_PC := char/power_clocked.py char/power_clocked.toml char/characterise.py ch
 # step timing
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy clean
+.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy block block-qa clean
 .DELETE_ON_ERROR:
 
-all: cells lef lib verilog figures qa stdcell-qa
+all: cells lef lib verilog figures qa stdcell-qa block block-qa
 
 cells: $(GDS)
 
@@ -103,6 +104,26 @@ test:
 
 signoff: all
 	$(call timed,$(SIGNOFF) run signoff/kahv.toml,signoff)
+
+# central block, placed and routed on the committed views
+BLOCK_VIEWS := $(CELLS:%=lef/%.lef) lef/kahv_site.lef lib/kahv_typ_3p30V_25C.lib lib/kahv_pc_typ_3p30V_25C.lib
+
+block: build/block/central.gds
+
+build/block/central.odb build/block/central.def &: block/flow.tcl block/central.v $(BLOCK_VIEWS)
+	@mkdir -p build/block
+	$(call timed,$(OPENROAD) -exit block/flow.tcl > build/block/flow.log 2>&1; status=$$?; tail -n 3 build/block/flow.log; test $$status -eq 0,block)
+
+build/block/central.gds: build/block/central.def $(GDS) block/stream.py
+	$(PYTHON) block/stream.py --def $< --gds build/gds --out $@
+
+# QA decks on the routed block: any finding fails the build
+block-qa: build/qa/central/result.txt
+
+build/qa/central/result.txt: build/block/central.gds $(QA_DECKS)
+	@mkdir -p $(@D)
+	$(call timed,$(PYTHON) decks/run_qa.py --work $(@D) build/block/central.gds > $@.part; status=$$?; cat $@.part; test $$status -eq 0,block-qa)
+	@mv $@.part $@
 
 study:
 	$(PYTHON) char/study/run_study.py
