@@ -301,8 +301,8 @@ added to every PFAL gate (K1 to K3).
        checks of the second stage. ``block/sta.tcl`` times
        ``block/central.v`` on PC0 to PC3 with the switch, and
        ``tests/test_90_block_sta.py`` finds the clear arcs and the
-       falling-rail hold checks of every stage at both corners. ``open``,
-       step 3 for the block's OpenROAD flow
+       falling-rail hold checks of every stage at both corners. The
+       block's OpenROAD flow (``block/flow.tcl``) sets the switch too
    * - C4
      - The residual grows as T shortens and the load grows (ss, 20 fF: 47%
        of the peak at 5 ns, 57% at 1.5 ns; 59% with 50 fF at 3 ns), so
