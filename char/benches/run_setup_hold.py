@@ -111,13 +111,8 @@ def main():
     failed = False
     for (cell, name), job in done.items():
         wrapper, text, seconds = job.result()
-        print(f"{CELLS[cell]} at {name} ({seconds:.0f} s)")
-        try:
-            for figure, value in read_figures(text, cell).items():
-                print(f"  {figure:36s} {value:.4f}")
-        except BenchError as error:
-            failed = True
-            print(f"  FAILED: {error}; see {wrapper.parent / 'ngspice.log'}")
+        failed |= not trapezoid.show(f"{CELLS[cell]} at {name} ({seconds:.0f} s)",
+                                     lambda: read_figures(text, cell), wrapper.parent, width=36)
     return 1 if failed else 0
 
 

@@ -134,14 +134,20 @@ def main():
         deck = write_wrapper(args.work / name, known[name], cells, args.periods)
         start = time.monotonic()
         text = run(deck)
-        print(f"{name} ({time.monotonic() - start:.0f} s)")
-        try:
-            for figure, value in read_figures(text).items():
-                print(f"  {figure:28s} {value:.4f}")
-        except BenchError as error:
-            failed = True
-            print(f"  FAILED: {error}; see {deck.parent / 'ngspice.log'}")
+        failed |= not show(f"{name} ({time.monotonic() - start:.0f} s)", lambda: read_figures(text), deck.parent)
     return 1 if failed else 0
+
+
+def show(title, figures, folder, width=28):
+    """Print a run's figures under its title, or why it has none; True when it has them."""
+    print(title)
+    try:
+        for figure, value in figures().items():
+            print(f"  {figure:{width}s} {value:.4f}")
+    except BenchError as error:
+        print(f"  FAILED: {error}; see {folder / 'ngspice.log'}")
+        return False
+    return True
 
 
 if __name__ == "__main__":
