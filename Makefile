@@ -18,7 +18,8 @@ PC_LIB := $(CORNERS:%=build/lib/kahv_pc_%.lib)
 LIB := $(STATIC_LIB) $(PC_LIB)
 VERILOG := build/verilog/kahv.v
 LAYOUT_LIB := $(wildcard layout/*.py) rules/table.py rules/kahv_rules.csv
-QA_DECKS := decks/run_qa.py decks/guard_ring.drc decks/ring_ties.lvs decks/ring_supplies.csv rules/kahv_rules.csv
+QA_DECKS := decks/run_qa.py decks/guard_ring.drc decks/ring_ties.lvs decks/ring_supplies.csv decks/nets.rb \
+	decks/power_clock.lvs decks/power_clocks.csv decks/balance.py rules/kahv_rules.csv
 STDCELL_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 CHAR_LIB := char/characterise.py char/waveform.py char/functions.py char/static.toml \
 	char/templates/header.sp.j2 char/templates/static.sp.j2 char/templates/fo4.sp.j2 \
@@ -30,7 +31,7 @@ CHAR_PC := char/power_clocked.py char/power_clocked.toml char/characterise.py ch
 # step timing
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy block block-qa clean
+.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy pc-charge block block-qa clean
 .DELETE_ON_ERROR:
 
 all: cells lef lib verilog figures qa stdcell-qa block block-qa
@@ -117,12 +118,14 @@ build/block/central.odb build/block/central.def &: block/flow.tcl block/central.
 build/block/central.gds: build/block/central.def $(GDS) block/stream.py
 	$(PYTHON) block/stream.py --def $< --gds build/gds --out $@
 
-# QA decks on the routed block: any finding fails the build
+# QA decks on the routed block: any finding fails the build, except the balance of the block's own
+# output pair, which is listed (signoff/pending)
 block-qa: build/qa/central/result.txt
 
 build/qa/central/result.txt: build/block/central.gds $(QA_DECKS)
 	@mkdir -p $(@D)
-	$(call timed,$(PYTHON) decks/run_qa.py --work $(@D) build/block/central.gds > $@.part; status=$$?; cat $@.part; test $$status -eq 0,block-qa)
+	$(call timed,$(PYTHON) decks/run_qa.py --ungated balance --work $(@D) build/block/central.gds > $@.part; status=$$?; \
+		cat $@.part; test $$status -eq 0,block-qa)
 	@mv $@.part $@
 
 study:
@@ -131,6 +134,10 @@ study:
 # energy study of kahv_pfal_inv_1 against kahv_inv_1: sweep, estimates, cross-check and sizing
 energy: $(NETLISTS)
 	$(call timed,$(PYTHON) char/energy.py --netlists build/extracted --work build/energy,energy)
+
+# charge drawn from PC per data value, with and without the extracted wiring
+pc-charge: $(NETLISTS)
+	$(call timed,$(PYTHON) char/pc_charge.py,pc-charge)
 
 clean:
 	rm -rf build

@@ -7,33 +7,14 @@
 # the metal stack. A net's names are the labels found on it. The ground and supply names of each
 # ring type come from supplies (decks/ring_supplies.csv unless given).
 
-require 'csv'
-
 deck_dir = File.expand_path(File.dirname(__FILE__))
+load File.join(deck_dir, 'nets.rb')
+
 supplies_path = $supplies || File.join(deck_dir, 'ring_supplies.csv')
 $input || raise('no input layout: give -rd input=LIB.gds')
 File.file?($input) || raise("no layout at #{$input}")
 report_path = $report || File.basename($input, '.*') + '_ring_ties.lyrdb'
 counts_path = $counts || File.basename($input, '.*') + '_ring_ties.txt'
-
-# ring type to the names that tie it
-def read_supplies(path)
-  File.file?(path) || raise("no supply table at #{path}")
-  table = CSV.read(path)
-  table.first == %w[ring net] || raise("#{path}: header is #{table.first.inspect}")
-  names = { 'ptap' => [], 'ntap' => [] }
-  table.drop(1).each_with_index do |row, index|
-    where = "#{path} line #{index + 2}"
-    row.size == 2 || raise("#{where}: #{row.size} fields, not 2")
-    ring, net = row.map { |field| field.to_s.strip }
-    names.key?(ring) || raise("#{where}: ring type #{ring.inspect} is neither ptap nor ntap")
-    net.empty? && raise("#{where}: no net name")
-    names.values.flatten.include?(net) && raise("#{where}: #{net} is named twice")
-    names[ring] << net
-  end
-  names.each { |ring, nets| nets.empty? && raise("#{path} names no net for #{ring} rings") }
-  names
-end
 
 tie_names = read_supplies(supplies_path)
 other = { 'ptap' => 'ntap', 'ntap' => 'ptap' }
@@ -56,10 +37,6 @@ categories = {
   [name, category]
 end
 
-# kit layers: metal drawing and pin, and the label layer of each metal
-METALS = [[8, 'Metal1'], [10, 'Metal2'], [30, 'Metal3'], [50, 'Metal4'], [67, 'Metal5'],
-          [126, 'TopMetal1'], [134, 'TopMetal2']].freeze
-VIAS = [19, 29, 49, 66, 125, 133].freeze
 counts = []
 
 names.each do |name|
@@ -79,44 +56,19 @@ names.each do |name|
   rings.each { |ring, region| l2n.register(region, ring) }
 
   # contact and the metal stack
-  cont = shapes.(6, 0)
-  l2n.register(cont, 'Cont')
-  metals = METALS.map do |layer, metal|
-    region = shapes.(layer, 0) + shapes.(layer, 2)
-    l2n.register(region, metal)
-    region
-  end
-  vias = VIAS.each_with_index.map do |layer, index|
-    region = shapes.(layer, 0)
-    l2n.register(region, "via#{index + 1}")
-    region
-  end
-
-  (rings.values + [cont] + metals + vias).each { |region| l2n.connect(region) }
+  cont, metals, = metal_stack(l2n, shapes)
+  rings.each_value { |region| l2n.connect(region) }
   rings.each_value { |region| l2n.connect(region, cont) }
-  l2n.connect(cont, metals[0])
-  vias.each_with_index do |via, index|
-    l2n.connect(metals[index], via)
-    l2n.connect(via, metals[index + 1])
-  end
   l2n.extract_netlist
 
-  # the names on each net, from every label that lands on metal
-  labels = Hash.new { |hash, key| hash[key] = [] }
-  METALS.each_with_index do |(layer, _), index|
-    top.begin_shapes_rec(library.layer(layer, 25)).each do |found|
-      found.shape.is_text? || next
-      at = found.trans * found.shape.text.trans.disp
-      net = l2n.probe_net(metals[index], RBA::Point.new(at.x, at.y))
-      net && labels[net.cluster_id] << found.shape.text.string
-    end
-  end
+  # the names on each net
+  labels = labels_by_net(l2n, library, top, metals)
 
   cell = report.create_cell(name)
   checked = 0
   circuit = l2n.netlist.circuit_by_name(name)
   (circuit ? circuit.each_net.to_a : []).each do |net|
-    on_net = labels[net.cluster_id].uniq
+    on_net = labels[net.cluster_id].map(&:first).uniq
     rings.each do |ring, region|
       pieces = l2n.shapes_of_net(net, region, true).merged
       pieces.is_empty? && next

@@ -2,11 +2,14 @@
 """Runs the QA decks in batch on a library GDS and prints what they found.
 
 Exit status: 0 clean, 1 findings, 2 could not run. With --listed the findings are listed and not
-gated: 0 when the decks found something, 2 when they found nothing or could not run.
+gated: 0 when the decks found something, 2 when they found nothing or could not run. A deck named
+with --ungated has its findings listed while the others stay gated.
 """
 
 import argparse
+import csv
 import hashlib
+import os
 import re
 import shutil
 import subprocess
@@ -19,11 +22,13 @@ import klayout.rdb as rdb
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from decks import balance  # noqa: E402
 from layout.template import LAYERS  # noqa: E402
 from rules import table  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
 SUPPLIES = DECKS / "ring_supplies.csv"
+CLOCKS = DECKS / "power_clocks.csv"
 
 
 @dataclass(frozen=True)
@@ -37,10 +42,15 @@ class Deck:
 GUARD_RING = Deck("guard_ring", "guard_ring.drc", ("rings", "gates", "pairs"),
                   ("open_ring", "gate_gap", "diffusion_gap", "no_thick_oxide"))
 RING_TIES = Deck("ring_ties", "ring_ties.lvs", ("rings", "checked"), ("not_tied", "wrong_supply"))
-ALL = (GUARD_RING, RING_TIES)
+POWER_CLOCK = Deck("power_clock", "power_clock.lvs", ("labels", "nets"), ("to_supply", "to_rail", "to_clock"))
+BALANCE = Deck("balance", "balance.py", ("dual",), ("unbalanced",))
+ALL = (GUARD_RING, RING_TIES, POWER_CLOCK, BALANCE)
 
 # what each count is called in the summary
-COUNT_WORDS = {"rings": "rings", "gates": "gates", "pairs": "diffusion pairs", "checked": "rings on nets"}
+COUNT_WORDS = {"rings": "rings", "gates": "gates", "pairs": "diffusion pairs", "checked": "rings on nets",
+               "labels": "power-clock labels", "nets": "power-clock nets", "dual": "dual-rail pairs"}
+# the census entry that tells whether a deck had anything to check in a library
+APPLIES = {"power_clock": ("clock_labels", "power-clock label"), "balance": ("dual_pairs", "dual-rail pair")}
 
 
 class CouldNotRun(Exception):
@@ -72,6 +82,15 @@ class Result:
     cells: list
     counts: dict
     findings: list
+    held: dict = None
+    figures: list = None
+
+    def applies(self, deck):
+        """False for a deck whose kind of net no cell of the library holds."""
+        if deck.name not in APPLIES or self.held is None:
+            return True
+        key = APPLIES[deck.name][0]
+        return any(held[key] for held in self.held.values())
 
     def for_cell(self, cell, rule=None):
         return [f for f in self.findings if f.cell == cell and rule in (None, f.rule)]
@@ -100,8 +119,12 @@ def library(gds_files, work):
     return target
 
 
-def census(gds):
+def census(gds, clocks=CLOCKS):
     """{cell: what the layout holds} for every top cell, found here without the decks."""
+    try:
+        clock_names = set(balance.clock_names(clocks))
+    except balance.CouldNotRun as error:
+        raise CouldNotRun(str(error)) from None
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -115,17 +138,30 @@ def census(gds):
         activ, gatpoly, psd, nwell = (region(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
         nactiv, pactiv = activ - psd, activ & psd
         shapes = any(not top.begin_shapes_rec(index).at_end() for index in layout.layer_indexes())
+        texts = []
+        for index in layout.layer_indexes():
+            found_texts = top.begin_shapes_rec(index)
+            while not found_texts.at_end():
+                if found_texts.shape().is_text():
+                    texts.append(found_texts.shape().text_string)
+                found_texts.next()
         found[top.name] = {
             "shapes": shapes,
+            "texts": len(texts),
             "gates": not (gatpoly & activ).is_empty(),
             "rings": not (((pactiv - nwell) - gatpoly) + ((nactiv & nwell) - gatpoly)).is_empty(),
             "pairs": not nactiv.is_empty() and not pactiv.is_empty(),
+            "clock_labels": sum(text in clock_names for text in texts),
+            "dual_pairs": len(balance.pairs_of(balance.labels(top, layout))),
         }
     if not found:
         raise CouldNotRun(f"{gds} holds no cell: an empty layout")
     empty = sorted(name for name, held in found.items() if not held["shapes"])
     if empty:
         raise CouldNotRun(f"{gds}: cell {', '.join(empty)} holds no shape: an empty layout")
+    unlabelled = sorted(name for name, held in found.items() if not held["texts"])
+    if unlabelled:
+        raise CouldNotRun(f"{gds}: cell {', '.join(unlabelled)} carries no label, so none of its nets has a name")
     return found
 
 
@@ -138,18 +174,25 @@ def klayout():
     return program
 
 
-def launch(deck, gds, work, rules, supplies, decks):
-    """Start one batch KLayout run of a deck; its outputs are removed first so none is stale."""
+def launch(deck, gds, work, rules, supplies, clocks, decks):
+    """Start one batch run of a deck; its outputs are removed first so none is stale."""
     script = Path(decks) / deck.script
     if not script.is_file():
         raise CouldNotRun(f"no deck at {script}")
-    report, counts, log = (Path(work) / f"{deck.name}{suffix}" for suffix in (".lyrdb", ".txt", ".out"))
-    for path in (report, counts, log):
+    report, counts, figures, log = (Path(work) / f"{deck.name}{suffix}" for suffix in (".lyrdb", ".txt", ".csv", ".out"))
+    for path in (report, counts, figures, log):
         path.unlink(missing_ok=True)
-    command = [klayout(), "-b", "-r", str(script), "-rd", f"input={gds}", "-rd", f"report={report}",
-               "-rd", f"counts={counts}", "-rd", f"rules={rules}", "-rd", f"supplies={supplies}"]
+    if script.suffix == ".py":
+        command = [sys.executable, str(script), "--input", str(gds), "--work", str(work), "--rules", str(rules),
+                   "--clocks", str(clocks), "--report", str(report), "--counts", str(counts), "--figures", str(figures)]
+    else:
+        command = [klayout(), "-b", "-r", str(script), "-rd", f"input={gds}", "-rd", f"report={report}",
+                   "-rd", f"counts={counts}", "-rd", f"rules={rules}", "-rd", f"supplies={supplies}",
+                   "-rd", f"clocks={clocks}"]
+    # a deck folder given from elsewhere still imports the project's rule table
+    env = {**os.environ, "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
     handle = log.open("w")
-    return subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT), handle, (report, counts, log)
+    return subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT, env=env), handle, (report, counts, log)
 
 
 def finish(deck, process, handle, outputs, cells):
@@ -158,7 +201,7 @@ def finish(deck, process, handle, outputs, cells):
     report, counts, log = outputs
     if status:
         said = log.read_text(errors="replace").strip().splitlines()
-        errors = [line for line in said if line.startswith("ERROR")]
+        errors = [line for line in said if line.startswith(("ERROR", "balance could not run"))]
         raise CouldNotRun(f"{deck.name} exited with {status}: {errors[0] if errors else ' | '.join(said[-3:])}")
     for path in (report, counts):
         if not path.is_file():
@@ -223,6 +266,25 @@ def read_report(deck, path, cells):
     return findings
 
 
+def read_figures(path):
+    """Every pair's row from balance.py's figures file, in its order (the worst first)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CouldNotRun(f"balance wrote no {path.name}")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    numbers = ("first_ff", "second_ff", "difference_ff", "difference_pct", "allowed_ff")
+    figures = []
+    for number, row in enumerate(rows, start=2):
+        try:
+            figures.append({**row, **{key: float(row[key]) for key in numbers}, "finding": int(row["finding"])})
+            if row["kind"] not in ("output", "input") or None in row:
+                raise ValueError
+        except (KeyError, TypeError, ValueError):
+            raise CouldNotRun(f"balance figures line {number} is not understood: {row}") from None
+    return figures
+
+
 def unchecked(deck, counts, held):
     """Cells where the deck counted none of something the layout holds (a deck that checks nothing)."""
     missing = []
@@ -232,14 +294,22 @@ def unchecked(deck, counts, held):
                 missing.append(f"{cell} has {COUNT_WORDS[key]} but {deck.name} checked none")
         if deck is RING_TIES and numbers["checked"] != numbers["rings"]:
             missing.append(f"{cell}: {deck.name} found {numbers['rings']} rings but {numbers['checked']} on nets")
+        if deck is POWER_CLOCK and numbers["labels"] != held[cell]["clock_labels"]:
+            missing.append(f"{cell} has {held[cell]['clock_labels']} power-clock labels but {deck.name} found "
+                           f"{numbers['labels']} on nets")
+        if deck is POWER_CLOCK and held[cell]["clock_labels"] and numbers["nets"] == 0:
+            missing.append(f"{cell} has power-clock labels but {deck.name} checked no net")
+        if deck is BALANCE and numbers["dual"] != held[cell]["dual_pairs"]:
+            missing.append(f"{cell} has {held[cell]['dual_pairs']} dual-rail pairs but {deck.name} checked "
+                           f"{numbers['dual']}")
     return missing
 
 
-def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS):
-    """Every deck on one library in one KLayout run each; raises CouldNotRun."""
+def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS, clocks=CLOCKS):
+    """Every deck on one library in one run each; raises CouldNotRun."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    for path, what in ((rules, "rule table"), (supplies, "supply table")):
+    for path, what in ((rules, "rule table"), (supplies, "supply table"), (clocks, "power-clock table")):
         if not Path(path).is_file():
             raise CouldNotRun(f"no {what} at {path}")
     try:
@@ -247,12 +317,12 @@ def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS):
     except table.RuleError as error:
         raise CouldNotRun(f"rule table: {error}") from None
     gds = library([str(path) for path in gds_files], work)
-    held = census(gds)
+    held = census(gds, clocks)
     cells = sorted(held)
 
-    # both decks at once, each a KLayout of its own
-    started = [(deck, *launch(deck, gds.resolve(), work.resolve(), Path(rules).resolve(), Path(supplies).resolve(), decks))
-               for deck in ALL]
+    # every deck at once, each a process of its own
+    paths = (gds.resolve(), work.resolve(), Path(rules).resolve(), Path(supplies).resolve(), Path(clocks).resolve())
+    started = [(deck, *launch(deck, *paths, decks)) for deck in ALL]
     counts, findings, failures = {}, [], []
     for deck, process, handle, outputs in started:
         try:
@@ -266,7 +336,10 @@ def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS):
         raise CouldNotRun("; ".join(missing))
     rules_in_order = [rule for deck in ALL for rule in deck.rules]
     findings.sort(key=lambda finding: finding.order(rules_in_order))
-    return Result(cells, counts, findings)
+    figures = read_figures(work / f"{BALANCE.name}.csv")
+    if sum(row["finding"] for row in figures) != sum(f.deck == BALANCE.name for f in findings):
+        raise CouldNotRun("balance figures and markers disagree on the findings")
+    return Result(cells, counts, findings, held, figures)
 
 
 # Reports
@@ -274,6 +347,9 @@ def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS):
 def summary(result):
     lines = []
     for deck in ALL:
+        if not result.applies(deck):
+            lines.append(f"{deck.name}: {len(result.cells)} cells, no {APPLIES[deck.name][1]} in any; not applicable")
+            continue
         totals = {key: sum(numbers[key] for numbers in result.counts[deck.name].values()) for key in deck.counts}
         found = [f for f in result.findings if f.deck == deck.name]
         checked = ", ".join(f"{totals[key]} {COUNT_WORDS[key]}" for key in deck.counts)
@@ -281,18 +357,26 @@ def summary(result):
     return lines
 
 
+def figure_line(row):
+    larger = row["first"] if row["first_ff"] >= row["second_ff"] else row["second"]
+    return (f"figure balance {row['cell']} {row['kind']} {row['first']}/{row['second']} {row['first_ff']:.3f} fF "
+            f"{row['second_ff']:.3f} fF: {row['difference_pct']:.2f}% more on {larger}, "
+            f"allowed {row['allowed_ff']:.3f} fF")
+
+
 def markdown(result, gds, title):
     """The findings per rule with a count per cell, for a library whose findings are listed and not gated."""
     digest = hashlib.sha256(Path(gds).read_bytes()).hexdigest()[:16]
     version = subprocess.run([klayout(), "-v"], capture_output=True, text=True).stdout.strip()
+    magic = subprocess.run([shutil.which("magic") or "magic", "--version"], capture_output=True, text=True).stdout.strip()
     lines = [
         f"# QA findings on {title}",
         "",
-        f"Generated by decks/run_qa.py ({version}) from `{Path(gds).name}` (sha256 {digest}...); "
-        "rerun it rather than edit this file.",
+        f"Generated by decks/run_qa.py ({version}, Magic {magic}) from `{Path(gds).name}` (sha256 {digest}...) "
+        "in `make stdcell-qa`; rerun it rather than edit this file.",
         "",
         "These findings are listed and not gated. A ring here is any tie diffusion, closed or not: "
-        "P+ Activ outside NWell or N+ Activ inside it.",
+        "P+ Activ outside NWell or N+ Activ inside it. A dual-rail pair is any two labels X and X_N of a cell.",
         "",
         "| Deck | Checked |",
         "|---|---|",
@@ -302,6 +386,9 @@ def markdown(result, gds, title):
         lines.append(f"| {deck} | {checked} |")
     for deck in ALL:
         for rule in deck.rules:
+            if not result.applies(deck):
+                lines += ["", f"## {rule} ({deck.name})", "", f"Not applicable: no {APPLIES[deck.name][1]} in any cell."]
+                continue
             per_cell = {}
             for finding in result.findings:
                 if finding.rule == rule:
@@ -313,6 +400,14 @@ def markdown(result, gds, title):
             lines += [f"{sum(per_cell.values())} findings in {len(per_cell)} of {len(result.cells)} cells.", "",
                       "| Cell | Findings |", "|---|---|"]
             lines += [f"| {cell} | {count} |" for cell, count in sorted(per_cell.items())]
+    if result.figures:
+        lines += ["", "## Balance figures", "", "Every dual-rail pair, the worst first. Input pairs (both nets on MOS gates "
+                  "only) are listed without a limit.", "",
+                  "| Cell | Kind | Pair | C first (fF) | C second (fF) | Difference | Allowed (fF) |",
+                  "|---|---|---|---|---|---|---|"]
+        lines += [f"| {row['cell']} | {row['kind']} | {row['first']}/{row['second']} | {row['first_ff']:.3f} | "
+                  f"{row['second_ff']:.3f} | {row['difference_pct']:.2f}% | "
+                  f"{row['allowed_ff']:.3f}{' (finding)' if row['finding'] else ''} |" for row in result.figures]
     return "\n".join(lines) + "\n"
 
 
@@ -322,23 +417,28 @@ def main(argv=None):
     parser.add_argument("--work", required=True, help="run folder for the merged library, marker databases and logs")
     parser.add_argument("--rules", default=str(table.TABLE))
     parser.add_argument("--supplies", default=str(SUPPLIES), help="ring type to net names table")
+    parser.add_argument("--clocks", default=str(CLOCKS), help="power-clock names table")
     parser.add_argument("--decks", default=str(DECKS), help="folder of the deck scripts")
     parser.add_argument("--markdown", help="write the findings per rule and cell to this file")
     parser.add_argument("--title", default="the library", help="library name for --markdown")
     parser.add_argument("--listed", action="store_true",
                         help="for a library without guard rings: findings are expected, and none is a failure")
+    parser.add_argument("--ungated", action="append", default=[], choices=[deck.name for deck in ALL],
+                        help="list this deck's findings without failing on them")
     args = parser.parse_args(argv)
 
     try:
-        result = run(args.gds, args.work, args.rules, args.supplies, args.decks)
+        result = run(args.gds, args.work, args.rules, args.supplies, args.decks, args.clocks)
     except CouldNotRun as error:
         print(f"QA could not run: {error}")
         return 2
     for finding in result.findings:
         print(finding.line())
+    for row in result.figures or []:
+        print(figure_line(row))
     for line in summary(result):
         print(line)
-    print(f"markers in {Path(args.work) / 'guard_ring.lyrdb'} and {Path(args.work) / 'ring_ties.lyrdb'}")
+    print("markers in " + ", ".join(str(Path(args.work) / f"{deck.name}.lyrdb") for deck in ALL))
     if args.listed and not result.findings:
         print("QA could not run: it found nothing on a library whose findings are expected")
         return 2
@@ -349,10 +449,14 @@ def main(argv=None):
     if args.listed:
         print(f"QA listed {len(result.findings)} findings")
         return 0
-    if result.findings:
-        print(f"QA found {len(result.findings)} findings")
+    listed = [f for f in result.findings if f.deck in args.ungated]
+    if listed:
+        print(f"QA listed {len(listed)} findings of {', '.join(sorted(set(args.ungated)))}, not gated")
+    if gated := [f for f in result.findings if f.deck not in args.ungated]:
+        print(f"QA found {len(gated)} findings")
         return 1
-    print("QA clean")
+    idle = [f"{deck.name} (no {APPLIES[deck.name][1]})" for deck in ALL if not result.applies(deck)]
+    print("QA clean" + (f"; not applicable: {', '.join(idle)}" if idle else ""))
     return 0
 
 

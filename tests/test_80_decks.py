@@ -127,6 +127,11 @@ def test_ring_ties(cases, cell, rule):
     assert rules_found(cases, cell) == [rule]
 
 
+def test_a_subcell_label_is_placed_through_its_instance(cases):
+    assert rules_found(cases, "tie_in_subcell") == []
+    assert cases.counts["ring_ties"]["tie_in_subcell"] == {"rings": 1, "checked": 1}
+
+
 def test_supply_names_come_from_the_table(variant):
     assert rules_found(variant, "tie_ptap_iovss") == []
     assert rules_found(variant, "tie_ntap_iovdd") == []
@@ -232,7 +237,8 @@ def test_rings_off_every_net_cannot_pass():
 
 @pytest.mark.parametrize("found,listed,status", [(0, True, 2), (1, True, 0), (0, False, 0), (1, False, 1)])
 def test_exit_status_with_and_without_listed(monkeypatch, tmp_path, found, listed, status):
-    counts = {"guard_ring": {"cell": {"rings": 2, "gates": 2, "pairs": 4}}, "ring_ties": {"cell": {"rings": 2, "checked": 2}}}
+    counts = {"guard_ring": {"cell": {"rings": 2, "gates": 2, "pairs": 4}}, "ring_ties": {"cell": {"rings": 2, "checked": 2}},
+              "power_clock": {"cell": {"labels": 1, "nets": 1}}, "balance": {"cell": {"dual": 1}}}
     findings = [Finding("guard_ring", "cell", "open_ring", 0, 0)] * found
     monkeypatch.setattr(run_qa, "run", lambda *args: Result(["cell"], counts, findings))
     assert run_qa.main(["--listed"] * listed + ["--work", str(tmp_path), "lib.gds"]) == status
@@ -244,7 +250,9 @@ def test_listing_counts_findings_per_rule_and_cell(tmp_path):
     findings = [Finding("guard_ring", "b", "open_ring", 0, 0), Finding("guard_ring", "a", "open_ring", 1, 0),
                 Finding("guard_ring", "b", "open_ring", 2, 0)]
     counts = {"guard_ring": {name: {"rings": 1, "gates": 1, "pairs": 1} for name in "abc"},
-              "ring_ties": {name: {"rings": 1, "checked": 1} for name in "abc"}}
+              "ring_ties": {name: {"rings": 1, "checked": 1} for name in "abc"},
+              "power_clock": {name: {"labels": 0, "nets": 0} for name in "abc"},
+              "balance": {name: {"dual": 0} for name in "abc"}}
     text = run_qa.markdown(Result(["a", "b", "c"], counts, findings), gds, "lib")
     section = text.split("## open_ring (guard_ring)")[1].split("##")[0]
     assert "3 findings in 2 of 3 cells" in section
@@ -261,8 +269,11 @@ def test_the_decks_read_the_kit_layers_the_template_draws():
     names = {"activ": "Activ", "gatpoly": "GatPoly", "psd": "pSD", "nwell": "NWell", "thick_oxide": "ThickGateOx",
              "cont": "Cont"}
     drc = layers_read(ROOT / "decks/guard_ring.drc", "src.input")
-    lvs = layers_read(ROOT / "decks/ring_ties.lvs", "shapes.")
+    ties = layers_read(ROOT / "decks/ring_ties.lvs", "shapes.")
+    clocks = layers_read(ROOT / "decks/power_clock.lvs", "shapes.")
+    stack = layers_read(ROOT / "decks/nets.rb", "shapes.")
     assert set(drc) == {"activ", "gatpoly", "psd", "nwell", "thick_oxide"}
-    assert set(lvs) == {"activ", "gatpoly", "psd", "nwell", "cont"}
-    for name, spec in {**drc, **lvs}.items():
+    assert set(ties) == set(clocks) == {"activ", "gatpoly", "psd", "nwell"}
+    assert set(stack) == {"cont"}
+    for name, spec in {**drc, **ties, **clocks, **stack}.items():
         assert spec == LAYERS[names[name]], name

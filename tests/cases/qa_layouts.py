@@ -165,7 +165,12 @@ def draw(path, rules=None):
     lib.tie(lib.cell("tie_ptap_vss"), "p", ["VSS"])
     lib.tie(lib.cell("tie_ntap_vdd"), "n", ["VDD"])
     lib.tie(lib.cell("tie_ptap_metal2_vss"), "p", ["VSS"], via_to_metal2=True)
-    lib.tie(lib.cell("tie_ptap_unlabelled"), "p", [])
+    # The ring's net has no name, but a strip elsewhere keeps the cell labelled, since the runner
+    # refuses a cell without any label.
+    unlabelled = lib.cell("tie_ptap_unlabelled")
+    lib.tie(unlabelled, "p", [])
+    lib.draw(unlabelled, "Metal1", db.Box(0, 2000, 1000, 2160))
+    lib.label(unlabelled, LAYERS["Metal1.label"], "A", 500, 2080)
     lib.tie(lib.cell("tie_ptap_signal"), "p", ["A"])
     lib.tie(lib.cell("tie_ptap_uncontacted"), "p", ["VSS"], contacted=False)
     lib.tie(lib.cell("tie_ptap_vdd"), "p", ["VDD"])
@@ -173,6 +178,11 @@ def draw(path, rules=None):
     lib.tie(lib.cell("tie_ptap_both"), "p", ["VSS", "VDD"])
     lib.tie(lib.cell("tie_ptap_iovss"), "p", ["iovss"])
     lib.tie(lib.cell("tie_ntap_iovdd"), "n", ["iovdd"])
+
+    # a tie whose only label sits in a subcell placed away from the origin and mirrored
+    master = lib.cell("tie_ptap_vss_master")
+    lib.tie(master, "p", ["VSS"])
+    lib.cell("tie_in_subcell").insert(db.CellInstArray(master.cell_index(), db.Trans(db.Trans.M0, 20000, 7000)))
 
     rows(lib)
 
