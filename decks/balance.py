@@ -138,13 +138,18 @@ def pairs_of(names):
     return found
 
 
-def census(gds):
-    """{cell: {"pairs": [(X, X_N)], "labels": {name: (x, y)}}} for every top cell."""
+def read_layout(gds):
     layout = db.Layout()
     try:
         layout.read(str(gds))
     except RuntimeError as error:
         raise CouldNotRun(f"{gds} is no readable layout: {error}") from None
+    return layout
+
+
+def census(gds):
+    """{cell: {"pairs": [(X, X_N)], "labels": {name: (x, y)}}} for every top cell."""
+    layout = read_layout(gds)
     found = {}
     for top in layout.top_cells():
         named = labels(top, layout)

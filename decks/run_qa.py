@@ -23,6 +23,7 @@ import klayout.rdb as rdb
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from decks import balance  # noqa: E402
+from decks.balance import CouldNotRun  # noqa: E402
 from layout.template import LAYERS  # noqa: E402
 from rules import table  # noqa: E402
 
@@ -51,10 +52,6 @@ COUNT_WORDS = {"rings": "rings", "gates": "gates", "pairs": "diffusion pairs", "
                "labels": "power-clock labels", "nets": "power-clock nets", "dual": "dual-rail pairs"}
 # the census entry that tells whether a deck had anything to check in a library
 APPLIES = {"power_clock": ("clock_labels", "power-clock label"), "balance": ("dual_pairs", "dual-rail pair")}
-
-
-class CouldNotRun(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -121,15 +118,8 @@ def library(gds_files, work):
 
 def census(gds, clocks=CLOCKS):
     """{cell: what the layout holds} for every top cell, found here without the decks."""
-    try:
-        clock_names = set(balance.clock_names(clocks))
-    except balance.CouldNotRun as error:
-        raise CouldNotRun(str(error)) from None
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CouldNotRun(f"{gds} is no readable layout: {error}") from None
+    clock_names = set(balance.clock_names(clocks))
+    layout = balance.read_layout(gds)
     found = {}
     for top in layout.top_cells():
         def region(name):

@@ -115,12 +115,13 @@ Findings
        has such shapes. The stdcell run fails on could-not-run and on zero
        findings. PC and PC0 to PC3 both match, and a block fault joins the
        PC0 strap to VDD.
-     - For the guard-ring and ring-tie decks, ``tests/test_80_decks.py``
-       in CI: a missing GDS, a garbled rule or supply table, an empty
-       layout, an unknown marker category and a deck patched to read the
+     - ``tests/test_80_decks.py`` and ``tests/test_82_clock_balance.py``
+       in CI: a missing GDS, a garbled rule, supply or power-clock table, an
+       empty layout, a cell without labels, a power-clock label beside its
+       strip, an unknown marker category and a deck patched to read the
        wrong Activ layer all exit 2, and ``make stdcell-qa`` fails when it
-       finds nothing. ``open``, step 5 for the power-clock deck (a renamed
-       net, and the block [[fault]])
+       finds nothing. The block cases match PC0 to PC3, and the
+       ``block_pc0_vdd`` [[fault]] is caught on the routed block.
    * - DR7
      - The CI budget does not close on 2 cores. The first plan added up to
        51 min on 8 cores, and on 2 cores characterisation takes about
@@ -151,7 +152,13 @@ Findings
 
 Not covered by this review are the balance tolerance against the unequal
 networks of an AND2, current density in the PC bar, Via2 and Metal3 straps,
-mismatch, and the block flow beyond reading it.
+mismatch, and the block flow beyond reading it. The balance of the AND2 was
+worked later with the balance deck and the charge drawn from PC per data value
+(QA decks, section Dual-rail balance). Its outputs agree to 0.24% in total
+wiring capacitance, but three points are open in ``signoff/pending`` for this
+review: the input pair B/B_N differs by 16.9%, Y_N's larger coupling to PC
+makes the wiring charge differ by 3.2% between data values, and the devices
+alone make it differ by 3.5 to 10.2%.
 
 Cases against the plan
 ----------------------

@@ -167,3 +167,13 @@ def test_comparison_catches_a_swapped_sign_and_a_factor_of_two(tmp_path, share, 
     assert (rising, falling) == ((0,), (1,))
     assert simulated == pytest.approx(share * hand) and by_hand == pytest.approx(hand)
     assert lines[-1].endswith(f"within 20%: {agrees}")
+
+
+def test_the_simulated_wiring_difference_agrees_with_the_hand_figure(live):
+    # the one point the figure is held at: the inverter at typ with no load, steady data
+    bench, text = live
+    capacitors = pc.wiring(extracted(INVERTER), INVERTER)
+    lines, [(rising, falling, simulated, by_hand)] = pc.comparison(bench, pc.read_results(bench, text), capacitors, 0.0)
+    assert (rising, falling) == ((0,), (1,))
+    assert by_hand == pytest.approx(0.1031, abs=0.002)
+    assert simulated == pytest.approx(by_hand, rel=0.2)

@@ -86,22 +86,13 @@ def power_clock_cases(lib):
         lib.strip(cell, "PC", 0, 150 + gap)
 
     # joins below the metal: through N+ diffusion to VSS, and through GatPoly to VDD
-    cell = lib.cell("pc_through_diffusion")
-    lib.draw(cell, "Activ", db.Box(0, 0, 2000, 300))
-    lib.contact(cell, 300, 150)
-    lib.contact(cell, 1700, 150)
-    lib.draw(cell, "Metal1", db.Box(200, 70, 400, 1000))
-    lib.draw(cell, "Metal1", db.Box(1600, 70, 1800, 1000))
-    lib.label(cell, "Metal1.label", "PC", 300, 900)
-    lib.label(cell, "Metal1.label", "VSS", 1700, 900)
-    cell = lib.cell("pc_through_poly")
-    lib.draw(cell, "GatPoly", db.Box(0, 0, 2000, 300))
-    lib.contact(cell, 300, 150)
-    lib.contact(cell, 1700, 150)
-    lib.draw(cell, "Metal1", db.Box(200, 70, 400, 1000))
-    lib.draw(cell, "Metal1", db.Box(1600, 70, 1800, 1000))
-    lib.label(cell, "Metal1.label", "PC", 300, 900)
-    lib.label(cell, "Metal1.label", "VDD", 1700, 900)
+    for name, layer, supply in (("pc_through_diffusion", "Activ", "VSS"), ("pc_through_poly", "GatPoly", "VDD")):
+        cell = lib.cell(name)
+        lib.draw(cell, layer, db.Box(0, 0, 2000, 300))
+        for x, text in ((300, "PC"), (1700, supply)):
+            lib.contact(cell, x, 150)
+            lib.draw(cell, "Metal1", db.Box(x - 100, 70, x + 100, 1000))
+            lib.label(cell, "Metal1.label", text, x, 900)
 
     # A block: Metal3 straps PC0 to PC3 and VDD. PC0 is bridged to PC1, PC2 touches VDD and PC3
     # lies one grid unit from it. A subcell's PC bar reaches PC3 through a Via2.

@@ -1,13 +1,15 @@
 # QA decks
 
-The QA decks check what the kit's DRC and LVS do not: that every device of a thick-oxide row sits in a closed guard ring of its type, keeps its distance from that ring and from diffusion of the other type, lies under ThickGateOx, and that every ring is tied to the right supply. They run on our cells, and on any GDS a shuttle team brings, in batch or in KLayout's GUI.
+The QA decks check what the kit's DRC and LVS do not: that every device of a thick-oxide row sits in a closed guard ring of its type, keeps its distance from that ring and from diffusion of the other type, lies under ThickGateOx, that every ring is tied to the right supply, that no power clock touches a supply, a rail or another power clock, and that the two outputs of a dual-rail gate carry the same wiring capacitance. They run on our cells, and on any GDS a shuttle team brings, in batch or in KLayout's GUI.
 
 | Deck | Language | Finds |
 |---|---|---|
 | `decks/guard_ring.drc` | KLayout DRC | `open_ring`, `gate_gap`, `diffusion_gap`, `no_thick_oxide` |
 | `decks/ring_ties.lvs` | KLayout LVS (klayout.db netlist extraction) | `not_tied`, `wrong_supply` |
+| `decks/power_clock.lvs` | KLayout LVS (klayout.db netlist extraction) | `to_supply`, `to_rail`, `to_clock` |
+| `decks/balance.py` | Python with Magic's extraction | `unbalanced` |
 
-Both decks read a library GDS and check each top cell flat, on its own. A routed block is one top cell, so it is checked as a whole, with the rings of abutted cells merged into ladders.
+Every deck reads a library GDS and checks each top cell flat, on its own. A routed block is one top cell, so it is checked as a whole, with the rings of abutted cells merged into ladders. The two LVS decks share their metal stack, their name tables and their label reading in `decks/nets.rb`. A label inside a subcell is placed through its instance path, so the names of a block's cells land where the cells are.
 
 ## Guard rings and spacing
 
@@ -35,6 +37,52 @@ A ring with a gap, even of one grid unit, has no hole, so the device inside it i
 
 The default table names VSS for ptap rings and VDD for ntap rings. A layout with other names, such as the kit's IO cells on iovss and iovdd, is checked with a table of its own (`-rd supplies=FILE` in KLayout, `--supplies FILE` for the runner). Names are matched exactly, case included.
 
+## Power-clock isolation
+
+`power_clock.lvs` extracts each cell through N+ and P+ diffusion, GatPoly, Cont and the whole metal stack, so a join on any of these layers counts. A power-clock net is a net that carries a label named in `decks/power_clocks.csv`: PC in a cell, PC0 to PC3 in a block. The supply names are those of `decks/ring_supplies.csv`.
+
+| Finding | The power-clock net | Marker |
+|---|---|---|
+| `to_supply` | carries a supply name, from any level of the hierarchy | The supply label |
+| `to_rail` | touches a ptap or ntap, or a Metal1 shape across the lower or upper edge of the cell's prBoundary | The tie or rail piece |
+| `to_clock` | carries a second power-clock name | The second label |
+
+In a block the block's own labels name the power clocks, so a cell's PC under the block's PC0 is the same net and no finding. Two straps of different phases joined together are a `to_clock`. The deck counts the power-clock labels that land on a net and the power-clock nets it checked. The runner counts the power-clock labels of each cell itself, on any layer, and stops with exit 2 when the two disagree or when a cell with such labels gave no net. A label on the wrong layer or a table without the block's names therefore cannot pass. A library without any power-clock label, such as `sg13g2_stdcell`, is reported as not applicable.
+
+## Dual-rail balance
+
+`balance.py` pairs the labels X and X_N (or X and X_n) at a cell's own level, extracts the cells that have such a pair with Magic and the kit's tech file (`ihp-sg13g2.magicrc`, flat, every capacitor kept), and sums every capacitor on each net, to substrate and to every other net. A pair is `unbalanced` when its two totals differ by more than the larger of `balance.output_cap_pct` of the larger total and `balance.output_cap_ff`.
+
+| Row | Value | Why |
+|---|---|---|
+| `balance.output_cap_pct` | 1.0% | The redrawn PFAL cells reach 0.24% on both outputs. 1% of a 3.5 fF output is 0.035 fF, or 0.12 fC at 3.3 V, which is 0.2% of the 60 fC that PC delivers into the inverter with 10 fF loads. |
+| `balance.output_cap_ff` | 0.01 fF | The floor for nets of a few tenths of a fF, where 1% is below the extraction's round-off |
+
+A pair whose nets both reach MOS gates only is an input pair. Its figure is printed, but it has no limit, since the rows are written for outputs. A pair of plain wires counts as an output. Every pair's figure is printed, the outputs first and the worst first within each kind.
+
+| Cell | Pair | C (fF) | Difference |
+|---|---|---|---|
+| `kahv_pfal_inv_1` | Y / Y_N | 3.476 / 3.467 | 0.24% |
+| `kahv_pfal_and2_1` | Y / Y_N | 3.541 / 3.549 | 0.24% |
+| `kahv_pfal_inv_1` | A / A_N (input) | 0.601 / 0.601 | 0.01% |
+| `kahv_pfal_and2_1` | B / B_N (input) | 0.540 / 0.650 | 16.88% |
+| `kahv_pfal_and2_1` | A / A_N (input) | 0.539 / 0.536 | 0.58% |
+
+These figures come from `make qa` (`build/qa/kahv/result.txt`). A 10 um Metal1 stub, 0.16 um wide, extracts to 0.8604 fF, where the kit's Magic tables (35.015 aF/um² of area and 39.585 aF/um of perimeter over field, typical) give 0.860 fF by hand.
+
+The totals are what the driving stage sees for an input pair. For an output pair they are not quite what PC sees, because the output that rises moves together with PC. Its coupling to PC then needs no charge, while the low output's coupling to PC does. The wiring charge PC delivers when X rises therefore differs from that of X_N by V·[(C_X − C_X_N) − 2·(C_X,PC − C_X_N,PC)], and the runner prints the couplings to the power clock beside each pair. The AND2's outputs agree to 0.24% in total, but Y_N couples 0.104 fF more to PC, so its wiring charge differs by 3.2% between data values. The devices weigh more still. `char/pc_charge.py` (`make pc-charge`) integrates the PC current over PC's rise on the extracted netlists and on the same netlists without their wiring capacitors, at T = 10 ns after two cycles of the same data.
+
+| Cell | Corner | Load | Whole cell | Devices only | Wiring only |
+|---|---|---|---|---|---|
+| `kahv_pfal_inv_1` | typ | 0 fF | 0.36% | 0.00% | 0.62% |
+| `kahv_pfal_inv_1` | typ | 10 fF | 0.17% | 0.00% | 0.62% |
+| `kahv_pfal_and2_1` | typ | 0 fF | 4.16% | 9.83% | 3.25% |
+| `kahv_pfal_and2_1` | typ | 10 fF | 2.86% | 3.65% | 3.20% |
+| `kahv_pfal_and2_1` | slow | 0 fF | 4.11% | 10.16% | 3.24% |
+| `kahv_pfal_and2_1` | slow | 10 fF | 2.76% | 3.48% | 3.18% |
+
+The figure is the spread of the rise charge over the data values, in percent of the largest. The inverter's devices are exactly mirrored. In the AND2 a second conducting parallel device adds 0.9 fC and the series node, charged to about 2.4 V whenever A = 1, adds 0.5 fC. So the AND2's device capacitance needs a line of its own beside the wiring figure, and the wiring limit on the totals does not cover what PC sees. Both are open in `signoff/pending` for the design review, together with the AND2's input pair. For the inverter at typ with no load, the wiring difference by the formula above (0.1031 fC) and by simulation (0.1006 fC) agree within 3%.
+
 ## Running the decks
 
 ```
@@ -42,19 +90,19 @@ python3 decks/run_qa.py --work build/qa/mine my_library.gds
 python3 decks/run_qa.py --work build/qa/mine cell_a.gds cell_b.gds     # merged into one library first
 ```
 
-The runner starts one KLayout per deck, both at once, each over the whole library. It prints one line per finding (deck, cell, rule, the distance where there is one, the marker's centre in um) and, for each deck, how many rings, gates and N+/P+ diffusion pairs it checked. The markers stay in `guard_ring.lyrdb` and `ring_ties.lyrdb` in the run folder, so `klayout my_library.gds -m build/qa/mine/guard_ring.lyrdb` opens them in the marker browser. The decks can also be run alone, for example `klayout -b -r decks/guard_ring.drc -rd input=my_library.gds`.
+The runner starts every deck at once, each over the whole library. It prints one line per finding (deck, cell, rule, the distance where there is one, the marker's centre in um), one `figure` line per dual-rail pair, and for each deck what it checked. The markers stay in `guard_ring.lyrdb`, `ring_ties.lyrdb`, `power_clock.lyrdb` and `balance.lyrdb` in the run folder, so `klayout my_library.gds -m build/qa/mine/guard_ring.lyrdb` opens them in the marker browser. The decks can also be run alone, for example `klayout -b -r decks/guard_ring.drc -rd input=my_library.gds` or `python3 decks/balance.py --input my_library.gds --work DIR`.
 
 | Exit | Meaning |
 |---|---|
-| 0 | Both decks ran and found nothing |
+| 0 | Every deck ran and found nothing, or had nothing of its kind to check |
 | 1 | Findings |
 | 2 | Could not run |
 
-A run could not run when an input or deck is missing, the rule or supply table is garbled, KLayout stops with an error, a marker database or count line is not understood, a marker falls in a category that its deck does not write, or the layout is empty. It could not run either when a deck checked no gate, ring or diffusion pair in a cell where the runner's own reading of the GDS finds such shapes, because a deck that reads the wrong layer or the wrong cell would otherwise pass.
+A run could not run when an input or deck is missing, the rule, supply or power-clock table is garbled, KLayout or Magic stops with an error, a marker database, count line or figure line is not understood, a marker falls in a category that its deck does not write, a pair's label names no extracted net, or the layout is empty. A cell without any label also stops the run, since no net of it has a name. It could not run either when a deck checked no gate, ring or diffusion pair in a cell where the runner's own reading of the GDS finds such shapes, or checked fewer power-clock labels or dual-rail pairs than the runner counts, because a deck that reads the wrong layer or the wrong cell would otherwise pass. The final line names a deck that had nothing to check, for example `QA clean; not applicable: power_clock (no power-clock label), balance (no dual-rail pair)` on `kahv_inv_1` alone.
 
 A diffusion pair is one N+ and one P+ Activ shape of the same cell, so a cell with n of one and p of the other counts n·p pairs. The spacing check weighs all of them, although only those nearer than the limit can give a finding.
 
-`make qa` runs the decks on every project cell and fails on any finding. `make stdcell-qa` runs them on the kit's `sg13g2_stdcell` GDS with `--listed`, which turns the verdict round: those cells have no guard rings, so the run must find something, and a run that finds nothing exits 2. Its findings per rule and cell are written to `build/doc/stdcell_qa.md`, which `make views` copies to `doc/stdcell_qa.md` and sign-off compares with the committed copy. Both targets are part of `make`.
+`make qa` runs the decks on every project cell and fails on any finding. `make stdcell-qa` runs them on the kit's `sg13g2_stdcell` GDS with `--listed`, which turns the verdict round: those cells have no guard rings, so the run must find something, and a run that finds nothing exits 2. Its findings per rule and cell are written to `build/doc/stdcell_qa.md`, which `make views` copies to `doc/stdcell_qa.md` and sign-off compares with the committed copy. Both targets are part of `make`. `make block-qa` runs the decks on the routed block and fails on any finding except those of the balance deck, which it lists with `--ungated balance`: the block's output pair z/z_n differs by 64% (1.824 against 5.090 fF), because the router gives z_n the longer route, and that figure is open in `signoff/pending`.
 
 ## Planted copies
 
@@ -66,12 +114,17 @@ Each planted copy is a patch in `tests/faults/` that sign-off applies to a copy 
 | `diffusion_gap.patch`: both devices one grid unit inside `ring.diffusion_gap` | `kahv_inv_1` | `run_qa.py`, `diffusion_gap` |
 | `no_thick_oxide.patch`: ThickGateOx cut away from the NMOS | `kahv_inv_1` | `run_qa.py`, `no_thick_oxide`, and sign-off `lvs:kahv_inv_1` |
 | `ring_wrong_supply.patch`: rail labels swapped in the template | `kahv_fill_1` | `run_qa.py`, `wrong_supply` on both rings |
+| `pc_to_vdd.patch`: the PC bar carried up on Metal2 onto the VDD rail | `kahv_pfal_inv_1` | `run_qa.py`, `to_supply` (and `to_rail`) |
+| `yn_extra_metal.patch`: a 1.5 um Metal1 stub on the Y_N pin alone | `kahv_pfal_inv_1` | `run_qa.py`, `unbalanced` (Y_N 6.5% above Y) |
+| `block_pc0_vdd.patch`: a Via3 from the lowest PC0 strap to the first VDD Metal4 stripe, in `block/flow.tcl` | the central block | `run_qa.py` on the block, `to_supply` |
 
 `tests/faults/qa_deck_wrong_activ_layer.patch` is a test bug in the guard-ring deck itself. The tests apply it to a copy of `decks/` and expect exit 2.
 
 ## Test cases
 
-`tests/cases/qa_layouts.py` draws the cases into one library, so the tests need a single run of each deck. Every guard-ring rule has a case exactly at its table value, which must be clean, and one a grid unit past it, which must give that one finding with the drawn distance. Two cells hold two findings of each spacing rule with different distances, the smaller on the left in one and on the right in the other, and the least must be printed first in both. The ring-tie cases cover a label on Metal2 through Via1, a ring with no contact under a labelled strip, a signal name, VDD on a ptap, VSS on an ntap, both names on one net, and the IO names with and without their own table. A case of `kahv_inv_1`, `kahv_tap` and `kahv_fill_1` abutted in two rows that share a VSS rail must be clean, with three merged rings. A second run with both ring limits one grid unit wider in the table shows that the deck takes its limits from the table.
+`tests/cases/qa_layouts.py` draws the cases into one library, so the tests need a single run of each deck. Every guard-ring rule has a case exactly at its table value, which must be clean, and one a grid unit past it, which must give that one finding with the drawn distance. Two cells hold two findings of each spacing rule with different distances, the smaller on the left in one and on the right in the other, and the least must be printed first in both. The ring-tie cases cover a label on Metal2 through Via1, a ring with no contact under a labelled strip, a signal name, VDD on a ptap, VSS on an ntap, both names on one net, and the IO names with and without their own table. A case of `kahv_inv_1`, `kahv_tap` and `kahv_fill_1` abutted in two rows that share a VSS rail must be clean, with three merged rings. A second run with both ring limits one grid unit wider in the table shows that the deck takes its limits from the table. A tie whose only label sits in a mirrored subcell away from the origin must be clean, which holds the label placement through the instance path.
+
+`tests/cases/clock_layouts.py` draws the power-clock and balance cases. A PC strip lies one grid unit from a VDD strip, from an unlabelled strip over a contacted ptap and from an unlabelled Metal1 rail across the cell boundary, which must all be clean, and touches each of them, which must give one finding. PC also reaches VSS on Metal2 through a Via1, VSS through N+ diffusion and VDD through GatPoly. A block cell has Metal3 straps PC0 to PC3 and VDD, with PC0 bridged to PC1, PC2 touching VDD, PC3 one grid unit from it, and a subcell's PC bar on PC3 through a Via2. The balance cases are pairs of 20 um Metal1 stubs, one of them longer by 36 to 44 grid units, first on Y_N and then on Y, so that the last clean pair and the first finding lie one grid unit apart; the step where the limit falls must agree with the hand figure within two grid units. Pairs of 1 um stubs do the same for the floor. A label beside its strip, a cell without labels, a missing GDS, a garbled power-clock or rule table and a missing Magic must each exit 2.
 
 ## Limits of the decks
 
@@ -79,3 +132,5 @@ Each planted copy is a patch in `tests/faults/` that sign-off applies to a copy 
 - Supply labels are read from the label purpose of each metal only. A layout that labels its supplies on the pin purpose gives `not_tied` on every ring, a false finding and never a silent pass.
 - A device's type comes from pSD alone, as in the kit's LVS. An NMOS drawn inside NWell has its source and drain read as ntap, which then show as untied rings.
 - Cells are checked flat. A large block has not been tried.
+- The balance deck pairs only the labels at a cell's own level, so the pairs inside a routed block, whose nets carry no labels of the block, are not checked there.
+- A power-clock label that sits on a metal pin purpose only, without a label-purpose text, is not read, and the runner stops with exit 2 rather than passing.
