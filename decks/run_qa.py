@@ -128,12 +128,15 @@ def census(gds, clocks=CLOCKS):
         activ, gatpoly, psd, nwell = (region(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
         nactiv, pactiv = activ - psd, activ & psd
         shapes = any(not top.begin_shapes_rec(index).at_end() for index in layout.layer_indexes())
-        texts = []
+        # texts on any layer: of the whole hierarchy, and of the cell's own level
+        texts, own = [], set()
         for index in layout.layer_indexes():
             found_texts = top.begin_shapes_rec(index)
             while not found_texts.at_end():
                 if found_texts.shape().is_text():
                     texts.append(found_texts.shape().text_string)
+                    if found_texts.path() == []:
+                        own.add(found_texts.shape().text_string)
                 found_texts.next()
         found[top.name] = {
             "shapes": shapes,
@@ -142,7 +145,7 @@ def census(gds, clocks=CLOCKS):
             "rings": not (((pactiv - nwell) - gatpoly) + ((nactiv & nwell) - gatpoly)).is_empty(),
             "pairs": not nactiv.is_empty() and not pactiv.is_empty(),
             "clock_labels": sum(text in clock_names for text in texts),
-            "dual_pairs": len(balance.pairs_of(balance.labels(top, layout))),
+            "dual_pairs": len(balance.pairs_of(own)),
         }
     if not found:
         raise CouldNotRun(f"{gds} holds no cell: an empty layout")

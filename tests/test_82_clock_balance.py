@@ -252,3 +252,16 @@ def test_figures_file_faults(tmp_path):
         run_qa.read_figures(tmp_path / "balance.csv")
     with pytest.raises(run_qa.CouldNotRun, match="wrote no"):
         run_qa.read_figures(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("patch,complaint", [
+    ("balance_wrong_label_purpose.patch", "dual-rail pairs but balance checked 0"),
+    ("nets_wrong_label_purpose.patch", "power-clock labels but power_clock found 0 on nets"),
+])
+def test_a_deck_that_reads_no_label_exits_2(tmp_path, patch, complaint):
+    decks = tmp_path / "decks"
+    shutil.copytree(ROOT / "decks", decks, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests/faults" / patch)], cwd=tmp_path, check=True,
+                   capture_output=True)
+    status, said = run_main("--work", tmp_path / "run", "--decks", decks, *sorted((ROOT / "build/gds").glob("kahv_pfal_*.gds")))
+    assert status == 2 and complaint in said

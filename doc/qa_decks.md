@@ -47,7 +47,7 @@ The default table names VSS for ptap rings and VDD for ntap rings. A layout with
 | `to_rail` | touches a ptap or ntap, or a Metal1 shape across the lower or upper edge of the cell's prBoundary | The tie or rail piece |
 | `to_clock` | carries a second power-clock name | The second label |
 
-In a block the block's own labels name the power clocks, so a cell's PC under the block's PC0 is the same net and no finding. Two straps of different phases joined together are a `to_clock`. The deck counts the power-clock labels that land on a net and the power-clock nets it checked. The runner counts the power-clock labels of each cell itself, on any layer, and stops with exit 2 when the two disagree or when a cell with such labels gave no net. A label on the wrong layer or a table without the block's names therefore cannot pass. A library without any power-clock label, such as `sg13g2_stdcell`, is reported as not applicable.
+In a block the block's own labels name the power clocks, so a cell's PC under the block's PC0 is the same net and no finding. Two straps of different phases joined together are a `to_clock`. The deck counts the power-clock labels that land on a net and the power-clock nets it checked. The runner counts the power-clock labels of each cell itself, as texts on any layer, and stops with exit 2 when the two disagree or when a cell with such labels gave no net. A label on the wrong layer or a table without the block's names therefore cannot pass. A library without any power-clock label, such as `sg13g2_stdcell`, is reported as not applicable.
 
 ## Dual-rail balance
 
@@ -58,7 +58,7 @@ In a block the block's own labels name the power clocks, so a cell's PC under th
 | `balance.output_cap_pct` | 1.0% | The redrawn PFAL cells reach 0.24% on both outputs. 1% of a 3.5 fF output is 0.035 fF, or 0.12 fC at 3.3 V, which is 0.2% of the 60 fC that PC delivers into the inverter with 10 fF loads. |
 | `balance.output_cap_ff` | 0.01 fF | The floor for nets of a few tenths of a fF, where 1% is below the extraction's round-off |
 
-A pair whose nets both reach MOS gates only is an input pair. Its figure is printed, but it has no limit, since the rows are written for outputs. A pair of plain wires counts as an output. Every pair's figure is printed, the outputs first and the worst first within each kind.
+The runner counts the pairs itself among the texts of each cell's own level, on any layer, and stops with exit 2 when the deck checked a different number. A pair whose nets both reach MOS gates only is an input pair. Its figure is printed, but it has no limit, since the rows are written for outputs. A pair of plain wires counts as an output. Every pair's figure is printed, the outputs first and the worst first within each kind.
 
 | Cell | Pair | C (fF) | Difference |
 |---|---|---|---|
@@ -118,7 +118,7 @@ Each planted copy is a patch in `tests/faults/` that sign-off applies to a copy 
 | `yn_extra_metal.patch`: a 1.5 um Metal1 stub on the Y_N pin alone | `kahv_pfal_inv_1` | `run_qa.py`, `unbalanced` (Y_N 6.5% above Y) |
 | `block_pc0_vdd.patch`: a Via3 from the lowest PC0 strap to the first VDD Metal4 stripe, in `block/flow.tcl` | the central block | `run_qa.py` on the block, `to_supply` |
 
-`tests/faults/qa_deck_wrong_activ_layer.patch` is a test bug in the guard-ring deck itself. The tests apply it to a copy of `decks/` and expect exit 2.
+`tests/faults/qa_deck_wrong_activ_layer.patch` is a test bug in the guard-ring deck itself, and `balance_wrong_label_purpose.patch` and `nets_wrong_label_purpose.patch` make the balance deck and the two LVS decks read their labels from the pin purpose. The tests apply each to a copy of `decks/` and expect exit 2.
 
 ## Test cases
 
