@@ -285,11 +285,12 @@ def write_figures(pairs, path):
     with Path(path).open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "kind", "first", "second", "first_ff", "second_ff", "difference_ff",
-                         "difference_pct", "allowed_ff", "finding"])
+                         "difference_pct", "allowed_ff", "finding", "first_to_clock_ff", "second_to_clock_ff"])
         for pair in pairs:
+            clock = [f"{value:.5f}" for value in pair.clock_ff] if pair.clock_ff is not None else ["", ""]
             writer.writerow([pair.cell, "output" if pair.output else "input", pair.first, pair.second,
                              f"{pair.first_ff:.5f}", f"{pair.second_ff:.5f}", f"{pair.difference_ff:.5f}",
-                             f"{pair.difference_pct:.4f}", f"{pair.allowed_ff:.5f}", int(pair.finding)])
+                             f"{pair.difference_pct:.4f}", f"{pair.allowed_ff:.5f}", int(pair.finding), *clock])
 
 
 def main(argv=None):

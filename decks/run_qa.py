@@ -268,11 +268,14 @@ def read_figures(path):
         rows = list(csv.DictReader(handle))
     numbers = ("first_ff", "second_ff", "difference_ff", "difference_pct", "allowed_ff")
     figures = []
+    clock = ("first_to_clock_ff", "second_to_clock_ff")
     for number, row in enumerate(rows, start=2):
         try:
-            figures.append({**row, **{key: float(row[key]) for key in numbers}, "finding": int(row["finding"])})
-            if row["kind"] not in ("output", "input") or None in row:
+            if row["kind"] not in ("output", "input") or None in row or None in row.values() or \
+                    (row[clock[0]] == "") != (row[clock[1]] == ""):
                 raise ValueError
+            figures.append({**row, **{key: float(row[key]) for key in numbers}, "finding": int(row["finding"]),
+                            **{key: float(row[key]) if row[key] else None for key in clock}})
         except (KeyError, TypeError, ValueError):
             raise CouldNotRun(f"balance figures line {number} is not understood: {row}") from None
     return figures
@@ -352,9 +355,12 @@ def summary(result):
 
 def figure_line(row):
     larger = row["first"] if row["first_ff"] >= row["second_ff"] else row["second"]
-    return (f"figure balance {row['cell']} {row['kind']} {row['first']}/{row['second']} {row['first_ff']:.3f} fF "
+    line = (f"figure balance {row['cell']} {row['kind']} {row['first']}/{row['second']} {row['first_ff']:.3f} fF "
             f"{row['second_ff']:.3f} fF: {row['difference_pct']:.2f}% more on {larger}, "
             f"allowed {row['allowed_ff']:.3f} fF")
+    if row["first_to_clock_ff"] is not None:
+        line += f"; to the power clock {row['first_to_clock_ff']:.3f} fF and {row['second_to_clock_ff']:.3f} fF"
+    return line
 
 
 def markdown(result, gds, title):
@@ -449,7 +455,8 @@ def main(argv=None):
         print(f"QA found {len(gated)} findings")
         return 1
     idle = [f"{deck.name} (no {APPLIES[deck.name][1]})" for deck in ALL if not result.applies(deck)]
-    print("QA clean" + (f"; not applicable: {', '.join(idle)}" if idle else ""))
+    print(("QA clean apart from the listed findings" if listed else "QA clean") +
+          (f"; not applicable: {', '.join(idle)}" if idle else ""))
     return 0
 
 

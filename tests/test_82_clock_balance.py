@@ -245,11 +245,27 @@ def test_balance_alone_exits_1_on_findings_and_0_when_clean(tmp_path):
     assert balance.main(["--input", str(tmp_path / "uneven.gds"), "--work", str(tmp_path / "b")]) == 1
 
 
-def test_figures_file_faults(tmp_path):
-    (tmp_path / "balance.csv").write_text("cell,kind,first,second,first_ff,second_ff,difference_ff,difference_pct,"
-                                          "allowed_ff,finding\nc,output,Y,Y_N,1.0,x,0,0,0.01,0\n")
+FIGURES_HEADER = ("cell,kind,first,second,first_ff,second_ff,difference_ff,difference_pct,allowed_ff,finding,"
+                  "first_to_clock_ff,second_to_clock_ff\n")
+
+
+@pytest.mark.parametrize("row", ["c,output,Y,Y_N,1.0,x,0,0,0.01,0,,", "c,output,Y,Y_N,1.0,1.0,0,0,0.01,0,0.2,",
+                                 "c,both,Y,Y_N,1.0,1.0,0,0,0.01,0,,", "c,output,Y,Y_N,1.0,1.0,0,0,0.01,0"])
+def test_figures_file_faults(tmp_path, row):
+    (tmp_path / "balance.csv").write_text(FIGURES_HEADER + row + "\n")
     with pytest.raises(run_qa.CouldNotRun, match="line 2 is not understood"):
         run_qa.read_figures(tmp_path / "balance.csv")
+
+
+def test_figures_file_is_read(tmp_path):
+    (tmp_path / "balance.csv").write_text(FIGURES_HEADER + "c,output,Y,Y_N,1.0,0.9,0.1,10,0.01,1,0.2,0.3\n"
+                                          "d,input,A,A_N,0.5,0.5,0,0,0.01,0,,\n")
+    first, second = run_qa.read_figures(tmp_path / "balance.csv")
+    assert (first["first_to_clock_ff"], second["first_to_clock_ff"]) == (0.2, None)
+    assert run_qa.figure_line(first).endswith("10.00% more on Y, allowed 0.010 fF; to the power clock 0.200 fF and 0.300 fF")
+
+
+def test_figures_file_missing(tmp_path):
     with pytest.raises(run_qa.CouldNotRun, match="wrote no"):
         run_qa.read_figures(tmp_path / "none.csv")
 
