@@ -81,7 +81,7 @@ The totals are what the driving stage sees for an input pair. For an output pair
 | `kahv_pfal_and2_1` | slow | 0 fF | 4.11% | 10.16% | 3.24% |
 | `kahv_pfal_and2_1` | slow | 10 fF | 2.76% | 3.48% | 3.18% |
 
-The figure is the spread of the rise charge over the data values, in percent of the largest. The inverter's devices are exactly mirrored. In the AND2 a second conducting parallel device adds 0.9 fC and the series node, charged to about 2.4 V whenever A = 1, adds 0.5 fC. So the AND2's device capacitance needs a line of its own beside the wiring figure, and the wiring limit on the totals does not cover what PC sees. Both are open in `signoff/pending` for the design review, together with the AND2's input pair. For the inverter at typ with no load, the wiring difference by the formula above (0.1031 fC) and by simulation (0.1006 fC) agree within 3%.
+The figure is the spread of the rise charge over the data values, in percent of the largest. The inverter's devices are exactly mirrored. In the AND2 a second conducting parallel device adds 0.9 fC and the series node, charged to about 2.4 V whenever A = 1, adds 0.5 fC. So the AND2's device capacitance needs a line of its own beside the wiring figure, and the wiring limit on the totals does not cover what PC sees. Both are open in `signoff/pending` for the design review, together with the AND2's input pair. For the inverter at typ with no load, the wiring difference by the formula above (0.1031 fC) and by simulation (0.1006 fC) agree within 3%, and `tests/test_77_pc_charge.py` holds them within 20% at that point. On the AND2 the formula holds for A=1 B=1 against A=0 B=0 (ratio 0.94 at typ with no load) but not against A=0 B=1 (ratios 0.10 to 0.54 over both corners and loads), because B's rail lifts the floating low output during the wait, which the formula does not model.
 
 ## Running the decks
 
