@@ -9,40 +9,36 @@ METALS = [[8, 'Metal1'], [10, 'Metal2'], [30, 'Metal3'], [50, 'Metal4'], [67, 'M
 VIAS = [19, 29, 49, 66, 125, 133].freeze
 LABEL_PURPOSE = 25
 
-# ring type to the names that tie it
-def read_supplies(path)
-  File.file?(path) || raise("no supply table at #{path}")
+# [kind, net] rows of a two-column name table, each net once and each kind one of kinds
+def read_names(path, what, header, kinds)
+  File.file?(path) || raise("no #{what} table at #{path}")
   table = CSV.read(path)
-  table.first == %w[ring net] || raise("#{path}: header is #{table.first.inspect}")
-  names = { 'ptap' => [], 'ntap' => [] }
-  table.drop(1).each_with_index do |row, index|
+  table.first == header || raise("#{path}: header is #{table.first.inspect}")
+  rows = table.drop(1).each_with_index.map do |row, index|
     where = "#{path} line #{index + 2}"
     row.size == 2 || raise("#{where}: #{row.size} fields, not 2")
-    ring, net = row.map { |field| field.to_s.strip }
-    names.key?(ring) || raise("#{where}: ring type #{ring.inspect} is neither ptap nor ntap")
+    fields = row.map { |field| field.to_s.strip }
+    net = fields[header.index('net')]
+    kind = fields[1 - header.index('net')]
+    kinds.include?(kind) || raise("#{where}: #{header[1 - header.index('net')]} #{kind.inspect} is neither #{kinds.join(' nor ')}")
     net.empty? && raise("#{where}: no net name")
-    names.values.flatten.include?(net) && raise("#{where}: #{net} is named twice")
-    names[ring] << net
+    [kind, net]
   end
+  rows.map(&:last).tally.each { |net, count| count > 1 && raise("#{path}: #{net} is named twice") }
+  rows
+end
+
+# ring type to the names that tie it
+def read_supplies(path)
+  rows = read_names(path, 'supply', %w[ring net], %w[ptap ntap])
+  names = %w[ptap ntap].to_h { |ring| [ring, rows.select { |kind, _| kind == ring }.map(&:last)] }
   names.each { |ring, nets| nets.empty? && raise("#{path} names no net for #{ring} rings") }
   names
 end
 
-# power-clock names, with where each is used
+# power-clock names
 def read_clocks(path)
-  File.file?(path) || raise("no power-clock table at #{path}")
-  table = CSV.read(path)
-  table.first == %w[net where] || raise("#{path}: header is #{table.first.inspect}")
-  names = []
-  table.drop(1).each_with_index do |row, index|
-    where = "#{path} line #{index + 2}"
-    row.size == 2 || raise("#{where}: #{row.size} fields, not 2")
-    net, use = row.map { |field| field.to_s.strip }
-    net.empty? && raise("#{where}: no net name")
-    %w[cell block].include?(use) || raise("#{where}: use #{use.inspect} is neither cell nor block")
-    names.include?(net) && raise("#{where}: #{net} is named twice")
-    names << net
-  end
+  names = read_names(path, 'power-clock', %w[net where], %w[cell block]).map(&:last)
   names.empty? && raise("#{path} names no power clock")
   names
 end
