@@ -1,6 +1,6 @@
 * kahv_inv_1: static inverter, Y = !A
 .SUBCKT kahv_inv_1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MN0 Y A VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 MP0 Y A VDD VDD sg13_hv_pmos m=1 w=0.66u l=0.45u ng=1
 .ENDS

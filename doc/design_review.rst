@@ -37,10 +37,11 @@ Findings
        (``char/benches/pfal_trapezoid.sp``) hold at both corners in
        ``signoff run``, below a highest 0 of 1.32 V, and sign-off's logic
        check passes both cells at both corners with ``levels`` of 1.32 V and
-       90% of the peak. ``open``: the reader-threshold row
-       (``char/benches/reader_threshold.sp``) is missed, because
-       ``kahv_inv_1`` switches at 1.310 V at the slow corner; and step 7 for
-       ``kahv_ecrl_inv_1``
+       90% of the peak. The reader-threshold row
+       (``char/benches/reader_threshold.sp``) holds ``kahv_inv_1``, redrawn
+       with an NMOS of 0.30 um, at 1.517 V (typical) and 1.410 V (slow).
+       ``open``: step 7 for ``kahv_ecrl_inv_1`` and its reader
+       ``kahv_buf_2``
    * - DR2
      - The characteriser and sign-off drive PC differently. With a 5 ns
        index taken as the full ramp the bench gives a Y transition of

@@ -37,7 +37,7 @@ def test_inverter_gates():
     row = build("kahv_inv_1")
     gates = (region(row, "GatPoly") & region(row, "Activ")).merged()
     sizes = sorted((gate.bbox().width(), gate.bbox().height()) for gate in gates.each())
-    assert sizes == [(450, 500), (450, 660)]
+    assert sizes == [(450, row.nm("inv.wn")), (450, row.nm("template.wp"))]
     assert (gates - region(row, "ThickGateOx")).is_empty()
     assert (gates & region(row, "NWell")).merged().bbox().height() == 660
 
@@ -77,9 +77,9 @@ def test_metal1_pieces_meet_the_least_area(name):
 
 
 def test_inverter_gate_area_in_its_lef():
-    # hand calculation: Wn L + Wp L = 0.50 * 0.45 + 0.66 * 0.45 um2
+    # hand calculation: Wn L + Wp L = 0.30 * 0.45 + 0.66 * 0.45 um2
     text = (Path(__file__).resolve().parents[1] / "lef" / "kahv_inv_1.lef").read_text()
-    assert "ANTENNAGATEAREA 0.5220 LAYER Metal1 ;" in text
+    assert "ANTENNAGATEAREA 0.4320 LAYER Metal1 ;" in text
 
 
 def labels(row, layer):

@@ -1,9 +1,14 @@
 import re
+from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from layout import lef
+from rules import table
 from tests.cases import lef_layouts
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture
@@ -66,3 +71,26 @@ def test_missing_gds_fails(tmp_path, schematic, capsys):
 def test_missing_cell_fails(tmp_path, schematic):
     with pytest.raises(lef.LefError, match="has no cell other"):
         lef.abstract(lef_layouts.draw(tmp_path / "pins.gds"), schematic, "other")
+
+
+def pin_region(text, pin):
+    body = text.split(f"PIN {pin}\n")[1].split(f"END {pin}\n")[0]
+    region = db.Region()
+    for left, bottom, right, top in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", body):
+        region.insert(db.Box(*(round(float(value) * 1000) for value in (left, bottom, right, top))))
+    return region.merged()
+
+
+@pytest.mark.parametrize("pin,track", [("A", 720), ("Y", 1680)])
+def test_inverter_pins_cover_the_via1_pad_on_their_track(pin, track):
+    # Via1 0.19 um with V1.c across the track and V1.c1 along it: 0.105 um each side, 0.29 um tall
+    rules = table.load()
+    across = rules.nm("V1.a") // 2 + rules.nm("V1.c")
+    along = rules.nm("V1.a") + 2 * rules.nm("V1.c1")
+    region = pin_region((ROOT / "lef" / "kahv_inv_1.lef").read_text(), pin)
+    column = region & db.Region(db.Box(track - across, -1000, track + across, 6000))
+    tallest = max((piece.bbox() for piece in column.each()), key=lambda box: box.height())
+    assert tallest.width() == 2 * across and tallest.height() >= along
+    # the pin's outer edge is the pad's edge, with nothing to spare
+    outer = region.bbox().left if pin == "A" else region.bbox().right
+    assert outer == (track - across if pin == "A" else track + across)

@@ -403,7 +403,7 @@ def oxide_capacitance(device):
 def test_input_capacitance_against_gate_area():
     # gate area times the oxide capacitance, plus the extracted wiring on A with the A-Y coupling doubled,
     # since Y swings the other way
-    gates = oxide_capacitance("nmos") * 0.5e-6 * 0.45e-6 + oxide_capacitance("pmos") * 0.66e-6 * 0.45e-6
+    gates = oxide_capacitance("nmos") * 0.3e-6 * 0.45e-6 + oxide_capacitance("pmos") * 0.66e-6 * 0.45e-6
     netlist = (ROOT / "build" / "extracted" / "kahv_inv_1.spice").read_text()
     wiring = 0.0
     for first, second, value in re.findall(r"^Cw\d+ (\S+) (\S+) ([\d.e+-]+)$", netlist, re.M):

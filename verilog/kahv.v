@@ -14,7 +14,7 @@ module kahv_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.275, 0.166);
+    (A => Y) = (0.271, 0.225);
   endspecify
 endmodule
 `endcelldefine

@@ -14,9 +14,10 @@ def build(rules=None):
     half_contact, cap = nm("Cnt.a") // 2, nm("M1.c1")
     track = nm("template.site_width")
 
-    # devices
+    # devices, the narrow NMOS against its gate-contact side of the band
     left = nm("ring.width") // 2 + nm("ring.diffusion_gap")
-    nmos = devices.mos(row, "nmos", left, row.nmos_y, nm("template.wn"))
+    nmos_top = row.nmos_y + nm("template.wn")
+    nmos = devices.mos(row, "nmos", left, nmos_top - nm("inv.wn"), nm("inv.wn"))
     pmos = devices.mos(row, "pmos", left, row.pmos_y, nm("template.wp"))
 
     # sources to the rails

@@ -251,10 +251,10 @@ At PC's slowest transition (`python3 char/benches/run_setup_hold.py --netlists b
 
 | Cell | Library | FO4 delay, ps (rise, fall) | Area, um2 | Input capacitance, fF |
 |---|---|---|---|---|
-| `kahv_inv_1` | `kahv_typ_3p30V_25C` | 200 (239, 161) | 9.68 | 3.31 |
+| `kahv_inv_1` | `kahv_typ_3p30V_25C` | 209 (224, 195) | 9.68 | 2.88 |
 | `sg13g2_inv_1` | `sg13g2_stdcell_typ_1p20V_25C` | 61 (62, 61) | 5.44 | 2.87 |
 
-The thick-oxide inverter is about three times slower than the kit's 1.2 V inverter and 1.8 times larger, which is what the 0.45 um gates, the 7 nm oxide and the guard rings cost.
+The thick-oxide inverter is about 3.4 times slower than the kit's 1.2 V inverter and 1.8 times larger, which is what the 0.45 um gates, the 7 nm oxide and the guard rings cost. Its narrow NMOS (0.30 um, for the switching point) slows the fall and the smaller input speeds the rise. The NMOS of 0.50 um drawn before gave 200 ps (239, 161) and 3.31 fF in the same flow.
 
 ## Checks on the characteriser
 
@@ -262,8 +262,8 @@ Three figures are compared with something other than the tables themselves, in `
 
 | Figure | Compared with | Result |
 |---|---|---|
-| Input capacitance, typical | Gate area times ε0·3.9 / `toxo` of the kit's models, plus the extracted wiring on A with the A to Y coupling counted twice: 2.52 + 1.26 = 3.78 fF | 3.31 fF, 0.88 of the estimate (test window 0.75 to 1.25) |
-| Supply energy of a rising output into 0.16 pF, 0.2 ns slew | C·V² of the load: 1.742 pJ (typical), 1.440 pJ (slow) | 1.772 and 1.464 pJ; a falling output draws -3.8 and -3.0 fJ |
-| FO4 delay from the tables, typical | A five-stage FO4 chain of the extracted inverter in ngspice (`char/templates/fo4.sp.j2`, run by the characteriser) | Rise 239 against 250 ps, fall 161 against 159 ps (test window 10% for each edge) |
+| Input capacitance, typical | Gate area times ε0·3.9 / `toxo` of the kit's models, plus the extracted wiring on A with the A to Y coupling counted twice: 2.10 + 1.24 = 3.34 fF | 2.88 fF, 0.86 of the estimate (test window 0.75 to 1.25) |
+| Supply energy of a rising output into 0.16 pF, 0.2 ns slew | C·V² of the load: 1.742 pJ (typical), 1.440 pJ (slow) | 1.769 and 1.461 pJ; a falling output draws -4.0 and -3.1 fJ |
+| FO4 delay from the tables, typical | A five-stage FO4 chain of the extracted inverter in ngspice (`char/templates/fo4.sp.j2`, run by the characteriser) | Rise 224 against 239 ps, fall 195 against 194 ps (test window 10% for each edge) |
 
-The characterisation step prints its wall time and the time of one table point for each deck, and `.ci/run` shows both in its build step. A `make` on an 8-core machine took 23 s for the step, with 19 to 21 s for each of the two 143-point inverter decks, about 0.14 s a point.
+The characterisation step prints its wall time and the time of one table point for each deck, and `.ci/run` shows both in its build step. A `make` on an 8-core machine took 12 s for the step, with 9 s for each of the two 143-point inverter decks, about 0.06 s a point.

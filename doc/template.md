@@ -25,7 +25,7 @@ The table runs from the bottom edge up. Each line is one row of `rules/kahv_rule
 | pSD to the ntap ring | `pSD.d1` | 0.03 | 4.89 |
 | Half of the ntap ring's outer side | `ring.width` / 2 | 0.15 | 5.04 |
 
-Without the two device rows the budget is 3.88 um, so Wn + Wp is at most 1.16 um. We split it as Wn = 0.50 um and Wp = 0.66 um. A cell may draw narrower devices in the same bands, and wider ones are built from parallel fingers along the row. If the kit's DRC finds a rule we missed, the template is mended and this table updated, never the cell height.
+Without the two device rows the budget is 3.88 um, so Wn + Wp is at most 1.16 um. We split it into an NMOS band of 0.50 um and a PMOS band of 0.66 um. A cell may draw narrower devices in the same bands, against the side where their gate contacts sit, and wider ones are built from parallel fingers along the row. If the kit's DRC finds a rule we missed, the template is mended and this table updated, never the cell height.
 
 The gate-contact gap is Cnt.e + Cnt.a + Cnt.e. A straight gate is contacted beyond its end cap, and poly never crosses a ring side, so the pad's poly is exactly 2 Cnt.d + Cnt.a tall and sits Gat.d from the device and from the ring. The NMOS is contacted in the gap above it and the PMOS in the gap below it, so both gate contacts face the middle of the cell, where the input's Metal1 joins them.
 
@@ -44,13 +44,15 @@ Across the cell the devices keep `ring.diffusion_gap` (pSD.c1 + pSD.d, 0.21 um) 
 | Half ring side, right | 0.15 |
 | Sum | 1.85 |
 
-`kahv_inv_1` is therefore 4 sites (1.92 um) wide, with 0.07 um to spare on the right. The pins widen between the bands: A reaches over the Metal2 track at x = 0.72 um and Y over the track at x = 1.68 um, each with a Via1 landing and its Metal1 enclosure, and both stay M1.b clear of the source wires.
+`kahv_inv_1` is therefore 4 sites (1.92 um) wide, with 0.07 um to spare on the right. The pins widen between the bands: A reaches over the Metal2 track at x = 0.72 um and Y over the track at x = 1.68 um, each with a Via1 landing and its Metal1 enclosure, and both stay M1.b clear of the source wires. The landing's outer edge is the pin's edge, with nothing to spare, and `tests/test_50_lef.py` holds both edges in the committed LEF.
+
+The inverter also reads power-clocked outputs in the central block, so its switching point must lie above the highest 0 of 1.32 V at both corners. Its NMOS is the narrowest contacted device (`inv.wn`, 0.30 um), which puts the switching point of the extracted cell at 1.517 V (typical) and 1.410 V (slow), from `signoff sim signoff/kahv.toml reader_threshold`. With an NMOS of 0.50 um it switched at 1.391 and 1.310 V.
 
 ## Cells
 
 | Cell | Sites | Contents |
 |---|---|---|
-| `kahv_inv_1` | 4 | One `sg13_hv_nmos` (W 0.50 um) and one `sg13_hv_pmos` (W 0.66 um), L 0.45 um |
+| `kahv_inv_1` | 4 | One `sg13_hv_nmos` (W 0.30 um, `inv.wn`) and one `sg13_hv_pmos` (W 0.66 um), L 0.45 um |
 | `kahv_tap` | 1 | Solid ring bands with a column of contacts from each rail across its whole band, including the inner ring side |
 | `kahv_fill_1` | 1 | Rails, solid ring bands, NWell and ThickGateOx |
 | `kahv_pfal_inv_1` | 13 | Six `sg13_hv_nmos` in one chain (two clamps of W 0.50 um, the latch pair and the function pair of W 0.30 um) and two `sg13_hv_pmos` (W 0.66 um) |
