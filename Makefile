@@ -24,14 +24,15 @@ STDCELL_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell
 CHAR_LIB := char/characterise.py char/waveform.py char/functions.py char/static.toml \
 	char/templates/header.sp.j2 char/templates/static.sp.j2 char/templates/fo4.sp.j2 \
 	char/templates/static.lib.j2 cells/kahv_cells.csv signoff/kahv.limits.toml
-CHAR_PC := char/power_clocked.py char/power_clocked.toml char/characterise.py char/waveform.py char/functions.py \
-	char/templates/header.sp.j2 char/templates/pc.sp.j2 char/templates/pc.lib.j2 cells/kahv_cells.csv \
+CHAR_PC := char/power_clocked.py char/power_clocked.toml char/constraints.toml char/characterise.py char/waveform.py \
+	char/functions.py char/templates/header.sp.j2 char/templates/pc.sp.j2 char/templates/pc.lib.j2 cells/kahv_cells.csv \
 	signoff/kahv.limits.toml rules/table.py rules/kahv_rules.csv
 
 # step timing
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy pc-charge block block-qa clean
+.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy pc-charge constraints \
+	block block-qa clean
 .DELETE_ON_ERROR:
 
 all: cells lef lib verilog figures qa stdcell-qa block block-qa
@@ -134,6 +135,12 @@ study:
 # energy study of kahv_pfal_inv_1 against kahv_inv_1: sweep, estimates, cross-check and sizing
 energy: $(NETLISTS)
 	$(call timed,$(PYTHON) char/energy.py --netlists build/extracted --work build/energy,energy)
+
+# Setup and hold edges of the power-clocked cells, bisected on the extracted netlists. The edge file is
+# committed and the power-clocked Liberty files are built from it, because the bisections take too long for
+# every build; sign-off's benches check the values that come out.
+constraints: $(NETLISTS)
+	$(call timed,$(PYTHON) char/setup_hold.py bisect --netlists build/extracted --work build/setup_hold,constraints)
 
 # charge drawn from PC per data value, with and without the extracted wiring
 pc-charge: $(NETLISTS)

@@ -2,9 +2,7 @@
 """Characterise the power-clocked cells on the netlists of signoff extract and write their Liberty files."""
 
 import itertools
-import json
 import math
-import os
 import sys
 import time
 import tomllib
@@ -26,8 +24,11 @@ KINDS = ("pfal",)
 OUTPUTS = ("Y", "Y_N")
 NODES = {"Y": "y", "Y_N": "yn"}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+EDGES = ROOT / "char" / "constraints.toml"
 # timing type of each constraint group and the edge of the data rail that it holds
 CONSTRAINTS = (("setup_rising", "rise_constraint"), ("hold_rising", "fall_constraint"), ("hold_falling", "rise_constraint"))
+# a share of PC's ramp moves toward the unsafe side of a constraint with this sign
+UNSAFE_SIGN = {"setup_rising": 1.0, "hold_rising": -1.0, "hold_falling": -1.0}
 # ngspice substitutes $&stop with six digits, so every run goes a little past its last window
 STOP_MARGIN = 0.02
 
@@ -112,10 +113,23 @@ def settings(path=SETTINGS, corners=None, margin=None):
     rails = given["rail_slew_ns"]
     if len(rails) < 2 or rails[0] <= 0 or any(b <= a for a, b in zip(rails, rails[1:])):
         raise CharError(f"{path}: constraints.rail_slew_ns must be positive and increasing")
-    if given["check_pc_slew_ns"] not in slews or given["check_rail_slew_ns"] not in rails:
-        raise CharError(f"{path}: the constraints' check point is not an index point")
-    if not 0 <= given["setup_margin_share"] < 1:
-        raise CharError(f"{path}: constraints.setup_margin_share lies in [0, 1)")
+    points = [tuple(point) for point in given["points"]]
+    expected = [(clock, rail) for clock in (slews[0], slews[-1]) for rail in (rails[0], clock)]
+    if sorted(points) != sorted(expected):
+        raise CharError(f"{path}: constraints.points must be the fastest and slowest PC, each with the fastest rail "
+                        "and a rail as slow as PC")
+    slow = tuple(given["slow_rail"])
+    if slow[0] not in slews or slow[1] not in rails or slow[1] <= slow[0]:
+        raise CharError(f"{path}: constraints.slow_rail must be an entry whose rail is slower than PC")
+    if tuple(given["cases_point"]) not in points:
+        raise CharError(f"{path}: constraints.cases_point must be one of the points")
+    if given["halvings"] < 1 or given["steps_per_quarter"] < 10 or not 0 < given["edge_share"] < 0.5:
+        raise CharError(f"{path}: constraints.halvings must be at least 1, steps_per_quarter at least 10 and "
+                        "edge_share in (0, 0.5)")
+    for name in ("loads_pf", "c1_loads_pf", "c2_loads_pf"):
+        if not given[name] or any(load not in given["loads_pf"] for load in given[name]):
+            raise CharError(f"{path}: constraints.{name} must name loads of constraints.loads_pf")
+    given["points"], given["slow_rail"], given["cases_point"] = points, slow, tuple(given["cases_point"])
 
     bench = data["bench"]
     if not 0 < bench["data_edge_share"] < 0.5 or bench["steps_per_quarter"] < 10:
@@ -124,26 +138,108 @@ def settings(path=SETTINGS, corners=None, margin=None):
     return data
 
 
-def constraint_tables(data):
-    """Setup and hold of every data rail against PC, in ns, with PC's transition down the rows and the rail's across.
+def constraint_value(kind, share, clock, rail, shares):
+    """A Liberty setup or hold in ns, between the delay-threshold crossings, of a rail whose edge sits at a share
+    of PC's ramp: where a rising rail completes after PC starts to rise (setup_rising), where a falling rail
+    starts after PC starts to rise (hold_rising), or where the next rising rail starts after PC starts to fall
+    (hold_falling). clock and rail are transitions between the slew thresholds, in ns."""
+    span, d = shares.upper - shares.lower, shares.delay
+    ramp, edge = clock / span, rail / span
+    if kind == "setup_rising":
+        return (d - share) * ramp + (1 - d) * edge
+    if kind == "hold_rising":
+        return (share - d) * ramp + (1 - d) * edge
+    if kind == "hold_falling":
+        return (share - (1 - d)) * ramp + d * edge
+    raise CharError(f"unknown constraint {kind}")
 
-    Each full ramp lasts its transition over the span of the slew thresholds, and every value runs between the
-    delay-threshold crossings. A rising rail must be complete as PC starts to rise, so it crosses the delay
-    threshold d of PC's ramp plus 1 - d of its own ahead of PC. That setup is raised, where it has to be, to the
-    least setup found by bisection plus the margin, both scaled to PC's ramp from the check point. A falling
-    rail may leave its full level once PC has peaked, 1 - d of both ramps after PC's crossing. A rising rail may
-    leave 0 V only once PC has fallen, d of both ramps after PC's falling crossing.
-    """
-    shares, given = data["shares"], data["constraints"]
-    span, share = shares.upper - shares.lower, shares.delay
-    edge = (given["setup_edge_ns"] - (1 - share) * given["check_rail_slew_ns"] / span) / (given["check_pc_slew_ns"] / span)
-    found = {name: np.zeros((len(data["table"]["slew_ns"]), len(given["rail_slew_ns"]))) for name, _ in CONSTRAINTS}
-    for row, slew in enumerate(data["table"]["slew_ns"]):
-        for column, rail_slew in enumerate(given["rail_slew_ns"]):
-            clock, rail = slew / span, rail_slew / span
-            found["setup_rising"][row, column] = max(share * clock, (edge + given["setup_margin_share"]) * clock) + (1 - share) * rail
-            found["hold_rising"][row, column] = (1 - share) * (clock + rail)
-            found["hold_falling"][row, column] = share * (clock + rail)
+
+def constraint_share(kind, value, clock, rail, shares):
+    """The share of PC's ramp at which a rail sits for a Liberty value: the inverse of constraint_value."""
+    span, d = shares.upper - shares.lower, shares.delay
+    ramp, edge = clock / span, rail / span
+    if kind == "setup_rising":
+        return d - (value - (1 - d) * edge) / ramp
+    if kind == "hold_rising":
+        return (value - (1 - d) * edge) / ramp + d
+    if kind == "hold_falling":
+        return (value - d * edge) / ramp + 1 - d
+    raise CharError(f"unknown constraint {kind}")
+
+
+def worst_edge(kind, edges):
+    """The safest of several edges: the earliest completion of a rising rail, the latest start of the others."""
+    if not edges:
+        raise CharError(f"no {kind} edge to take the worst of")
+    return min(edges) if UNSAFE_SIGN[kind] > 0 else max(edges)
+
+
+def read_edge_rows(path=EDGES):
+    """The rows of the generated edge file, each checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path} is missing: run make constraints")
+    try:
+        rows = tomllib.loads(path.read_text()).get("edge", [])
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path}: {error}") from None
+    fields = {"cell": str, "corner": str, "constraint": str, "pc_slew_ns": float, "rail_slew_ns": float,
+              "share": float, "fails": float, "by": str}
+    checked = []
+    for row in rows:
+        if sorted(row) != sorted(fields):
+            raise CharError(f"{path}: an edge row has the keys {', '.join(sorted(row))}")
+        if any(kind is float and isinstance(row[key], (str, bool)) for key, kind in fields.items()):
+            raise CharError(f"{path}: an edge row has a text where a number belongs")
+        checked.append({key: kind(row[key]) for key, kind in fields.items()})
+        if checked[-1]["constraint"] not in UNSAFE_SIGN or not math.isfinite(checked[-1]["share"]):
+            raise CharError(f"{path}: {checked[-1]['constraint']} is no constraint with a finite share")
+    return checked
+
+
+def read_edges(path=EDGES):
+    """{(cell, corner, constraint, (PC, rail)): edge share} from the generated edge file."""
+    found = {}
+    for row in read_edge_rows(path):
+        key = (row["cell"], row["corner"], row["constraint"], (row["pc_slew_ns"], row["rail_slew_ns"]))
+        if key in found:
+            raise CharError(f"{path}: {key} is given twice")
+        found[key] = row["share"]
+    return found
+
+
+def edge_at(edges, cell, corner, kind, clock, rail, points):
+    """The edge at any table entry. Between the bisected points it is linear in PC's transition and, at one PC
+    transition, in the rail's, from the fastest rail to a rail as slow as PC. A rail slower than PC takes the
+    worst edge of the four points."""
+    def at(point):
+        key = (cell, corner, kind, point)
+        if key not in edges:
+            raise CharError(f"no {kind} edge of {cell} at {corner}, {point[0]:g} and {point[1]:g} ns: run make constraints")
+        return edges[key]
+
+    if rail > clock:
+        return worst_edge(kind, [at(point) for point in points])
+    fast, slow = sorted({clock for clock, _ in points})
+    fastest = min(rail for _, rail in points)
+    along = (clock - fast) / (slow - fast)
+    quick = at((fast, fastest)) + along * (at((slow, fastest)) - at((fast, fastest)))
+    even = at((fast, fast)) + along * (at((slow, slow)) - at((fast, fast)))
+    return quick + (rail - fastest) / (clock - fastest) * (even - quick)
+
+
+def constraint_tables(data, edges, cell, corner, margin):
+    """{constraint: ns array} of one cell at one corner, PC's transition down the rows and the rail's across,
+    from the bisected edges moved by the margin toward the safe side."""
+    given = data["constraints"]
+    found = {}
+    for kind, _ in CONSTRAINTS:
+        grid = np.zeros((len(data["table"]["slew_ns"]), len(given["rail_slew_ns"])))
+        for row, clock in enumerate(data["table"]["slew_ns"]):
+            for column, rail in enumerate(given["rail_slew_ns"]):
+                edge = edge_at(edges, cell, corner, kind, clock, rail, given["points"]) - UNSAFE_SIGN[kind] * margin
+                grid[row, column] = constraint_value(kind, edge, clock, rail, data["shares"])
+        found[kind] = grid
     return found
 
 
@@ -415,22 +511,21 @@ def liberty_cell(cell, result, lef, entry, constraints=None):
     }
 
 
-def write_liberty(path, corner, cells, results, lef_folder, data):
+def write_liberty(path, corner, cells, results, lef_folder, data, edges, margin):
     slews, loads = data["table"]["slew_ns"], data["table"]["load_pf"]
-    rails, given = data["constraints"]["rail_slew_ns"], data["constraints"]
-    shares = data["shares"]
-    constraints = constraint_tables(data)
+    given = data["constraints"]
+    rails, shares = given["rail_slew_ns"], data["shares"]
     text = characterise.TEMPLATES.get_template("pc.lib.j2").render(
         library=path.stem, corner=corner, size=f"{len(slews)}x{len(loads)}",
         slews=", ".join(map(number, slews)), loads=", ".join(map(number, loads)),
         constraint_size=f"{len(slews)}x{len(rails)}", rails=", ".join(map(number, rails)),
-        check={"pc": number(given["check_pc_slew_ns"]), "rail": number(given["check_rail_slew_ns"]),
-               "edge": number(given["setup_edge_ns"]), "margin": round(100 * given["setup_margin_share"])},
+        points="; ".join(f"{number(clock)} and {number(rail)} ns" for clock, rail in given["points"]),
+        margin=round(100 * margin), loads_ff=", ".join(number(load * 1e3) for load in given["loads_pf"]),
         first_slew=number(slews[0]), max_slew=number(slews[-1]), max_load=number(loads[-1]), entry=data["entry"],
         lower=round(100 * shares.lower), upper=round(100 * shares.upper), delay=round(100 * shares.delay),
         zero=f"{data['highest_zero']:.2f}", residual=f"{data['residual']['worst_v']:.3f}",
-        cells=[liberty_cell(cell, results[cell.name], Path(lef_folder) / f"{cell.name}.lef", data["entry"], constraints)
-               for cell in cells])
+        cells=[liberty_cell(cell, results[cell.name], Path(lef_folder) / f"{cell.name}.lef", data["entry"],
+                            constraint_tables(data, edges, cell.name, corner.name, margin)) for cell in cells])
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
@@ -444,6 +539,7 @@ def main(argv=None):
         characterise.check_tools()
         cells, found = power_clocked_cells(), characterise.corners()
         data = settings(corners=found)
+        edges, margin = read_edges(), rule_table.load()["pc.constraint_margin"]
         jobs = {}
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             # the cells with the most instances first, so that a small pool ends with the short runs
@@ -459,7 +555,7 @@ def main(argv=None):
         summary = {"corners": {}, "highest_zero": data["highest_zero"], "seconds": 0.0}
         for corner in found:
             by_cell = {cell.name: results[cell.name, corner.name] for cell in cells}
-            write_liberty(Path(args.out) / f"kahv_pc_{corner.name}.lib", corner, cells, by_cell, args.lef, data)
+            write_liberty(Path(args.out) / f"kahv_pc_{corner.name}.lib", corner, cells, by_cell, args.lef, data, edges, margin)
             summary["corners"][corner.name] = {"cells": by_cell}
     except (CharError, MeasureError, functions.FunctionError, rule_table.RuleError, OSError, KeyError) as error:
         print(f"power_clocked: {error}", file=sys.stderr)

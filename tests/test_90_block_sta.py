@@ -56,6 +56,38 @@ def test_every_stage_checks_the_falling_rail_hold(report):
             assert set(holds) == {"^ -> v", "v -> ^"}, (stage, pin)
 
 
-def test_worst_slacks_are_reported(report):
+def worst_slacks(text):
+    """{max: ns, min: ns} from report_worst_slack; a missing or garbled line fails."""
+    found = {}
     for kind in ("max", "min"):
-        assert re.search(rf"^worst slack {kind} -?\d+\.\d+$", report, re.M), kind
+        lines = re.findall(rf"^worst slack {kind} (\S+)$", text, re.M)
+        if len(lines) != 1 or not re.fullmatch(r"-?\d+\.\d+", lines[0]):
+            raise ValueError(f"worst {kind} slack: {lines}")
+        found[kind] = float(lines[0])
+    return found
+
+
+@pytest.mark.parametrize("text,met", [
+    ("worst slack max 0.00\nworst slack min 2.50\n", True),
+    ("worst slack max 1.00\nworst slack min -0.01\n", False),
+    ("worst slack max -0.01\nworst slack min 1.00\n", False),
+])
+def test_slacks_just_at_and_past_zero(text, met):
+    assert (min(worst_slacks(text).values()) >= 0) is met
+
+
+@pytest.mark.parametrize("text", ["worst slack max 1.00\n", "worst slack max 1.00\nworst slack min inf\n", ""])
+def test_a_missing_or_garbled_slack_fails(text):
+    with pytest.raises(ValueError):
+        worst_slacks(text)
+
+
+def test_worst_setup_and_hold_slacks_are_met(report):
+    # a quarter of 10 ns, at each corner
+    slacks = worst_slacks(report)
+    assert slacks["max"] >= 0 and slacks["min"] >= 0, slacks
+
+
+def test_every_stage_is_timed_against_its_own_clock(report):
+    groups = re.findall(r"^(max_delay/setup|min_delay/hold) group (PC\d)$", report, re.M)
+    assert sorted(set(groups)) == sorted((check, f"PC{phase}") for check in ("max_delay/setup", "min_delay/hold") for phase in range(4))
