@@ -6,7 +6,6 @@ import argparse
 import itertools
 import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -28,21 +27,18 @@ KINDS = tuple(kind for kind, _ in pc.CONSTRAINTS)
 # energy rule. Its unsafe end is a share of PC's ramp plus a multiple of the rail's ramp over PC's.
 SAFE = {"setup_rising": 0.0, "hold_rising": 1.0, "hold_falling": 1.0}
 UNSAFE = {"setup_rising": (1.0, 0.0), "hold_rising": (0.0, 0.0), "hold_falling": (0.0, -1.0)}
-HELD = {0: "vss", 1: "high"}
 STOP_MARGIN = 0.02
-PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 # settings
 
 @dataclass(frozen=True)
 class Rules:
-    """The limits that the disturbance rule and the Liberty values take from the rule table and the files."""
+    """The limits of the disturbance rule, from the rule table and the power-clocked settings."""
     energy: float
     margin: float
     zero: float
     lowest_one: float
-    delay: float
     span: float
 
     @property
@@ -56,15 +52,10 @@ def rules(data=None, table=None):
     table = table or rule_table.load()
     shares = data["shares"]
     found = Rules(table["pc.disturb_energy_pct"] / 100, table["pc.constraint_margin"], data["highest_zero"],
-                  shares.upper, shares.delay, shares.upper - shares.lower)
+                  shares.upper, shares.upper - shares.lower)
     if not 0 < found.energy < 1 or not 0 < found.margin < 0.5:
         raise CharError("pc.disturb_energy_pct must lie in (0, 100) and pc.constraint_margin in (0, 0.5)")
     return found
-
-
-def plan(data):
-    given = data["constraints"]
-    return {"points": given["points"], "slow": given["slow_rail"], "cases": given["cases_point"]}
 
 
 # instances
@@ -417,7 +408,7 @@ def bisect(cell, corner, netlist, folder, header, data, rules_, log=print):
     found = cases(cell, given["loads_pf"])
     ports = characterise.ports(netlist, cell.name)
     searches = {}
-    for pair in plan(data)["points"]:
+    for pair in data["constraints"]["points"]:
         p = point(*pair, rules_)
         for kind in KINDS:
             far, per_rail = UNSAFE[kind]
@@ -475,19 +466,19 @@ def write_edges(path, rows, data):
 
 def check_runs(data, rules_, values):
     """At each point the Liberty value and the value moved toward the unsafe side, then the review cases C1
-    and C2, and the slow-rail entry at its Liberty value."""
-    given = plan(data)
+    and C2, and the slow-rail entry at its Liberty values."""
+    given = data["constraints"]
     runs = []
     for pair in given["points"]:
         p = point(*pair, rules_)
         for kind in KINDS:
             at = pc.constraint_share(kind, values[kind].at(*pair), *pair, data["shares"])
             runs += [Run(kind, p, at, "value"), Run(kind, p, at + pc.UNSAFE_SIGN[kind] * rules_.tight, "tight")]
-    p = point(*given["cases"], rules_)
-    runs += [Run("setup_rising", p, data["constraints"]["c2_share"], "C2"),
-             Run("hold_falling", p, data["constraints"]["c1_share"], "C1")]
-    p = point(*given["slow"], rules_)
-    runs += [Run(kind, p, pc.constraint_share(kind, values[kind].at(*given["slow"]), *given["slow"], data["shares"]), "slow rail")
+    p = point(*given["cases_point"], rules_)
+    runs += [Run("setup_rising", p, given["c2_share"], "C2"), Run("hold_falling", p, given["c1_share"], "C1")]
+    slow = given["slow_rail"]
+    p = point(*slow, rules_)
+    runs += [Run(kind, p, pc.constraint_share(kind, values[kind].at(*slow), *slow, data["shares"]), "slow rail")
              for kind in KINDS]
     return runs
 
@@ -526,6 +517,26 @@ def check(cell, corner, netlist, folder, header, values, data, rules_):
     return check_figures(cell, found, runs, outcomes, data)
 
 
+def sweep(cell, corner, netlist, folder, pair, kind, shares, data, rules_):
+    """Every instance's levels and energy at a list of shares of one constraint, as lines of text."""
+    if not netlist.is_file():
+        raise CharError(f"{netlist} is missing: run make extract first")
+    found = cases(cell, data["constraints"]["loads_pf"])
+    p = point(*pair, rules_)
+    runs = [Run(kind, p, share, "sweep") for share in shares]
+    outcomes = simulate(folder, cell, found, characterise.ports(netlist, cell.name), runs, corner,
+                        own_header(corner, netlist), data, rules_)
+    lines = [f"{cell.name} at {corner.name}, {kind} at {p.label} ns; energy from PC and the rails over the window, "
+             "and from PC alone, in fJ"]
+    for run in runs:
+        lines.append(f"share {run.share:.4f}")
+        for name, outcome in outcomes[run].items():
+            lines.append(f"  {name:8s} 1 at {outcome.high:.3f} V, 0 up to {outcome.low_most:.3f} V, residual {outcome.residual:.3f} V, "
+                         f"energy {outcome.energy * 1e15:.2f} ({100 * outcome.rise:+.1f}% on {outcome.settled * 1e15:.2f}), "
+                         f"PC {outcome.from_pc * 1e15:.2f}  {'works' if outcome.works else '; '.join(outcome.reasons)}")
+    return lines
+
+
 def own_header(corner, netlist):
     return characterise.render("header.sp.j2", corner, netlist).splitlines()
 
@@ -544,7 +555,7 @@ def signoff_corner():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("bisect", "check"))
+    parser.add_argument("mode", choices=("bisect", "check", "sweep"))
     parser.add_argument("--cell", action="append", help="a power-clocked cell (default: every one)")
     parser.add_argument("--corner", action="append", help="a corner of the limits file (default: every one)")
     parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
@@ -553,6 +564,9 @@ def main(argv=None):
     parser.add_argument("--work", default="build/setup_hold", help="run folders, one per cell and corner")
     parser.add_argument("--out", default=str(pc.EDGES), help="bisect: the generated edge file")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--point", type=float, nargs=2, metavar=("PC", "RAIL"), help="sweep: transitions in ns")
+    parser.add_argument("--constraint", choices=KINDS, help="sweep: the constraint whose rail moves")
+    parser.add_argument("--shares", type=float, nargs="+", help="sweep: shares of PC's ramp to run")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
@@ -576,6 +590,18 @@ def main(argv=None):
             print("\n".join(lines))
             for name, figure in figures.items():
                 print(f"{name} = {figure}")
+            return 0
+
+        if args.mode == "sweep":
+            if not (args.point and args.constraint and args.shares) or len(cells) != 1 or len(args.corner or []) != 1:
+                raise CharError("sweep runs one --cell at one --corner with --point, --constraint and --shares")
+            corner = {corner.name: corner for corner in characterise.corners()}.get(args.corner[0])
+            if corner is None:
+                raise CharError(f"unknown corner {args.corner[0]}")
+            netlist = Path(args.netlists) / f"{cells[0].name}.spice"
+            for line in sweep(cells[0], corner, netlist, Path(args.work) / "sweep" / cells[0].name / corner.name,
+                              tuple(args.point), args.constraint, args.shares, data, rules_):
+                print(line)
             return 0
 
         corners = [corner for corner in characterise.corners() if not args.corner or corner.name in args.corner]

@@ -70,14 +70,13 @@ Findings
        the four-phase discipline. Setup and hold come from our own benches,
        and block inputs change only while PC0 is low. R1 and R2 show that
        the latch model and the hold bound still need work.
-     - The setup and hold bench (``char/benches/pfal_setup_hold_*.sp``,
-       rows ``pfal_*_works``) holds both PFAL cells at each bound at both
-       corners in ``signoff run``, and the power-clocked files carry
-       ``setup_rising``, ``hold_rising`` and ``hold_falling`` on every rail.
-       ``open``: 30% short of each bound the cells still work, because the
-       bounds of the four-phase discipline are far looser than the cells
-       need (rows ``pfal_*_short_disturbed`` missed), and step 8 for the
-       block bench on input timing
+     - The power-clocked files carry ``setup_rising``, ``hold_rising`` and
+       ``hold_falling`` on every rail, bisected under the disturbance rule
+       (see M1 to M5), and the setup and hold benches
+       ``pfal_setup_hold_inv`` and ``pfal_setup_hold_and2`` hold each
+       value and its disturbance 10% of PC's ramp past it at both corners
+       in ``signoff run``. ``open``: step 8 for the block bench on input
+       timing
    * - DR4
      - Evaluation depends on the previous cycle. At ss with T = 1 ns and
        20 fF, a cycle with Y = 1 leaves 1.6 V, and the next cycle of
@@ -216,12 +215,14 @@ and the plan has no fix for it yet.
        fall, since a rising low input disturbs the outputs as in DR3. The
        run shows a fall at the peak only and does not look for the earliest
        safe point.
-     - Covered. The hold is split by rail edge: ``hold_rising`` lets a
-       falling rail go once PC has peaked and ``hold_falling`` keeps a
-       rising rail until PC has finished falling. Both cells work at both
-       bounds at both corners (``signoff run``, bench
-       ``pfal_setup_hold_*``), and ``tests/test_88_sta.py`` finds both hold
-       checks at the second stage of a PC0 to PC1 chain in OpenSTA
+     - Covered. The hold is split by rail edge: ``hold_rising`` bounds a
+       falling rail against PC rising and ``hold_falling`` a rising rail
+       against PC falling, each bisected on the extracted cells (see M1 to
+       M5). A falling rail may leave 23 to 60% into PC's rise, so the
+       return at the peak has room to spare, and the central block meets
+       both holds in ``block/sta.tcl`` at both corners.
+       ``tests/test_88_sta.py`` finds both hold checks at the second stage
+       of a PC0 to PC1 chain in OpenSTA
    * - R3
      - The ring-tie deck reports a ring whose net has no VDD or VSS label,
        so a ptap ring tied to VDD passes.
@@ -280,23 +281,22 @@ added to every PFAL gate (K1 to K3).
        0.2 ns at the start of PC's fall, and the next stage flips in its
        hold.
      - A rising rail may rise only after PC has finished falling.
-     - The rows ``pfal_*_c1_disturbed`` of the setup and hold bench show
-       the disturbance at both corners in ``signoff run``: a rail rising in
-       0.2 ns as PC starts to fall lifts a low output above the highest 0
-       (the AND2 through A_N and B_N, since its series pair lifts Y only to
-       1.24 V at typ)
+     - The rows ``pfal_*_c1_disturbed`` of the setup and hold benches show
+       the disturbance on every instance with 1 fF at both corners in
+       ``signoff run``. The inverter's low output rises to 2.05 V (typ),
+       and the AND2's series pair, which lifts Y less, still breaks the
+       energy rule
    * - C2
      - A setup of "rail high before PC's threshold" evaluates the wrong
        value. A rail complete with PC at 70 to 72% of its rise leaves
        ``kahv_pfal_inv_1`` inverted at both corners.
      - The rail is complete before PC starts to rise, and the Liberty value
        comes from bisection on the extracted netlist after opposite data.
-     - The rows ``pfal_*_c2_disturbed`` show the wrong value with the rail
-       complete at 70% of PC's rise at both corners, and the bisected edge
-       (0.83 to 1.77 ns at a 3 ns PC) lies well inside the bound. ``open``:
-       in OpenSTA the bound flags an ordinary four-phase pipeline, whose
-       rails complete one clock-to-output delay after the next PC starts to
-       rise (0.06 to 0.54 ns short at T = 10 ns, typ)
+     - The rows ``pfal_*_c2_disturbed`` show the disturbance on every
+       instance with 10 fF with the rail complete at 70% of PC's rise at
+       both corners. The bound "complete before PC starts to rise" flagged
+       an ordinary four-phase pipeline in OpenSTA and gave way to the
+       bisected edge (see M1 to M5)
    * - C3
      - OpenSTA times no falling power-clocked output by default. Clear arcs
        are ignored unless ``sta::set_preset_clr_arcs_enabled 1``, and a
@@ -417,3 +417,76 @@ peak with 5 fF, and 43.5% (tt) and 46.8% (ss) with 20 fF. An ECRL output
 with a (0,0) pair ends lower than a held one, because its floating low
 output dips to -0.49 V (tt) and -0.43 V (ss) while PC falls and keeps the
 other PMOS on for longer.
+
+Measured constraints, the reader and the balance figure
+-------------------------------------------------------
+
+After the central cells landed, sign-off stayed open on the reader's
+switching point and on the fixed setup and hold bounds. The plan was changed
+and one more review read the change and ran schematic ngspice cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - M1
+     - A table corner has no edge to bisect. With PC at 3 ns (a 10 ns ramp)
+       and the rail at 15 ns (a 50 ns ramp), the cell works at every far end
+       and the energy is lower than with settled rails, so no bisection
+       brackets.
+     - Blocks
+     - Bisect only where a four-phase rail can occur, with the rail no
+       slower than PC, store each edge as a share of the ramps, and give
+       entries with a slower rail the worst share, with a case that shows
+       the cell working there.
+     - ``make constraints`` bisects at 3 and 0.06, 3 and 3, 15 and 0.06,
+       and 15 and 15 ns (``char/constraints.toml``), and every search
+       brackets. The rows ``pfal_*_slow_rail_works`` hold both cells at the
+       three values of the 3 ns PC and 15 ns rail entry at both corners in
+       ``signoff run``
+   * - M2
+     - The bisections do not fit the CI budget: 96 transients per cell and
+       corner.
+     - Blocks
+     - The edges are committed as generated settings with their generator,
+       and CI runs only the checks.
+     - ``make constraints`` writes ``char/constraints.toml`` (323 s on 8
+       cores with four runs at once). The benches run 39 transients per
+       cell and corner, 59 s for the inverter and 146 s for the AND2 on 8
+       cores, both corners at once
+   * - M3
+     - The balance deck's PC figure is wrong outside a cell's own outputs.
+       In a block the opposite phase falls while PC rises, and an input
+       pair's own PC delivers the same charge whatever the data.
+     - The figure weights the couplings by phase, with the clocks that
+       hold or wait as ground, and input pairs are judged on their totals.
+     - ``open``: the balance deck's PC figure, input pairs and routed
+       pairs (Dual-rail balance as the power clock sees it)
+   * - M4
+     - ECRL outputs raise a library-wide highest 0 above the resized
+       reader.
+     - Blocks
+     - Each family has its own highest 0, static cells read PFAL outputs
+       only, and ``kahv_buf_2`` reads either family.
+     - ``open``, step 7 (``kahv_ecrl_inv_1`` and ``kahv_buf_2``). For the
+       PFAL cells, ``kahv_inv_1`` with an NMOS of 0.30 um switches at
+       1.517 V (typ) and 1.410 V (slow) on the extracted cell, above the
+       highest 0 of 1.32 V (row ``reader_above_highest_zero``)
+   * - M5
+     - The energy rule must not meter PC alone. With 1 fF a late rail lowers
+       the energy from PC while the total from PC and the rails rises.
+     - The rule sums PC and every rail source over the cycle, against the
+       same sum with settled rails.
+     - Each instance of the setup and hold benches sits behind its own
+       zero-volt sources on PC and each rail. On the extracted inverter
+       (typ, 3 ns PC) a rail complete at 30% of PC's rise drew 14.37 fJ
+       from PC with 1 fF against 15.35 fJ settled, and 9.70 against
+       9.03 fJ in all, which the rule reads as +7.4%
+       (``char/setup_hold.py sweep``). The bench's energy is compared with
+       the energy study's bench with the same late rail in
+       ``tests/test_72_pc_char.py``

@@ -463,3 +463,14 @@ def test_rule_rows_must_lie_in_range(data):
         sh.rules(data, {"pc.disturb_energy_pct": 5, "pc.constraint_margin": 0.5})
     assert sh.rules(data, rows).tight == pytest.approx(2 * rows["pc.constraint_margin"])
     assert math.isclose(sh.rules(data, rows).energy, rows["pc.disturb_energy_pct"] / 100)
+
+
+def test_sweep_prints_every_instance_at_every_share(tmp_path, data, rules):
+    netlist = standins(tmp_path)
+    lines = sh.sweep(INVERTER, TYPICAL, netlist, tmp_path / "sweep", (3.0, 0.06), "setup_rising", [0.0, 0.5], data, rules)
+    instances = [line for line in lines if line.startswith("  ")]
+    assert len(instances) == 2 * 6
+    assert all(line.endswith("works") for line in instances[:6])
+    assert all("energy +" in line.split("  ")[-1] for line in instances[6:])
+    with pytest.raises(CharError, match="missing"):
+        sh.sweep(INVERTER, TYPICAL, tmp_path / "none.spice", tmp_path / "sweep", (3.0, 0.06), "setup_rising", [0.0], data, rules)

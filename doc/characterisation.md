@@ -171,79 +171,81 @@ On this 8-core machine `make lib` took 113 s for the power-clocked files, with 1
 
 ## Setup and hold
 
-A PFAL gate takes its value while PC rises, so its data rails must be settled before the rise and must not move again too early. We state this as three rules of the four-phase discipline, and the power-clocked files carry each of them on every data rail (A, A_N, B and B_N) as a constraint against PC. Both rails of a pair get the same constraints, because a falling A_N is as real a path as a falling A, and OpenSTA checks a rail only where its pin has the group.
+A PFAL gate takes its value while PC rises, so its data rails must be settled before the rise and must not move again too early. The power-clocked files carry three constraints against PC on every data rail (A, A_N, B and B_N), split by the edge of the rail, because the four-phase return is a falling rail while PC is still high (Design review, R2). Both rails of a pair get the same constraints, since a falling A_N is as real a path as a falling A and OpenSTA checks a rail only where its pin has the group.
 
-| `timing_type` | Table | Rail | Bound | Value between 75% crossings |
+| `timing_type` | Table | Rail | Edge found by bisection |
+|---|---|---|---|
+| `setup_rising` | `rise_constraint` | Rising | The latest completion of the rail, after PC has started to rise, at which the cell is not disturbed |
+| `hold_rising` | `fall_constraint` | Falling | The earliest start of the rail's fall, before PC has peaked, at which the cell is not disturbed |
+| `hold_falling` | `rise_constraint` | Rising | The earliest start of the next rail's rise, while PC falls, at which the cell is not disturbed |
+
+A cell is disturbed when, in the measured cycle, the output that its Verilog model makes 1 ends the hold below 90% of the peak (which also catches a wrong value), when the output that should be 0 passes the highest 0 (1.32 V) between the start of PC's rise and the end of the wait, when the 1 is still above the highest 0 after the fall, or when the energy that the instance draws from PC and from its rail sources over the cycle exceeds the same instance's energy with settled rails by more than `pc.disturb_energy_pct` (5%). The energy rule is what makes the constraints adiabatic. A late rail lets the function network switch with PC already part way up, and the step is paid as non-adiabatic loss long before the logic fails. The rails count as well as PC, because in a pipeline each rail is the previous stage's output, and the charge a late rail leaves behind is paid by the previous PC (Design review, M5). The settled rails are the bounds of the four-phase discipline: a rising rail complete as PC starts to rise, a falling rail that leaves as PC peaks, and a next rail that starts to rise as PC ends its fall.
+
+An edge is stored as a share of PC's full ramp: where the rising rail completes (setup), or where the falling rail or the next rising rail starts (holds), counted from the start of PC's rise, or of its fall for `hold_falling`. The rail's own ramp enters through that definition. A full ramp lasts the 60 to 90% transition over 0.3, and every Liberty value runs between 75% crossings, so with d = 0.75, T<sub>PC</sub> and T<sub>rail</sub> the full ramps and s the share:
+
+| `timing_type` | Value between 75% crossings |
+|---|---|
+| `setup_rising` | (d − s)·T<sub>PC</sub> + (1 − d)·T<sub>rail</sub> |
+| `hold_rising` | (s − d)·T<sub>PC</sub> + (1 − d)·T<sub>rail</sub> |
+| `hold_falling` | (s − (1 − d))·T<sub>PC</sub> + d·T<sub>rail</sub> |
+
+For example, with PC at its fastest (3 ns, so T<sub>PC</sub> = 10 ns) and a rail that switches in 0.2 ns (0.06 ns), a setup edge at s = 0 is 7.55 ns. The Liberty value is the edge moved by `pc.constraint_margin` (5% of PC's ramp) toward the safe side. Note that `hold_falling` is a check against the falling edge of PC on a rising-edge `ff`. OpenSTA and sign-off's liberty check both read it without a complaint.
+
+### Bisection
+
+The edges are bisected on the extracted netlists at both corners, after a cycle of opposite data, at the four points where a four-phase rail can occur: the fastest and the slowest PC (3 and 15 ns), each with the fastest rail (0.06 ns) and with a rail as slow as PC. A rail slower than PC has no edge to find, because its own ramp spans several of PC's quarters (Design review, M1). `make constraints` runs `char/setup_hold.py bisect` and writes the edges to `char/constraints.toml`, which is committed, and `char/power_clocked.py` builds the constraint tables from that file. The bisections take about 100 transients per cell and corner, too many for every build. On this 8-core machine with four runs at once the step took 323 s, with the AND2 runs last.
+
+Each cell and corner is one ngspice process per step, with one thread, `.option seed=1` and a largest step of a hundredth of PC's quarter. PC runs two cycles of four equal quarters and then stays at 0 V. The first cycle carries the opposite data, so that the measured cycle follows a cycle that left the other output's residual behind (Design review, DR4). The tested rail's own edges take the rail's ramp, and every other edge a twentieth of a quarter. Each instance sits behind its own zero-volt sources on PC and on each rail, and the energy is the integral of V·I of all of them from the start of the wait before the measured rise to the end of the measured wait, widened where a rail is slower than a quarter. The waveforms are read and judged in Python.
+
+| Cell | Tested rails | Other pair | Loads on each output | Instances |
 |---|---|---|---|---|
-| `setup_rising` | `rise_constraint` | Rising | Complete before PC starts to rise | 0.75·T<sub>PC</sub> + 0.25·T<sub>rail</sub> |
-| `hold_rising` | `fall_constraint` | Falling | Leaves its full level only once PC has reached its peak | 0.25·T<sub>PC</sub> + 0.25·T<sub>rail</sub> |
-| `hold_falling` | `rise_constraint` | Rising | Leaves 0 V only once PC has finished falling | 0.75·T<sub>PC</sub> + 0.75·T<sub>rail</sub> |
+| `kahv_pfal_inv_1` | A, A_N | | 1, 10 and 50 fF | 6 |
+| `kahv_pfal_and2_1` | A, A_N, B, B_N | (1,0), so the tested rail alone decides | 1, 10 and 50 fF | 12 |
 
-T is a full ramp, the 60 to 90% transition over 0.3. We read a rail as the straight ramp that its transition describes, which is how OpenSTA and sign-off's driver see it, so "complete" and "starts" are the ends of that ramp. For example, with PC at its fastest (3 ns, so T<sub>PC</sub> = 10 ns) and a rail that switches in 0.2 ns (0.06 ns), PC crosses 75% 7.5 ns after it starts to rise. A rail complete just as PC starts crosses 75% 0.05 ns earlier, which gives a setup of 7.55 ns. The two holds are 2.55 ns and 7.65 ns at the same point. A falling rail that comes from the previous stage's clear arc first leaves its level as that stage's PC starts to fall, which is when this stage's PC peaks, so `hold_rising` lets the ordinary four-phase return through (Design review, R2). Note that `hold_falling` is a check against the falling edge of PC on a rising-edge `ff`. OpenSTA and sign-off's liberty check both read it without a complaint.
+A first step runs both ends of every search with the settled rails. The safe end is the settled rail itself and must work. The unsafe end must be disturbed: a rising rail complete at PC's peak, a falling rail that starts as PC starts to rise, and a next rail that completes as PC starts to fall. Seven halvings follow, each with one run per search, so every edge is known to 1/128 of its bracket, which is 0.8 to 1.6% of PC's ramp. The cell's edge is the last share at which every instance worked. If an end does not hold, or a run stops short, the step fails and no file is written.
 
-The setup is also compared with the cell's own edge. The setup bench bisects the least setup with which the cell still works, and the file takes the larger of the bound and that edge plus a margin of 10% of PC's full ramp. The edge is found at one point (3 ns, 0.06 ns rail) and scaled with PC's ramp to the other rows, which is sound because it stays the same share of the ramp. The AND2's edge is 17.2% of the ramp at 3 ns and at 15 ns, and the inverter's is 6 to 9% at both (section Results). The margin covers that spread, the bisection's resolution of 1.6% of the ramp and loads between the three that are bisected. With the worst edge of 1.769 ns (AND2, typical) the edge plus margin is 0.27 of PC's ramp against 0.75 for the bound, so every entry of the files is the bound. The edge, the point it was found at and the margin are settings in `char/power_clocked.toml` (`[constraints]`), and a [[spec]] row keeps each cell's edge at least the margin inside the Liberty value.
+### Edges
 
-`index_1` of the constraint tables is PC's transition, as in every other table of the files, and `index_2` is the rail's (0.06, 0.5, 3, 9 and 15 ns). The values are linear in both, so OpenSTA's interpolation is exact. Because the values grow with PC's transition, a timing script must give each power clock its transition (`set_clock_transition`). With an ideal clock of zero transition OpenSTA extrapolates the setup at 0.06 ns to 0.05 ns.
+These are the edges of `make constraints` on this tree (`char/constraints.toml`), as shares of PC's ramp, at PC and rail transitions of 3 and 0.06, 3 and 3, 15 and 0.06, and 15 and 15 ns:
+
+| Cell | Corner | `setup_rising` | `hold_rising` | `hold_falling` |
+|---|---|---|---|---|
+| `kahv_pfal_inv_1` | `typ_3p30V_25C` | 0.156, 0.508, 0.109, 0.594 | 0.531, 0.422, 0.438, 0.234 | 0.904, 0.641, 0.937, 0.703 |
+| | `slow_3p00V_125C` | 0.172, 0.477, 0.125, 0.539 | 0.586, 0.492, 0.461, 0.305 | 0.888, 0.594, 0.922, 0.672 |
+| `kahv_pfal_and2_1` | `typ_3p30V_25C` | 0.141, 0.508, 0.102, 0.594 | 0.539, 0.430, 0.469, 0.234 | 0.904, 0.641, 0.937, 0.703 |
+| | `slow_3p00V_125C` | 0.156, 0.477, 0.109, 0.539 | 0.602, 0.492, 0.508, 0.305 | 0.888, 0.594, 0.922, 0.688 |
+
+The energy rule set every one of these edges (the `by` column of the file). With the fastest rail a rising rail may complete 10 to 17% into PC's rise. A rail as slow as PC crosses half the supply half a ramp before it completes, so its edge lies about half a ramp later. The holds leave wide room. A falling rail may leave once PC is 23 to 60% up, where the four-phase return leaves at the peak, and the next rail may start to rise 59 to 94% into PC's fall, where the return starts it at the end.
+
+On the inverter at the typical corner with 10 fF and a quarter of 10 ns, a rail complete at 30% of PC's rise drew 29.47 fJ from PC against 25.93 fJ with settled rails, and 24.51 fJ against 19.60 fJ from PC and the rails together (+25.0%). With 1 fF the same rail drew less from PC alone (14.37 against 15.35 fJ) and more in all (9.70 against 9.03 fJ, +7.4%), which is why the rails are metered (`python3 char/setup_hold.py sweep --cell kahv_pfal_inv_1 --corner typ_3p30V_25C --point 3 0.06 --constraint setup_rising --shares 0 0.3`).
+
+An early falling rail costs energy in these cells too, since the PMOS whose body sits on VDD takes over the charging only once PC is well up, so the energy rule sets the `hold_rising` edges as well. The energy can also fall. With 1 fF a rail that left 10% into PC's rise drew 10.5% less than with settled rails, and there only the logic and level rules bound it, because the cell had already evaluated the wrong value (`... --constraint hold_rising --shares 0.3 0.1`).
+
+### Liberty values
+
+`index_1` of the constraint tables is PC's transition and `index_2` the rail's (0.06, 0.5, 3, 9 and 15 ns). At the four points each value comes from its own edge. Between them the edge is linear in PC's transition, and at one PC transition linear in the rail's, from the fastest rail to a rail as slow as PC. Entries with a rail slower than PC take the worst of the four edges: the earliest setup completion and the latest hold start. Because the values grow with PC's transition, a timing script must give each power clock its transition (`set_clock_transition`).
 
 ### Bench
 
-Sign-off does not simulate constraints for cells with `vectors`, so the benches `pfal_setup_hold_inv` and `pfal_setup_hold_and2` of `signoff/kahv.toml` hold them on the extracted netlists at both corners. Their decks, `char/benches/pfal_setup_hold_inv.sp` and `char/benches/pfal_setup_hold_and2.sp`, hold the instances and include `char/benches/pfal_setup_hold.inc`, which has the sources and the whole `.control` sequence. Each cell and corner is one ngspice process with one thread, `.option seed=1` and a largest step of a hundredth of PC's quarter.
-
-PC is a trapezoid of four equal quarters that starts to rise at 0. The first cycle (0 to 4 quarters) carries the opposite data, so that every check follows a cycle that left the other output's residual behind (Design review, DR4). The measured cycle rises from 4 to 5 quarters, holds to 6, falls to 7 and waits to 8. Each instance reads its tested rail from a source of its own and the rail's partner from a shared source. The AND2's other pair is held at (1,0), so the tested rail alone decides the outputs, and the rail of A or B drives Y through the two series NMOS.
-
-| Cell | Tested rails | Loads on each output | Instances |
-|---|---|---|---|
-| `kahv_pfal_inv_1` | A, A_N | 1, 10 and 50 fF | 6 |
-| `kahv_pfal_and2_1` | A, A_N, B, B_N | 1, 10 and 50 fF | 12 |
-
-The `.control` loop makes 15 transients, and in each of them every instance does the same check:
-
-| Run | Check | Tested rail, relative to PC |
-|---|---|---|
-| 0 | `setup_rising` at the bound | Complete as PC starts to rise |
-| 1 | `setup_rising` 30% short | Crosses 75% at 0.7 of the setup before PC's 75% |
-| 2 | C2 | Complete with PC at 70% of its rise |
-| 3, 4 | `hold_rising` at the bound and 30% short | Falls, crossing 75% the hold after PC's 75% |
-| 5, 6 | `hold_falling` at the bound and 30% short | The next data rises, crossing 75% the hold after PC's falling 75% |
-| 7 | C1 | The next data rises in 0.2 ns as PC starts to fall |
-| 8 | Far end of the bisection | Complete as PC reaches its peak |
-| 9 to 14 | Bisection of the setup | Halfway between the least setup that worked and the greatest that failed, per instance |
-
-An instance works when, at the end of the hold, the output that its Verilog model makes 1 is above 90% of the PC peak (the lowest 1) and the other is at or below 1.32 V (the highest 0). In the `hold_falling` runs it must also keep its low output at or below the highest 0 from the end of the hold to the end of the wait, and its high output must be at or below the highest 0 from the end of the fall on, which is where the clear arc leaves it. Any other outcome is a disturbance. The bisection starts from run 0, which must work everywhere, and run 8, which must fail everywhere, and after six halvings the edge is known to 1/64 of PC's ramp (0.16 ns at the check point). If either end does not hold, or a transient stops short, the deck prints an error and no figures, so every row of the bench fails.
+Sign-off does not simulate constraints for cells with `vectors`, so the benches `pfal_setup_hold_inv` and `pfal_setup_hold_and2` of `signoff/kahv.toml` hold them on the extracted netlists at both corners. Each is a command bench, `python3 char/setup_hold.py check --signoff --cell CELL`, which reads the corner, the models and the netlist from sign-off's environment and the values from the committed power-clocked file of that corner, then runs the instances above in one ngspice process. At each of the four points and for each constraint it runs the Liberty value and the value moved 10% of PC's ramp toward the unsafe side, which is twice the margin, so a row fails when an edge moves past the margin either way. It also runs the design review's cases C2 and C1 at the fastest PC and rail, and the three values of the entry with PC at 3 ns and a 15 ns rail, which take the worst edge (Design review, M1). The settled runs of each kind and point come with them, 39 transients in all.
 
 | Figure (prefix `inv_` or `and2_`) | Meaning |
 |---|---|
-| `setup_rising_works`, `hold_rising_works`, `hold_falling_works` | 1 when every instance works at the bound |
-| `setup_rising_short_disturbed`, `hold_rising_short_disturbed`, `hold_falling_short_disturbed` | 1 when every instance is disturbed 30% short of the bound |
-| `c2_disturbed` | 1 when every instance with 10 fF is disturbed in run 2 |
-| `c1_disturbed` | 1 when every instance with 1 fF is disturbed in run 7, for the AND2 those of A_N and B_N |
-| `setup_rising_edge_ns` | The greatest least setup that worked, over the instances |
-| `setup_rising_ns`, `hold_rising_ns`, `hold_falling_ns` | The values checked, which are the files' entries at the check point |
+| `setup_rising_works`, `hold_rising_works`, `hold_falling_works` | 1 when every instance works at the Liberty value at each of the four points |
+| `setup_rising_tight`, `hold_rising_tight`, `hold_falling_tight` | 1 when some instance is disturbed at the value moved 10% toward the unsafe side, at each of the four points |
+| `slow_rail_works` | 1 when every instance works at all three values of the 3 ns PC and 15 ns rail entry |
+| `c2_disturbed` | 1 when every instance with 10 fF is disturbed by a rail complete at 70% of PC's rise (C2) |
+| `c1_disturbed` | 1 when every instance with 1 fF is disturbed by the next rail rising in 0.2 ns as PC starts to fall (C1) |
 
-`python3 char/benches/run_setup_hold.py --netlists build/extracted` runs the same decks by hand (`--cell`, `--corner`, and `--pc-slew` and `--rail-slew` in ns for another point), and without `--netlists` it runs the schematics.
+Every figure was 1 for both cells at both corners in `signoff sim signoff/kahv.toml pfal_setup_hold_inv` and `... pfal_setup_hold_and2`, whose command logs list each run with its worst energy rise. At the Liberty values the energy rose by at most 3.7%, and 10% past them by 6.7 to 35.6% (inverter, typical). C2 and C1 leave the wrong value or lift the low output to 2.05 V. On this 8-core machine the inverter bench took 59 s and the AND2 bench 146 s, both corners at once.
 
-### Results
-
-These are the figures of `signoff sim signoff/kahv.toml pfal_setup_hold_inv` and `signoff sim signoff/kahv.toml pfal_setup_hold_and2`:
-
-| Figure | Inverter, typ | Inverter, slow | AND2, typ | AND2, slow |
-|---|---|---|---|---|
-| Each `*_works` | 1 | 1 | 1 | 1 |
-| Each `*_short_disturbed` | 0 | 0 | 0 | 0 |
-| `c2_disturbed`, `c1_disturbed` | 1 | 1 | 1 | 1 |
-| `setup_rising_edge_ns` | 0.831 | 0.988 | 1.769 | 1.613 |
-
-Both cells meet every bound, and both review cases show. A rail complete with PC at 70% of its rise leaves the opposite value with 10 fF on every rail at both corners. The AND2's A and B, whose series pair is the slower network, do so at every load. The inverter's rails and the AND2's A_N and B_N also do so with 1 fF at the slow corner, but not at the typical one, and with 50 fF at neither, because the edge moves with the load (run 2 in each log). A rail rising in 0.2 ns as PC starts to fall lifts the low output to 2.02 to 2.05 V (typical) and 1.49 to 1.53 V (slow) at 1 fF, and the outputs swap during the fall. At the AND2's Y the same rail has to pass two NMOS in series, and it lifts Y to 1.24 V (typical) and 0.65 V (slow) only, which is below the highest 0 (run 7).
-
-No cell is disturbed 30% short of any bound, at either corner. The bounds are rules that keep a four-phase pipeline safe, and the cells have room to spare against each of them. Thirty percent short, a rising rail is complete with PC at 23% of its rise, while the bisection finds the cells still working with the rail complete at 58 to 67% of the rise. A falling rail 30% short leaves its level with PC at 92% of its rise, long after the latch has decided. A rising rail 30% short starts to rise with PC at 23% of its swing, below the highest 0, so it cannot lift an output past that level. The six rows of `signoff/kahv.toml` that ask for these disturbances therefore fail.
-
-At PC's slowest transition (`python3 char/benches/run_setup_hold.py --netlists build/extracted --pc-slew 15`) the setup edges are 3.175 and 3.956 ns for the inverter and 8.644 and 7.863 ns for the AND2 (typical and slow), the same shares of the 50 ns ramp as at 3 ns within 1.6%. C2 does not show with 10 fF there, which is why the review cases are taken at the fastest PC.
-
-`signoff sim` took 19 s for the inverter and 44 s for the AND2 on this 8-core machine, both corners at once, and 19 s and 38 s held to two cores (`taskset -c 0,1`).
+`python3 char/setup_hold.py check --cell CELL` runs the same check outside sign-off, and `sweep` runs any shares of one constraint at one point and prints every instance's levels and energies.
 
 ### Checks
 
-`tests/test_74_setup_hold.py` runs both decks on stand-ins (`tests/cases/setup_hold/standins.sp`) that read their pair at set strobe times. A stand-in takes its value at the setup strobe and keeps the old one when the pair is (0,0) there, loses half of its high output when the pair is (0,0) at the `hold_rising` strobe, and lifts its low output when the rail that drives it is high at the `hold_falling` strobe. The tests put each strobe 20 ps either side of where the bench places the tested rail's 50% crossing at the bound, so each bound is met just inside and missed just past, and a setup missed at the bound voids the run. They also set the high output just above and below 90% of the peak, the low, lifted and residual outputs just either side of 1.32 V, and a stand-in that takes even a rail complete at PC's peak, which must void the run. The bisected edge must land within one step above the stand-in's own. A run whose analysis fails, a missing cell and garbled or empty logs must give no figures. The same module checks that `char/power_clocked.py` writes the bound formulas, takes the bisected edge where it is larger, refuses a broken `[constraints]` table, and that both committed files hold the three groups on every data rail with the values that the bench checks at its point.
+`tests/test_74_setup_hold.py` checks the measurements on set waveforms: a 1 just above and below 90% of the peak, a 0 and a residual just either side of 1.32 V, an energy 4.99 and 5.01% over the settled one, and the energy of a set current against its hand calculation. It also checks the Liberty formulas at hand-calculated points, the worst edge and the worst instance taken in either order, the interpolation between the points, the slow-rail entries, and missing or garbled edge files. Stand-ins in `tests/cases/setup_hold/standins.sp` draw extra energy from PC while it rises with the pair at (0,0) or falls with a rail high, so each of their edges is known in closed form. The bisection must find every one within its resolution, and the check must pass at those edges and fail `works` and `tight` with the edges moved past the margin each way. A bisection whose settled rails fail or whose unsafe end works, a missing cell and a garbled waveform must fail. The module also checks that both committed files hold each cell's tables on every data rail, built from the committed edges.
+
+The central block meets every setup and hold check with a quarter of 10 ns: `block/sta.tcl` reports a worst setup slack of 3.14 ns (typical) and 3.22 ns (slow), and a worst hold slack of 3.15 and 3.69 ns, and `tests/test_90_block_sta.py` holds both at zero or above.
 
 ## Figures
 
