@@ -2,6 +2,7 @@
 """Energy per cycle of kahv_pfal_inv_1 against kahv_inv_1 on the extracted netlists, with cross-check and sizing."""
 
 import argparse
+import functools
 import itertools
 import json
 import math
@@ -18,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from char import characterise, waveform  # noqa: E402
+from char import characterise, functions, waveform  # noqa: E402
 from char.characterise import CharError  # noqa: E402
 from char.waveform import MeasureError  # noqa: E402
 from rules import table  # noqa: E402
@@ -31,6 +32,8 @@ ROLES = ("clamp", "latch", "function", "pmos")
 TERMINALS = ("d", "g", "s", "b")
 PFAL_PORTS = {"A", "A_N", "PC", "Y", "Y_N", "VDD", "VSS"}
 STATIC_PORTS = {"A", "Y", "VDD", "VSS"}
+# true-rail inputs of the PFAL cells that a bench takes, and their rows of the function table
+PFAL_CELLS = {("A",): "kahv_pfal_inv_1", ("A", "B"): "kahv_pfal_and2_1"}
 OUTPUTS = ("Y", "Y_N")
 FEMTO, NANO, MICRO = 1e-15, 1e-9, 1e-6
 # the input rails fall in T/20 from PC's peak, as in the trapezoid bench
@@ -98,8 +101,19 @@ def bounds(path=SIGNOFF):
 
 @dataclass(frozen=True)
 class Pattern:
+    """Data per cycle: a bit of A, or an (A, B) pair for a two-input cell."""
     name: str
     bits: tuple
+
+
+@dataclass(frozen=True)
+class LateRail:
+    """The rail of one pin that rises for one cycle, completing at a share of that cycle's PC rise after
+    a ramp given as a share of T. It falls as any rail does."""
+    pin: str
+    cycle: int
+    share: float
+    ramp: float
 
 
 def patterns(cycles, seed):
@@ -136,17 +150,29 @@ def pwl(name, points):
     return Source(name, name, "pwl", scale, fixed)
 
 
-def rail(name, bits, level, high):
+def rail(name, bits, level, high, late=None):
     """A PFAL input rail, high in every cycle whose data is level: it rises while PC waits, holds
-    through PC's rise and falls from PC's peak."""
+    through PC's rise and falls from PC's peak. A late rail rises later in its own cycle."""
+    if late is not None:
+        if not 0 <= late.cycle < len(bits) or bits[late.cycle] != level:
+            raise EnergyError(f"{name} does not rise in cycle {late.cycle}")
+        if not 0 <= late.share < 1:
+            raise EnergyError(f"{name}: a late rail completes at a share of PC's rise from 0 up to 1, not {late.share}")
+        if not 0 < late.ramp <= 1 + late.share:
+            raise EnergyError(f"{name}: a ramp of {late.ramp} T does not fit between the cycle's start and "
+                              f"{late.share} of PC's rise")
     points = [(0, 0, 0.0)]
     for cycle, bit in enumerate(bits):
         if bit != level:
             continue
         start = 4 * cycle
-        if start > 0:
-            points.append((start, 0, 0.0))
-        points += [(start + 1, 0, high), (start + 2, 0, high), (start + 2 + RAIL_FALL, 0, 0.0)]
+        if late is not None and late.cycle == cycle:
+            begin, end = start + 1 + late.share - late.ramp, start + 1 + late.share
+        else:
+            begin, end = start, start + 1
+        if begin > 0:
+            points.append((begin, 0, 0.0))
+        points += [(end, 0, high), (start + 2, 0, high), (start + 2 + RAIL_FALL, 0, 0.0)]
     points.append((4 * len(bits) + 2, 0, 0.0))
     return pwl(name, points)
 
@@ -381,14 +407,64 @@ class Instance:
     kind: str
     pattern: Pattern
     load: float
+    late: LateRail = None
+
+
+def data_pins(pattern):
+    """The true-rail inputs that a pattern drives: A for bits, A and B for (A, B) pairs."""
+    shapes = {len(value) if isinstance(value, tuple) else 1 for value in pattern.bits}
+    values = [bit for value in pattern.bits for bit in (value if isinstance(value, tuple) else (value,))]
+    if len(shapes) != 1 or not shapes <= {1, 2} or any(bit not in (0, 1) for bit in values):
+        raise EnergyError(f"pattern {pattern.name} gives neither one bit nor one (A, B) pair in every cycle")
+    return ("A", "B")[:shapes.pop()]
+
+
+def cycle_values(pattern, cycle):
+    value = pattern.bits[cycle]
+    return dict(zip(data_pins(pattern), value if isinstance(value, tuple) else (value,)))
+
+
+def rail_pins(pattern):
+    return [pin for true in data_pins(pattern) for pin in (true, true + functions.COMPLEMENT)]
+
+
+def rail_nodes(instance, pin):
+    """(source net, pin net, meter) of one data rail of a PFAL instance. A late rail has its own source."""
+    key, name = pin.lower().replace("_", ""), instance.name
+    own = instance.late is not None and instance.late.pin == pin
+    source = f"late_{key}_{name}" if own else f"{key}_{instance.pattern.name}"
+    return source, f"in_{key}_{name}", f"vin_{key}_{name}"
+
+
+@functools.cache
+def pfal_function(pins):
+    """The function of Y for a PFAL cell with these true-rail inputs, from the function table."""
+    if pins not in PFAL_CELLS:
+        raise EnergyError(f"no PFAL cell takes inputs {' '.join(pins)}")
+    cell = functions.read()[PFAL_CELLS[pins]]
+    if tuple(pin for pin in cell.inputs if pin != functions.CLOCK and not pin.endswith(functions.COMPLEMENT)) != pins:
+        raise EnergyError(f"{cell.name} has inputs {' '.join(cell.inputs)} in the function table")
+    return cell.functions["Y"]
+
+
+def y_high(instance, cycle):
+    """Whether Y, rather than Y_N, should be the high output in one cycle."""
+    pins = data_pins(instance.pattern)
+    return bool(functions.evaluate(pfal_function(pins), cycle_values(instance.pattern, cycle)))
 
 
 def nets(instance):
     name, pattern = instance.name, instance.pattern.name
     if instance.kind == "pfal":
-        return {"A": f"a_{pattern}", "A_N": f"an_{pattern}", "PC": f"pc_{name}", "Y": f"y_{name}",
-                "Y_N": f"yn_{name}", "VDD": f"vdd_{name}", "VSS": f"vss_{name}"}
+        mapped = {"PC": f"pc_{name}", "Y": f"y_{name}", "Y_N": f"yn_{name}", "VDD": f"vdd_{name}", "VSS": f"vss_{name}"}
+        return mapped | {pin: rail_nodes(instance, pin)[1] for pin in rail_pins(instance.pattern)}
     return {"A": f"a_{pattern}", "Y": f"y_{name}", "VDD": f"vdd_{name}", "VSS": f"vss_{name}"}
+
+
+def rail_meter(instance, pin):
+    """The zero-volt meter from a rail's source to the pin; its current flows into the cell."""
+    source, net, meter = rail_nodes(instance, pin)
+    return f"{meter} {source} {net} 0"
 
 
 def instance_lines(instance, ports, body=None):
@@ -399,6 +475,7 @@ def instance_lines(instance, ports, body=None):
     lines = [f"vdd_{name} vdd vdd_{name} 0", f"vss_{name} vss_{name} 0 0"]
     if instance.kind == "pfal":
         lines.insert(0, f"vpc_{name} pc pc_{name} 0")
+        lines += [rail_meter(instance, pin) for pin in rail_pins(instance.pattern)]
     lines += body or [f"x{name} {' '.join(mapped[port.upper()] for port in ports)} {instance.cell}"]
     lines.append(f"cy_{name} y_{name} 0 {instance.load:.6g}")
     if instance.kind == "pfal":
@@ -409,13 +486,18 @@ def instance_lines(instance, ports, body=None):
 def instance_probes(instance):
     name = instance.name
     if instance.kind == "pfal":
-        return [f"i(vpc_{name})", f"i(vdd_{name})", f"i(vss_{name})", f"v(y_{name})", f"v(yn_{name})"]
+        names = [f"i(vpc_{name})", f"i(vdd_{name})", f"i(vss_{name})", f"v(y_{name})", f"v(yn_{name})"]
+        for pin in rail_pins(instance.pattern):
+            _, net, meter = rail_nodes(instance, pin)
+            names += [f"v({net})", f"i({meter})"]
+        return names
     return [f"i(vdd_{name})", f"i(vss_{name})", f"v(y_{name})"]
 
 
 @dataclass
 class Metered:
-    """A cell flattened onto one instance's nets, with a zero-volt meter on every device terminal."""
+    """A cell flattened onto one instance's nets, with a zero-volt meter on every device terminal.
+    Each rail is (pin, net, current vector, sign of the current into the cell)."""
     lines: list
     meters: list
     capacitors: list
@@ -445,7 +527,12 @@ def metered(text, cell, instance):
     caps.append((mapped["Y"], "0", instance.load))
     if instance.kind == "pfal":
         caps.append((mapped["Y_N"], "0", instance.load))
-    rails = [("A", mapped["A"])] + ([("A_N", mapped["A_N"])] if instance.kind == "pfal" else [])
+    if instance.kind == "pfal":
+        rails = [(pin, net, f"i({meter})", 1) for pin in rail_pins(instance.pattern)
+                 for _, net, meter in [rail_nodes(instance, pin)]]
+    else:
+        # a source's own current counts from its plus node through it, into the source
+        rails = [("A", mapped["A"], f"i(v{mapped['A']})", -1)]
     return Metered(lines, meters, caps, rails)
 
 
@@ -476,29 +563,42 @@ class Bench:
         for instance in self.instances:
             names += instance_probes(instance)
         if self.metered:
-            names += [f"v({net})" for _, net in self.metered.rails] + [f"i(v{net})" for _, net in self.metered.rails]
-            seen = set(names)
+            names += [f"v({net})" for _, net, _, _ in self.metered.rails]
+            names += [current for _, _, current, _ in self.metered.rails]
             nets = {net for _, _, net, _ in self.metered.meters}
             nets |= {end for first, second, _ in self.metered.capacitors for end in (first, second) if end != "0"}
-            names += [f"v({net})" for net in sorted(nets) if f"v({net})" not in seen]
+            names += [f"v({net})" for net in sorted(nets)]
             names += [f"i({meter})" for *_, meter in self.metered.meters]
-        return names
+        return list(dict.fromkeys(names))
 
 
 def sources(bench):
     found = {}
     high = bench.corner.vdd
+
+    def add(source):
+        if found.setdefault(source.name, source) != source:
+            raise EnergyError(f"two instances shape {source.name} differently")
+
     for instance in bench.instances:
         pattern = instance.pattern
         if len(pattern.bits) != bench.cycles:
             raise EnergyError(f"pattern {pattern.name} has {len(pattern.bits)} cycles, the bench {bench.cycles}")
+        pins = rail_pins(pattern)
+        if instance.late is not None and (instance.kind != "pfal" or instance.late.pin not in pins):
+            raise EnergyError(f"{instance.name} has no rail {instance.late.pin} to make late")
         if instance.kind == "pfal":
-            found.setdefault("pc", power_clock(high))
-            found.setdefault(f"a_{pattern.name}", rail(f"a_{pattern.name}", pattern.bits, 1, high))
-            found.setdefault(f"an_{pattern.name}", rail(f"an_{pattern.name}", pattern.bits, 0, high))
+            add(power_clock(high))
+            for pin in pins:
+                true = pin.removesuffix(functions.COMPLEMENT)
+                bits = tuple(cycle_values(pattern, cycle)[true] for cycle in range(len(pattern.bits)))
+                late = instance.late if instance.late is not None and instance.late.pin == pin else None
+                add(rail(rail_nodes(instance, pin)[0], bits, int(pin == true), high, late))
         else:
+            if pins != ["A", "A_N"]:
+                raise EnergyError(f"the static instance {instance.name} takes one bit a cycle")
             name = f"a_{pattern.name}"
-            found.setdefault(name, static_input(name, pattern.bits, high, bench.input_ramp))
+            add(static_input(name, pattern.bits, high, bench.input_ramp))
     return list(found.values())
 
 
@@ -518,14 +618,18 @@ def write_deck(bench):
     return deck
 
 
+def point_wave(bench, point):
+    """The waveform of the bench's point-th ramp time, after it has run."""
+    return waveform.read_wrdata(bench.folder / f"point_{point}", bench.probes())
+
+
 def run(bench):
     """Run one bench and measure every instance at every ramp time: ({instance: {ramp in ns: figures}}, log)."""
     deck = write_deck(bench)
     text, bench.seconds = characterise.run_deck(deck)
     results = {instance.name: {} for instance in bench.instances}
-    names = bench.probes()
     for point, period in enumerate(bench.periods):
-        wave = waveform.read_wrdata(bench.folder / f"point_{point}", names)
+        wave = point_wave(bench, point)
         if wave["time"][-1] < (4 * bench.cycles + 1) * period:
             raise EnergyError(f"{bench.folder / f'point_{point}'} stops at {wave['time'][-1]:.4g} s")
         for instance in bench.instances:
@@ -553,6 +657,26 @@ def pc_current(wave, name):
     return wave[f"i(vpc_{name})"]
 
 
+def window_energy(wave, instance, start, stop):
+    """Energy in J that PC ("PC") and each data rail (by pin) delivered into one PFAL instance over
+    [start, stop]; what a source takes back counts negative."""
+    if instance.kind != "pfal":
+        raise EnergyError(f"{instance.name} is no PFAL instance")
+    rails = {pin: (f"v({net})", f"i({meter})") for pin in rail_pins(instance.pattern)
+             for _, net, meter in [rail_nodes(instance, pin)]}
+    names = ["time", "v(pc)", f"i(vpc_{instance.name})", *(name for pair in rails.values() for name in pair)]
+    missing = [name for name in names if name not in wave]
+    if missing:
+        raise MeasureError(f"the waveform of {instance.name} has no {', '.join(missing)}")
+    if len({np.shape(wave[name]) for name in names}) != 1 or not all(np.all(np.isfinite(wave[name])) for name in names):
+        raise MeasureError(f"the waveform of {instance.name} is garbled")
+    t = wave["time"]
+    found = {"PC": drawn(t, wave["v(pc)"], pc_current(wave, instance.name), start, stop)}
+    for pin, (volts, amps) in rails.items():
+        found[pin] = drawn(t, wave[volts], wave[amps], start, stop)
+    return found
+
+
 def window_max(time, value, start, stop):
     inside = (time > start) & (time < stop)
     edges = np.interp([start, stop], time, value)
@@ -577,7 +701,7 @@ def measure_pfal(wave, instance, period, level, warmup):
             energy[phase].append(drawn(t, pc, current, start, stop))
             charge[phase].append(waveform.integral(t, sink, start, stop))
         well.append(drawn(t, level, supply, window["rise"][0], window["wait"][1]))
-        high, low = (y, y_n) if bits[cycle] == 0 else (y_n, y)
+        high, low = (y, y_n) if y_high(instance, cycle) else (y_n, y)
         peaks.append(window_max(t, high, *window["rise"]))
         residuals.append(window_max(t, high, window["fall"][1], window["wait"][1]))
         end = window["hold"][1]
@@ -642,9 +766,8 @@ def crosscheck_figures(wave, bench, period):
         supplied = {"VDD": drawn(t, voltage[f"vdd_{instance.name}"], wave[f"i(vdd_{instance.name})"], start, stop)}
         if instance.kind == "pfal":
             supplied["PC"] = drawn(t, wave["v(pc)"], pc_current(wave, instance.name), start, stop)
-        # a source's own current counts from its plus node through it, so what it delivers is -v·i
-        for label, net in meter.rails:
-            supplied[label] = -drawn(t, wave[f"v({net})"], wave[f"i(v{net})"], start, stop)
+        for label, net, current, sign in meter.rails:
+            supplied[label] = sign * drawn(t, wave[f"v({net})"], wave[current], start, stop)
         devices = vds_id = 0.0
         for terminals in by_device.values():
             devices += sum(drawn(t, volts, amps, start, stop) for volts, amps in terminals.values())
@@ -1144,7 +1267,7 @@ def main(argv=None):
         for name in ("summary.json", "energy.md", "energy.png"):
             (work / name).unlink(missing_ok=True)
         summary = study_all(study, args.jobs)
-    except (EnergyError, CharError, MeasureError, OSError, KeyError) as error:
+    except (EnergyError, CharError, MeasureError, functions.FunctionError, OSError, KeyError) as error:
         print(f"energy: {error}", file=sys.stderr)
         return 1
 

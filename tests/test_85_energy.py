@@ -289,6 +289,95 @@ def test_metered_cell_has_a_meter_on_every_device_terminal():
     assert len(found.capacitors) == len(capacitors) + 2
 
 
+# the AND2 in the bench
+
+AND2 = "kahv_pfal_and2_1"
+AND2_PORTS = ["A", "A_N", "B", "B_N", "PC", "Y", "Y_N", "VDD", "VSS"]
+EVERY_PAIR = ((0, 0), (0, 1), (1, 0), (1, 1))
+
+
+def test_and2_instance_has_a_rail_and_a_meter_on_each_data_pin(tmp_path):
+    instance = energy.Instance("gate", AND2, "pfal", energy.Pattern("pairs", EVERY_PAIR), 10 * FEMTO)
+    bench = energy.Bench("and2", tmp_path, TYPICAL, "", [instance], [1e-8], 1, 3, 200, {AND2: AND2_PORTS})
+    found = {source.name: source for source in energy.sources(bench)}
+    assert list(found) == ["pc", "a_pairs", "an_pairs", "b_pairs", "bn_pairs"]
+    for name, bits, level in (("a_pairs", (0, 0, 1, 1), 1), ("an_pairs", (0, 0, 1, 1), 0),
+                              ("b_pairs", (0, 1, 0, 1), 1), ("bn_pairs", (0, 1, 0, 1), 0)):
+        assert found[name] == energy.rail(name, bits, level, TYPICAL.vdd)
+    lines = energy.instance_lines(instance, AND2_PORTS)
+    for key, pin in (("a", "A"), ("an", "A_N"), ("b", "B"), ("bn", "B_N")):
+        assert f"vin_{key}_gate {key}_pairs in_{key}_gate 0" in lines
+        assert f"v(in_{key}_gate)" in bench.probes() and f"i(vin_{key}_gate)" in bench.probes()
+    assert f"xgate in_a_gate in_an_gate in_b_gate in_bn_gate pc_gate y_gate yn_gate vdd_gate vss_gate {AND2}" in lines
+
+
+def test_and2_y_is_high_only_for_a_and_b():
+    instance = energy.Instance("gate", AND2, "pfal", energy.Pattern("pairs", EVERY_PAIR), 10 * FEMTO)
+    assert [energy.y_high(instance, cycle) for cycle in range(4)] == [False, False, False, True]
+    inverter = energy.Instance("inverter", PFAL, "pfal", energy.Pattern("bits", (0, 1)), 10 * FEMTO)
+    assert [energy.y_high(inverter, cycle) for cycle in range(2)] == [True, False]
+
+
+@pytest.mark.parametrize("cell,ports,bits", [
+    (AND2, AND2_PORTS, (0, 1)),
+    (PFAL, ["A", "A_N", "PC", "Y", "Y_N", "VDD", "VSS"], EVERY_PAIR),
+    (AND2, ["A", "A_N", "B", "B_N", "C", "C_N", "PC", "Y", "Y_N", "VDD", "VSS"], EVERY_PAIR),
+    (AND2, ["A", "A_N", "B", "PC", "Y", "Y_N", "VDD", "VSS"], EVERY_PAIR),
+])
+def test_a_netlist_with_other_ports_is_refused(cell, ports, bits):
+    instance = energy.Instance("gate", cell, "pfal", energy.Pattern("data", bits), 10 * FEMTO)
+    with pytest.raises(EnergyError, match="has ports"):
+        energy.instance_lines(instance, ports)
+
+
+@pytest.mark.parametrize("bits", [((0, 1), 1), ((0, 1, 1), (1, 0, 0)), ((0, 2), (1, 1)), (), (2, 0)])
+def test_a_pattern_of_neither_bits_nor_pairs_is_refused(bits):
+    with pytest.raises(EnergyError):
+        energy.data_pins(energy.Pattern("data", bits))
+
+
+def test_a_static_instance_on_pairs_is_refused(tmp_path):
+    instance = energy.Instance("s", "kahv_inv_1", "static", energy.Pattern("pairs", EVERY_PAIR), 10 * FEMTO)
+    with pytest.raises(EnergyError):
+        energy.sources(energy.Bench("static", tmp_path, TYPICAL, "", [instance], [1e-8], 1, 3, 200, {}))
+
+
+def test_two_instances_that_shape_one_rail_differently_are_refused(tmp_path):
+    instances = [energy.Instance("one", PFAL, "pfal", energy.Pattern("data", (0, 1)), 10 * FEMTO),
+                 energy.Instance("two", PFAL, "pfal", energy.Pattern("data", (1, 1)), 10 * FEMTO)]
+    with pytest.raises(EnergyError, match="differently"):
+        energy.sources(energy.Bench("clash", tmp_path, TYPICAL, "", instances, [1e-8], 1, 1, 200, {}))
+
+
+AND2_DATA = ((1, 1), (0, 0), (1, 1), (0, 1), (1, 1), (1, 0), (1, 0), (0, 0), (1, 1))
+
+
+@pytest.fixture(scope="module")
+def and2_run(tmp_path_factory):
+    text = extracted(AND2)
+    instance = energy.Instance("gate", AND2, "pfal", energy.Pattern("pairs", AND2_DATA), 10 * FEMTO)
+    bench = energy.Bench("and2", tmp_path_factory.mktemp("and2"), TYPICAL, text, [instance], [10e-9], 1,
+                         len(AND2_DATA) - 1, 200, {AND2: energy.parse_cell(text, AND2)[0]})
+    results, _ = energy.run(bench)
+    return bench, results, energy.point_wave(bench, 0)
+
+
+def test_extracted_and2_evaluates_every_cycle(and2_run):
+    bench, results, wave = and2_run
+    figures = results["gate"][10.0]
+    assert figures["wrong_cycles"] == 0
+    assert figures["peak_pct"] > 90 and 10 * FEMTO < figures["energy"] < 100 * FEMTO
+    (instance,) = bench.instances
+    # the same waveform read as if cycle 3 held (1, 1) has one wrong cycle
+    swapped = list(AND2_DATA)
+    swapped[3] = (1, 1)
+    wrong = energy.Instance("gate", AND2, "pfal", energy.Pattern("pairs", tuple(swapped)), 10 * FEMTO)
+    assert energy.measure_pfal(wave, wrong, 10e-9, TYPICAL.vdd, 1)["wrong_cycles"] == 1
+    found = energy.window_energy(wave, instance, 12 * 10e-9, 17 * 10e-9)
+    assert set(found) == {"PC", "A", "A_N", "B", "B_N"}
+    assert found["PC"] == pytest.approx(energy.drawn(wave["time"], wave["v(pc)"], wave["i(vpc_gate)"], 12e-8, 17e-8))
+
+
 # shapes of the drive
 
 def test_rails_follow_the_four_phase_discipline():
@@ -305,6 +394,71 @@ def test_rails_follow_the_four_phase_discipline():
             assert after == 0.0
 
 
+def times_and_volts(source, period=1.0):
+    times = [scale * period + offset for scale, offset in zip(source.scale[::2], source.fixed[::2])]
+    return times, source.fixed[1::2]
+
+
+def test_late_rail_moves_only_its_own_cycle():
+    bits = (0, 1, 1, 0, 1)
+    late = energy.LateRail("A", 2, 0.3, 0.02)
+    times, volts = times_and_volts(energy.rail("a", bits, 1, 3.3, late))
+    plain_times, plain_volts = times_and_volts(energy.rail("a", bits, 1, 3.3))
+    assert all(b > a for a, b in zip(times, times[1:]))
+    # cycle 2 rises from 9.28 T to 9.3 T, as PC is 30% through its rise
+    assert np.interp([9.0, 9.28, 9.29, 9.3, 10.0, 10.05], times, volts) == pytest.approx([0, 0, 1.65, 3.3, 3.3, 0])
+    probe = np.linspace(0, 4 * len(bits) + 2, 4001)
+    outside = (probe < 8) | (probe > 10.1)
+    assert np.array_equal(np.interp(probe, times, volts)[outside], np.interp(probe, plain_times, plain_volts)[outside])
+
+
+def test_late_rail_at_no_share_and_a_full_ramp_is_the_plain_rail():
+    bits = (1, 0, 1)
+    for cycle in (0, 2):
+        late = energy.rail("a", bits, 1, 3.3, energy.LateRail("A", cycle, 0.0, 1.0))
+        assert times_and_volts(late) == times_and_volts(energy.rail("a", bits, 1, 3.3))
+
+
+@pytest.mark.parametrize("cycle,share,ramp,ok", [
+    (1, 0.0, 0.02, True), (1, -0.001, 0.02, False), (1, 0.999, 0.02, True), (1, 1.0, 0.02, False),
+    (1, 0.3, 1.3, True), (1, 0.3, 1.301, False), (1, 0.3, 1e-6, True), (1, 0.3, 0.0, False),
+    (0, 0.3, 0.02, False), (3, 0.3, 0.02, False), (-1, 0.3, 0.02, False),
+])
+def test_late_rail_limits(cycle, share, ramp, ok):
+    late = energy.LateRail("A", cycle, share, ramp)
+    if ok:
+        times, _ = times_and_volts(energy.rail("a", (0, 1, 1), 1, 3.3, late))
+        assert all(b > a for a, b in zip(times, times[1:]))
+    else:
+        with pytest.raises(EnergyError):
+            energy.rail("a", (0, 1, 1), 1, 3.3, late)
+
+
+def late_pair():
+    pattern = energy.Pattern("data", (0, 1))
+    return [energy.Instance("late", PFAL, "pfal", pattern, 10 * FEMTO, energy.LateRail("A", 1, 0.3, 0.02)),
+            energy.Instance("plain", PFAL, "pfal", pattern, 10 * FEMTO)]
+
+
+def test_a_late_rail_has_its_own_source_and_the_rest_share_theirs(tmp_path):
+    bench = energy.Bench("late", tmp_path, TYPICAL, "", late_pair(), [1e-8], 1, 1, 200, {})
+    found = {source.name: source for source in energy.sources(bench)}
+    assert list(found) == ["pc", "late_a_late", "an_data", "a_data"]
+    assert found["a_data"] == energy.rail("a_data", (0, 1), 1, TYPICAL.vdd)
+    assert found["late_a_late"] == energy.rail("late_a_late", (0, 1), 1, TYPICAL.vdd, energy.LateRail("A", 1, 0.3, 0.02))
+    lines = energy.instance_lines(bench.instances[0], ["A", "A_N", "PC", "Y", "Y_N", "VDD", "VSS"])
+    assert "vin_a_late late_a_late in_a_late 0" in lines and "vin_an_late an_data in_an_late 0" in lines
+    assert "xlate in_a_late in_an_late pc_late y_late yn_late vdd_late vss_late kahv_pfal_inv_1" in lines
+
+
+@pytest.mark.parametrize("pin,kind", [("B", "pfal"), ("A", "static")])
+def test_a_late_rail_on_a_pin_without_a_rail_is_refused(tmp_path, pin, kind):
+    instance = energy.Instance("late", PFAL, kind, energy.Pattern("data", (0, 1)), 10 * FEMTO,
+                               energy.LateRail(pin, 1, 0.3, 0.02))
+    with pytest.raises(EnergyError):
+        energy.sources(energy.Bench("late", tmp_path, TYPICAL, "", [instance], [1e-8], 1, 1, 200, {}))
+
+
 def test_static_input_switches_once_per_change():
     ramp = 0.2e-9 / 0.6
     shape = energy.static_input("a", (0, 1, 1, 0), 3.3, ramp)
@@ -315,6 +469,125 @@ def test_static_input_switches_once_per_change():
     for cycle, bit in enumerate((0, 1, 1, 0)):
         assert np.interp((1 + 4 * cycle) * period + ramp + 0.2e-9, times, volts) == pytest.approx(3.3 * bit)
     assert sum(1 for a, b in zip(volts, volts[1:]) if a != b) == 2
+
+
+# rail meters and the energy of a window
+
+RAIL_PERIOD = 10e-9
+RAIL_LATE = energy.LateRail("A", 1, 0.3, 0.02)
+
+
+def rail_bench(folder):
+    netlist = (CASES / "rail_cell.spice").read_text()
+    instance = energy.Instance("rail", "rail_cell", "pfal", energy.Pattern("data", (0, 1)), 10 * FEMTO, RAIL_LATE)
+    return energy.Bench("rail hand calculation", folder, TYPICAL, netlist, [instance], [RAIL_PERIOD], 1, 1, 2000,
+                        {"rail_cell": ["A", "A_N", "PC", "Y", "Y_N", "VDD", "VSS"]})
+
+
+def ramp_loss(resistance, capacitance, ramp, level):
+    """What a resistor dissipates while a ramp of time ramp charges or discharges a capacitor through it."""
+    return exact_charge(resistance, capacitance, ramp, level) - capacitance * level ** 2 / 2
+
+
+def rail_hand(level):
+    """Energy each source delivers in each window, in units of T: A reaches 10 fF through 10 kOhm in 0.2 ns
+    from 5.28 T and leaves in T/20 from 6 T, A_N reaches 20 fF directly over the first T and leaves from 2 T."""
+    resistance, capacitance, period = 10e3, 10 * FEMTO, RAIL_PERIOD
+    up = ramp_loss(resistance, capacitance, RAIL_LATE.ramp * period, level)
+    down = ramp_loss(resistance, capacitance, energy.RAIL_FALL * period, level)
+    stored, direct = capacitance * level ** 2 / 2, 20 * FEMTO * level ** 2 / 2
+    return {("A", 4, 6): stored + up, ("A", 6, 9): down - stored, ("A", 4, 9): up + down,
+            ("A_N", 0, 2): direct, ("A_N", 2, 3): -direct, ("A_N", 0, 4): 0.0}
+
+
+def rail_energies(bench, wave):
+    (instance,) = bench.instances
+    return {(pin, start, stop): energy.window_energy(wave, instance, start * RAIL_PERIOD, stop * RAIL_PERIOD)[pin]
+            for pin, start, stop in rail_hand(TYPICAL.vdd)}
+
+
+@pytest.fixture(scope="module")
+def rail_run(tmp_path_factory):
+    bench = rail_bench(tmp_path_factory.mktemp("rail"))
+    energy.run(bench)
+    return bench, energy.point_wave(bench, 0)
+
+
+@pytest.mark.parametrize("key", list(rail_hand(TYPICAL.vdd)), ids=lambda key: "_".join(map(str, key)))
+def test_window_energy_of_the_rails_matches_the_hand_calculation(rail_run, key):
+    bench, wave = rail_run
+    found, hand = rail_energies(bench, wave), rail_hand(TYPICAL.vdd)
+    assert found[key] == pytest.approx(hand[key], rel=2e-3, abs=0.01 * FEMTO)
+
+
+def test_window_energy_of_pc_matches_the_hand_calculation(rail_run):
+    bench, wave = rail_run
+    # PC charges both 10 fF loads through 10 kOhm in its rise of T
+    (instance,) = bench.instances
+    cycle = energy.window_energy(wave, instance, 5 * RAIL_PERIOD, 7 * RAIL_PERIOD)
+    assert set(cycle) == {"PC", "A", "A_N"}
+    assert cycle["PC"] == pytest.approx(2 * exact_charge(10e3, 10 * FEMTO, RAIL_PERIOD, TYPICAL.vdd), rel=2e-3)
+
+
+def test_a_rail_meter_with_its_sign_flipped_fails_the_hand_calculation(tmp_path, monkeypatch):
+    def flipped(instance, pin):
+        source, net, meter = energy.rail_nodes(instance, pin)
+        return f"{meter} {net} {source} 0"
+
+    monkeypatch.setattr(energy, "rail_meter", flipped)
+    bench = rail_bench(tmp_path)
+    energy.run(bench)
+    found, hand = rail_energies(bench, energy.point_wave(bench, 0)), rail_hand(TYPICAL.vdd)
+    for key, expected in hand.items():
+        if expected:
+            assert found[key] != pytest.approx(expected, rel=2e-3, abs=0.01 * FEMTO), key
+
+
+def drop(name):
+    def garble(wave):
+        del wave[name]
+    return garble
+
+
+def poison(name):
+    def garble(wave):
+        wave[name][len(wave[name]) // 2] = np.nan
+    return garble
+
+
+def shorten(name):
+    def garble(wave):
+        wave[name] = wave[name][:-1]
+    return garble
+
+
+@pytest.mark.parametrize("garble", [drop("i(vin_a_rail)"), drop("v(in_an_rail)"), drop("v(pc)"), drop("time"),
+                                    poison("i(vin_an_rail)"), shorten("v(in_a_rail)")])
+def test_window_energy_of_a_garbled_waveform_fails(rail_run, garble):
+    bench, wave = rail_run
+    wave = {name: values.copy() for name, values in wave.items()}
+    garble(wave)
+    with pytest.raises(MeasureError):
+        energy.window_energy(wave, bench.instances[0], 4 * RAIL_PERIOD, 9 * RAIL_PERIOD)
+
+
+@pytest.mark.parametrize("start,stop", [(-1, 9), (4, 9.02), (6, 6), (7, 6)])
+def test_window_energy_outside_the_run_fails(rail_run, start, stop):
+    bench, wave = rail_run
+    with pytest.raises(MeasureError):
+        energy.window_energy(wave, bench.instances[0], start * RAIL_PERIOD, stop * RAIL_PERIOD)
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled"])
+def test_a_missing_or_garbled_rail_waveform_fails(rail_run, tmp_path, change):
+    bench, _ = rail_run
+    copy = rail_bench(tmp_path)
+    if change == "garbled":
+        lines = (bench.folder / "point_0").read_text().splitlines()
+        lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+        (tmp_path / "point_0").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        energy.point_wave(copy, 0)
 
 
 # missing or garbled ngspice output
@@ -387,6 +660,47 @@ def test_ci_point_crosscheck_agrees(ci_points, kind, corner):
     for window in result["windows"].values():
         assert window["ratio"] == pytest.approx(1.0, abs=0.10)
     assert 10 * FEMTO < result["energy"] < 200 * FEMTO
+
+
+# a late rail on the extracted inverter, as the setup-and-hold comparison calls it
+
+def late_rail_energy(folder, share):
+    """Energy from each source in [4T, 9T] for data (0, 1) after one warm-up cycle, with the A rail of
+    cycle 1 complete at share of PC's rise after a ramp of 0.02 T: (energies, instance, waveform)."""
+    text, period = extracted(PFAL), 10e-9
+    instance = energy.Instance("late", PFAL, "pfal", energy.Pattern("data", (0, 1)), 10 * FEMTO,
+                               energy.LateRail("A", 1, share, 0.02))
+    bench = energy.Bench("late rail", folder, TYPICAL, text, [instance], [period], 1, 1,
+                         energy.settings()["sweep"]["steps_per_ramp"], {PFAL: energy.parse_cell(text, PFAL)[0]})
+    energy.run(bench)
+    wave = energy.point_wave(bench, 0)
+    return energy.window_energy(wave, instance, 4 * period, 9 * period), instance, wave
+
+
+@pytest.fixture(scope="module")
+def late_rails(tmp_path_factory):
+    return {share: late_rail_energy(tmp_path_factory.mktemp(f"late_{share}"), share) for share in (0.0, 0.3)}
+
+
+def test_a_late_rail_draws_more_from_pc_than_one_on_time(late_rails):
+    late, on_time = late_rails[0.3][0], late_rails[0.0][0]
+    assert set(late) == set(on_time) == {"PC", "A", "A_N"}
+    assert late["PC"] > on_time["PC"]
+
+
+@pytest.mark.parametrize("share", [0.0, 0.3])
+def test_the_window_holds_the_whole_rise_of_the_a_rail(late_rails, share):
+    found, instance, wave = late_rails[share]
+    period, level = 10e-9, TYPICAL.vdd
+    t, rail = wave["time"], wave["v(in_a_late)"]
+    begin, end = (5 + share - 0.02) * period, (5 + share) * period
+    assert 4 * period < begin and np.max(np.abs(rail[t <= begin])) < 1e-3 * level
+    assert np.interp(end, t, rail) == pytest.approx(level, rel=1e-3)
+    # A sits at 0 V until its ramp, which charges the pin. PC's rise then pushes charge back into the
+    # held rail, so A's energy over the whole window may well be negative.
+    assert abs(energy.window_energy(wave, instance, 0.0, begin)["A"]) < 1e-3 * FEMTO
+    assert energy.window_energy(wave, instance, begin, end)["A"] > 0
+    assert found["A"] == pytest.approx(energy.window_energy(wave, instance, 0.0, 9 * period)["A"])
 
 
 def test_pc_current_with_its_sign_flipped_fails_the_crosscheck(tmp_path):
