@@ -468,30 +468,58 @@ def test_pfal_specify_delays_are_the_stated_entry_of_the_typical_file(data):
 
 # second simulation of the PC energy that sign-off does not compare
 
+def stated_pc_energy(cell):
+    """Rise plus fall energy of PC at 3 ns and 10 fF in the typical file, in J."""
+    library = liberty.read(ROOT / "lib" / f"kahv_pc_{TYPICAL.name}.lib")
+    [power] = library.find("cell", cell).find("pin", "PC").find("internal_power")
+    assert {group.kind for group in power.groups} == {"rise_power", "fall_power"}
+    return sum(liberty.table(library, group).at(3.0, 0.01) for group in power.groups) * 1e-12
+
+
+def studied_pc_energy(folder, cell, values):
+    """Energy per cycle from PC in the energy study's bench at T = 10 ns, one instance on each constant value."""
+    from char import energy
+
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make first")
+    text = netlist.read_text()
+    sweep = energy.settings()["sweep"]
+    cycles = sweep["warmup_cycles"] + 4
+    instances = []
+    for value in values:
+        name = "same_" + "".join(map(str, value if isinstance(value, tuple) else (value,)))
+        instances.append(energy.Instance(name, cell, "pfal", energy.Pattern(name, (value,) * cycles), 10e-15))
+    bench = energy.Bench("PC energy against the Liberty", folder, TYPICAL, text, instances, [10e-9],
+                         sweep["warmup_cycles"], 4, sweep["steps_per_ramp"], {cell: energy.parse_cell(text, cell)[0]})
+    results, _ = energy.run(bench)
+    return {name: figures[10.0]["energy"] for name, figures in results.items()}
+
+
 def test_pc_energy_per_cycle_agrees_with_the_energy_study(tmp_path):
     """The inverter's rise plus fall energy of PC at 3 ns and 10 fF against the energy study's bench at T = 10 ns.
 
     The study drives constant data through the four-phase discipline on its own deck and integrates V(PC)·I in
     Python, so it is an independent simulation of the same figure. A factor of 2 or a swapped sign fails here.
     """
-    from char import energy
-
-    netlist = ROOT / "build" / "extracted" / "kahv_pfal_inv_1.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing: run make first")
-    study = energy.open_study(netlist.parent, tmp_path, energy.settings())
-    sweep = study.data["sweep"]
-    cycles = sweep["warmup_cycles"] + 4
-    instances = [energy.Instance(f"same_{bit}", study.pfal, "pfal", energy.Pattern(f"same_{bit}", (bit,) * cycles), 10e-15)
-                 for bit in (0, 1)]
-    bench = energy.Bench("PC energy against the Liberty", tmp_path / "point", TYPICAL, study.texts[study.pfal], instances,
-                         [10e-9], sweep["warmup_cycles"], 4, sweep["steps_per_ramp"], {study.pfal: study.ports[study.pfal]})
-    results, _ = energy.run(bench)
-    studied = [figures[10.0]["energy"] for figures in results.values()]
-
-    library = liberty.read(ROOT / "lib" / f"kahv_pc_{TYPICAL.name}.lib")
-    [power] = library.find("cell", "kahv_pfal_inv_1").find("pin", "PC").find("internal_power")
-    stated = sum(liberty.table(library, group).at(3.0, 0.01) for group in power.groups) * 1e-12
-    assert {group.kind for group in power.groups} == {"rise_power", "fall_power"}
-    for value in studied:
+    studied = studied_pc_energy(tmp_path / "point", "kahv_pfal_inv_1", [0, 1])
+    stated = stated_pc_energy("kahv_pfal_inv_1")
+    for value in studied.values():
         assert value == pytest.approx(stated, rel=0.05)
+
+
+def test_and2_pc_energy_per_cycle_agrees_with_the_energy_study(tmp_path):
+    """The AND2's rise plus fall energy of PC at 3 ns and 10 fF against the greatest of the energy study's
+    bench on each constant data pair at T = 10 ns.
+
+    The Liberty energy is the cycle from 9 to 13 quarters of whichever instance draws the most. The pair of
+    the cycle before it is held until the middle of the wait, so PC's fall clears the high output through the
+    function NMOS and both outputs start that cycle at 0 V. The study's rails fall from PC's peak instead,
+    which leaves the residual on the high output. When the next pair makes the same output high, its function
+    NMOS dumps that residual into PC while PC is low, so the cycle again starts from 0 V on both outputs. When
+    the pair makes the other output high, the latch has to pull the residual down during PC's rise, which the
+    Liberty bench never does. So each pair runs constant, and the greatest of the four stands for the
+    greatest instance of the Liberty bench.
+    """
+    studied = studied_pc_energy(tmp_path / "point", "kahv_pfal_and2_1", [(0, 0), (0, 1), (1, 0), (1, 1)])
+    assert max(studied.values()) == pytest.approx(stated_pc_energy("kahv_pfal_and2_1"), rel=0.05), studied
