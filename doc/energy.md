@@ -1,12 +1,12 @@
 # Energy study of the central inverters
 
-The energy study compares `kahv_pfal_inv_1` with the static `kahv_inv_1` on the netlists that `signoff extract signoff/kahv.toml` writes to `build/extracted/`, at both corners of the specification, over the ramp time T of the power clock. `make energy` runs `char/energy.py` with the settings in `char/energy.toml` and takes about 5 minutes on 8 cores. It writes the run folders, `summary.json`, a generated report with every figure and every sizing candidate (`energy.md`) and a plot of energy per cycle against T (`energy.png`, 48 kB) to `build/energy/`. CI runs only the cross-check, one point per cell and corner, inside `tests/test_85_energy.py`.
+The energy study compares `kahv_pfal_inv_1` with the static `kahv_inv_1` on the netlists that `signoff extract signoff/kahv.toml` writes to `build/extracted/`, at both corners of the specification, over the ramp time T of the power clock. `make energy` runs `char/energy.py --netlists build/extracted --work build/energy` with the settings in `char/energy.toml`. It writes the run folders, `summary.json`, a generated report with every figure and every sizing candidate (`energy.md`) and a plot of energy per cycle against T (`energy.png`, 48 kB) to `build/energy/`. CI runs only the cross-check, one point per cell and corner, inside `tests/test_85_energy.py`.
 
-The cell studied is the redrawn `kahv_pfal_inv_1` (clamps 0.50 um, latch and function NMOS 0.30 um, PMOS pair 0.66 um, rows `pfal.*` of `rules/kahv_rules.csv`). Every figure below comes from one `make energy` on this tree, except the figures of the first drawing, which are marked as such. The run folders are named in each section. Within a sweep folder, `point_N` is the waveform of the N-th ramp time in the order of the tables (`point_0` is 10 ns and `point_6` is 50 ns).
+The cell studied is the redrawn `kahv_pfal_inv_1` (clamps 0.50 um, latch and function NMOS 0.30 um, PMOS pair 0.66 um, rows `pfal.*` of `rules/kahv_rules.csv`). Every figure below comes from one run of `python3 char/energy.py --netlists build/extracted --work build/energy --jobs 4` on this tree, which is `make energy` with four ngspice runs at once, except the figures of the first drawing and the few that name their own command. The run folders are named in each section. Within a sweep folder, `point_N` is the waveform of the N-th ramp time in the order of the tables (`point_0` is 10 ns and `point_6` is 50 ns).
 
 ## Benches
 
-The PFAL inverter is driven as in the trapezoid bench (Characterisation of the kahv cells, section Trapezoid bench). PC waits, rises, holds and falls for T each, so a cycle lasts 4T. Each input rail rises while PC waits, holds through PC's rise and falls in T/20 from PC's peak, so the pair is valid through the rise and (0,0) from the peak on. The rails come from ideal sources. Each output carries 10 fF.
+The PFAL inverter is driven as in the trapezoid bench (Characterisation of the kahv cells, section Trapezoid bench). PC waits, rises, holds and falls for T each, so a cycle lasts 4T. Each input rail rises while PC waits, holds through PC's rise and falls in T/20 from PC's peak, so the pair is valid through the rise and (0,0) from the peak on. The rails come from ideal sources, and each instance reaches every data rail through its own zero-volt meter. Each output carries 10 fF.
 
 The static inverter sees the same data and the same 10 fF on Y. Its input switches once, at the start of each cycle whose data differs from the last one, in a ramp of 0.33 ns. That is the entry slew of the static characteriser (0.2 ns from 20 to 80%). Its cycle is also 4T, so the two cells are compared cycle by cycle.
 
@@ -27,7 +27,9 @@ Every pattern runs 18 cycles in one transient, and the first two are warm-up. En
 | Static energy per cycle | Integral of VDD·I over the same cycle of 4T |
 | Ratio | PFAL energy over static energy, on the same data at the same corner and T |
 
-The input sources' energy is left out on both sides. Each cell sits behind its own zero-volt meters on PC, VDD and VSS, and the waveforms are read and integrated in Python with the characteriser's helpers. The largest time step is T/200. The static inverter switches in well under a nanosecond whatever T is, so its step is also held to a tenth of its input ramp.
+The input sources' energy is left out on both sides. Each cell sits behind its own zero-volt meters on PC, VDD and VSS (and the PFAL inverter on A and A_N), and the waveforms are read and integrated in Python with the characteriser's helpers. The largest time step is T/200. The static inverter switches in well under a nanosecond whatever T is, so its step is also held to a tenth of its input ramp.
+
+The bench also takes `kahv_pfal_and2_1`. Its data are (A, B) pairs, each of A, A_N, B and B_N gets a rail and a meter, and Y is the high output when A & B is 1. One instance can also have a late rail. The rail that rises in a chosen cycle then completes at a given share of that cycle's PC rise (0.3, for example) after a ramp given as a share of T (0.02), and it comes from the instance's own source. `window_energy` returns the energy that PC and each data rail deliver into one instance over a window, with what a source takes back counted negative. The study itself uses none of these.
 
 | Run folder under `build/energy/` | Contents |
 |---|---|
@@ -47,27 +49,27 @@ All figures in fJ per cycle. The last two columns are the estimates described be
 
 | T, ns | PFAL, same | PFAL, alternating | PFAL, random | Static, alternating | Static, random | Ratio, alternating | Ratio, random | (RC/T)·C·V² | C·\|Vtp\|²/2 |
 |---|---|---|---|---|---|---|---|---|---|
-| 10 | 23.9 | 26.0 | 25.0 | 67.8 | 33.9 | 0.38 | 0.74 | 1.41 | 14.1 |
-| 12 | 22.9 | 24.9 | 23.9 | 67.8 | 33.9 | 0.37 | 0.70 | 1.17 | 14.1 |
-| 15 | 21.8 | 23.6 | 22.7 | 67.8 | 33.9 | 0.35 | 0.67 | 0.94 | 14.1 |
-| 20 | 20.6 | 22.3 | 21.4 | 67.8 | 33.9 | 0.33 | 0.63 | 0.70 | 14.1 |
-| 25 | 19.8 | 21.4 | 20.6 | 67.8 | 33.9 | 0.32 | 0.61 | 0.56 | 14.1 |
-| 35 | 18.8 | 20.3 | 19.6 | 67.8 | 33.9 | 0.30 | 0.58 | 0.40 | 14.1 |
-| 50 | 18.0 | 19.4 | 18.7 | 67.8 | 33.9 | 0.29 | 0.55 | 0.28 | 14.1 |
+| 10 | 23.9 | 26.0 | 25.0 | 65.9 | 33.0 | 0.39 | 0.76 | 1.41 | 14.1 |
+| 12 | 22.9 | 24.9 | 23.9 | 65.9 | 33.0 | 0.38 | 0.72 | 1.17 | 14.1 |
+| 15 | 21.8 | 23.6 | 22.7 | 65.9 | 33.0 | 0.36 | 0.69 | 0.94 | 14.1 |
+| 20 | 20.6 | 22.3 | 21.4 | 65.9 | 33.0 | 0.34 | 0.65 | 0.70 | 14.1 |
+| 25 | 19.8 | 21.4 | 20.6 | 65.9 | 33.0 | 0.33 | 0.63 | 0.56 | 14.1 |
+| 35 | 18.8 | 20.3 | 19.6 | 65.9 | 33.0 | 0.31 | 0.59 | 0.40 | 14.1 |
+| 50 | 18.0 | 19.4 | 18.7 | 65.9 | 33.0 | 0.29 | 0.57 | 0.28 | 14.1 |
 
 `slow_3p00V_125C`:
 
 | T, ns | PFAL, same | PFAL, alternating | PFAL, random | Static, alternating | Static, random | Ratio, alternating | Ratio, random | (RC/T)·C·V² | C·\|Vtp\|²/2 |
 |---|---|---|---|---|---|---|---|---|---|
-| 10 | 23.3 | 25.7 | 24.5 | 54.6 | 27.3 | 0.47 | 0.90 | 1.95 | 12.5 |
-| 12 | 22.0 | 24.2 | 23.1 | 54.6 | 27.3 | 0.44 | 0.85 | 1.63 | 12.5 |
-| 15 | 20.7 | 22.7 | 21.7 | 54.6 | 27.3 | 0.42 | 0.80 | 1.30 | 12.5 |
-| 20 | 19.3 | 21.1 | 20.2 | 54.6 | 27.3 | 0.39 | 0.74 | 0.98 | 12.5 |
-| 25 | 18.4 | 20.1 | 19.2 | 54.6 | 27.3 | 0.37 | 0.70 | 0.78 | 12.5 |
-| 35 | 17.3 | 18.7 | 18.0 | 54.6 | 27.3 | 0.34 | 0.66 | 0.56 | 12.5 |
-| 50 | 16.3 | 17.6 | 17.0 | 54.6 | 27.3 | 0.32 | 0.62 | 0.39 | 12.5 |
+| 10 | 23.3 | 25.7 | 24.5 | 53.5 | 26.8 | 0.48 | 0.91 | 1.95 | 12.5 |
+| 12 | 22.0 | 24.2 | 23.1 | 53.5 | 26.8 | 0.45 | 0.86 | 1.63 | 12.5 |
+| 15 | 20.7 | 22.7 | 21.7 | 53.5 | 26.8 | 0.42 | 0.81 | 1.30 | 12.5 |
+| 20 | 19.3 | 21.1 | 20.2 | 53.5 | 26.8 | 0.39 | 0.75 | 0.98 | 12.5 |
+| 25 | 18.4 | 20.1 | 19.2 | 53.5 | 26.8 | 0.37 | 0.72 | 0.78 | 12.5 |
+| 35 | 17.3 | 18.7 | 18.0 | 53.5 | 26.8 | 0.35 | 0.67 | 0.56 | 12.5 |
+| 50 | 16.3 | 17.6 | 17.0 | 53.5 | 26.8 | 0.33 | 0.63 | 0.39 | 12.5 |
 
-The best ratio on random data is 0.55 at typical and 0.62 at slow, both at T = 50 ns, the end of the sweep. The ratio is still falling there, so a longer T would do a little better. On random and alternating data the PFAL inverter draws less than the static inverter at every T and both corners. It comes closest at the slow corner with T = 10 ns, the start of the range, where it draws 0.90 of the static figure on random data. On constant data the PFAL inverter is far above the static one at every point. The static inverter then draws only its leakage over 4T, 8.2e-6 to 4.1e-5 fJ at typical and 6.3e-4 to 3.1e-3 fJ at slow, so that ratio is formed against leakage alone and comes out at 4.4e5 to 2.9e6 (typical) and 5.2e3 to 3.7e4 (slow).
+The best ratio on random data is 0.57 at typical and 0.63 at slow, both at T = 50 ns, the end of the sweep. The ratio is still falling there, so a longer T would do a little better. On random and alternating data the PFAL inverter draws less than the static inverter at every T and both corners. It comes closest at the slow corner with T = 10 ns, the start of the range, where it draws 0.91 of the static figure on random data. On constant data the PFAL inverter is far above the static one at every point. The static inverter then draws only its leakage over 4T, 6.1e-6 to 3.0e-5 fJ at typical and 5.4e-4 to 2.7e-3 fJ at slow, so that ratio is formed against leakage alone and comes out at 5.9e5 to 3.9e6 (typical) and 6.0e3 to 4.3e4 (slow).
 
 The clamped cell's energy falls with T on every pattern, by 24 to 31% from 10 to 50 ns, and barely depends on the data (alternating is at most 10% above constant data). The VDD share is -0.06 to +0.02 fJ per cycle.
 
@@ -77,17 +79,17 @@ The same extracted netlist with its two clamps removed and all wiring capacitanc
 
 | T, ns | typ same | typ alternating | typ random | Ratio alt. / random | slow same | slow alternating | slow random | Ratio alt. / random |
 |---|---|---|---|---|---|---|---|---|
-| 10 | 24.6 | 76.1 | 50.3 | 1.12 / 1.48 | 23.4 | 61.1 | 42.2 | 1.12 / 1.55 |
-| 12 | 23.6 | 78.6 | 51.1 | 1.16 / 1.51 | 22.3 | 61.0 | 41.6 | 1.12 / 1.53 |
-| 15 | 22.6 | 82.7 | 52.7 | 1.22 / 1.55 | 21.0 | 61.8 | 41.4 | 1.13 / 1.52 |
-| 20 | 21.5 | 89.9 | 55.7 | 1.33 / 1.64 | 19.7 | 64.1 | 41.9 | 1.17 / 1.54 |
-| 25 | 20.8 | 97.1 | 59.0 | 1.43 / 1.74 | 18.9 | 66.7 | 42.8 | 1.22 / 1.57 |
-| 35 | 20.0 | 111.2 | 65.6 | 1.64 / 1.93 | 17.9 | 72.4 | 45.1 | 1.33 / 1.65 |
-| 50 | 19.3 | 131.1 | 75.2 | 1.93 / 2.22 | 17.0 | 80.9 | 48.9 | 1.48 / 1.79 |
+| 10 | 24.6 | 76.1 | 50.3 | 1.15 / 1.53 | 23.4 | 61.1 | 42.2 | 1.14 / 1.58 |
+| 12 | 23.6 | 78.6 | 51.1 | 1.19 / 1.55 | 22.3 | 61.0 | 41.6 | 1.14 / 1.56 |
+| 15 | 22.6 | 82.7 | 52.7 | 1.26 / 1.60 | 21.0 | 61.8 | 41.4 | 1.16 / 1.55 |
+| 20 | 21.5 | 89.9 | 55.7 | 1.36 / 1.69 | 19.7 | 64.1 | 41.9 | 1.20 / 1.57 |
+| 25 | 20.8 | 97.1 | 59.0 | 1.47 / 1.79 | 18.9 | 66.7 | 42.8 | 1.25 / 1.60 |
+| 35 | 20.0 | 111.2 | 65.6 | 1.69 / 1.99 | 17.9 | 72.4 | 45.1 | 1.35 / 1.69 |
+| 50 | 19.3 | 131.1 | 75.2 | 1.99 / 2.28 | 17.0 | 80.9 | 48.9 | 1.51 / 1.83 |
 
 Without clamps the inverter is above the static inverter on alternating and random data at every T and both corners. When the data changes, its energy grows with T (from 15 ns on at the slow corner). The clamps save 50 to 112 fJ per cycle on alternating data and 25 to 56 fJ on random data at typical. On constant data they change little (within 1.2 fJ).
 
-The schematic figures quoted in karingdeck architecture (section Cells) are reproduced in form. At typical the schematic gave 26, 19 and 17 fJ with clamps (T = 5, 20 and 50 ns), where the extracted cell draws 22.3 and 19.4 fJ on alternating data at 20 and 50 ns. It carries 3.5 fF of wiring on each output besides the 10 fF load, which keeps it above the schematic. Without clamps the narrower latch and function NMOS of the redrawn cell cut the contention, and on alternating data it draws 89.9 and 131.1 fJ at 20 and 50 ns against the schematic's 89 and 141 fJ (the first drawing drew 183.7 fJ at 50 ns in its own `make energy`). The static inverter drew 62 fJ on the schematic and 67.8 fJ here.
+The schematic figures quoted in karingdeck architecture (section Cells) are reproduced in form. At typical the schematic gave 26, 19 and 17 fJ with clamps (T = 5, 20 and 50 ns), where the extracted cell draws 22.3 and 19.4 fJ on alternating data at 20 and 50 ns. It carries 3.5 fF of wiring on each output besides the 10 fF load, which keeps it above the schematic. Without clamps the narrower latch and function NMOS of the redrawn cell cut the contention, and on alternating data it draws 89.9 and 131.1 fJ at 20 and 50 ns against the schematic's 89 and 141 fJ (the first drawing drew 183.7 fJ at 50 ns in its own `make energy`). The static inverter drew 62 fJ on the schematic and 65.9 fJ here.
 
 ## Split by phase
 
@@ -115,16 +117,16 @@ The measured energy is 17 to 69 times (RC/T)·C·V² at typical and 12 to 45 tim
 
 ## Cross-check
 
-For one point per cell and corner (T = 10 ns, alternating data, two warm-up and two measured cycles) the cell is flattened with a zero-volt meter on every terminal of every device. The sum over all devices of the integral of every terminal voltage times its current, plus the change of ½CV² on every capacitor (the extracted wiring and the loads), must agree with the energy of every source within 10%. The sources are PC, VDD and the two input rails. VSS sits at 0 V and delivers nothing. With the terminal voltages taken against the source, the device sum is Vds·Id plus the gate and body terms, and the generated report lists the Vds·Id part apart. The check is made over each measured cycle, over both together, and for the PFAL cell over one rise and hold as well, where most of PC's energy is stored rather than lost.
+For one point per cell and corner (T = 10 ns, alternating data, two warm-up and two measured cycles) the cell is flattened with a zero-volt meter on every terminal of every device. The sum over all devices of the integral of every terminal voltage times its current, plus the change of ½CV² on every capacitor (the extracted wiring and the loads), must agree with the energy of every source within 10%. The sources are PC, VDD and the two input rails, which the PFAL inverter reads through its own rail meters. VSS sits at 0 V and delivers nothing. With the terminal voltages taken against the source, the device sum is Vds·Id plus the gate and body terms, and the generated report lists the Vds·Id part apart. The check is made over each measured cycle, over both together, and for the PFAL cell over one rise and hold as well, where most of PC's energy is stored rather than lost.
 
 | Cell | Corner | Energy per cycle, fJ | Worst window, (devices + stored) / sources | Seconds |
 |---|---|---|---|---|
-| `kahv_pfal_inv_1` | `typ_3p30V_25C` | 26.03 | 1.0027 | 1.3 |
-| `kahv_inv_1` | `typ_3p30V_25C` | 67.90 | 0.9917 | 1.0 |
-| `kahv_pfal_inv_1` | `slow_3p00V_125C` | 25.68 | 1.0003 | 1.0 |
-| `kahv_inv_1` | `slow_3p00V_125C` | 54.60 | 0.9928 | 1.3 |
+| `kahv_pfal_inv_1` | `typ_3p30V_25C` | 26.03 | 1.0027 | 1.2 |
+| `kahv_inv_1` | `typ_3p30V_25C` | 66.03 | 0.9936 | 0.8 |
+| `kahv_pfal_inv_1` | `slow_3p00V_125C` | 25.68 | 1.0003 | 1.2 |
+| `kahv_inv_1` | `slow_3p00V_125C` | 53.58 | 0.9933 | 0.5 |
 
-The metered runs draw the same energy per cycle as the sweeps at the same point (26.03 fJ against 26.0 fJ at typical on alternating data with T = 10 ns), so the meters do not disturb the cells. The static inverter's worst window is the cycle whose output falls. The sources deliver only 18 fJ net there while 72 fJ is spent in the devices, so a small integration error weighs more. Its time step in the cross-check is therefore a twentieth of the input ramp. At T/200 alone that window comes out at 0.91 (typical) and 0.90 (slow), from `char/energy.py --crosscheck --kind static` with `crosscheck.static_steps_per_input_ramp = 1`.
+The metered runs draw the same energy per cycle as the sweeps at the same point (26.03 fJ against 26.0 fJ at typical on alternating data with T = 10 ns), so the meters do not disturb the cells. The static inverter's worst window is the cycle whose output falls. At typical the sources deliver only 14 fJ net there while 69 fJ is spent in the devices, so a small integration error weighs more. Its time step in the cross-check is therefore a twentieth of the input ramp. At T/200 alone that window comes out at 0.90 (typical) and 0.94 (slow), from `char/energy.py --crosscheck --kind static` with `crosscheck.static_steps_per_input_ramp = 1` in a copy of the settings.
 
 The test `tests/test_85_energy.py` runs the same four points as the CI point. It also applies `tests/faults/energy_pc_sign.patch` to a copy of `char/`, which reads the PC meter with its sign flipped, and the cross-check of `kahv_pfal_inv_1` must then fail.
 
@@ -193,16 +195,16 @@ Neither helps the energy. The stacked latch costs 0.6 fJ. It meets the peak at s
 
 ## Run times
 
-One `make energy` on an 8-core machine took 295 s with 8 ngspice runs at once:
+The run above took 499 s with 4 ngspice runs at once, on an 8-core machine that other ngspice runs shared:
 
 | Run | Seconds (typ, slow) |
 |---|---|
-| `kahv_pfal_inv_1` sweep, 7 ramp times | 115, 116 |
-| Unclamped sweep | 85, 93 |
-| `kahv_inv_1` sweep | 88, 88 |
-| Estimates | 6.8, 6.7 |
-| Cross-check point, PFAL and static | 1.3 and 1.0, 1.0 and 1.3 |
-| Sizing, 8 peak and residual runs per corner | 21 to 41 each |
-| Sizing, 8 energy runs per corner | 37 to 63 each |
+| `kahv_pfal_inv_1` sweep, 7 ramp times | 91, 95 |
+| Unclamped sweep | 81, 98 |
+| `kahv_inv_1` sweep | 66, 70 |
+| Estimates | 6.3, 5.4 |
+| Cross-check point, PFAL and static | 1.2 and 0.8, 1.2 and 0.5 |
+| Sizing, 8 peak and residual runs per corner | 21 to 33 each |
+| Sizing, 8 energy runs per corner | 32 to 63 each |
 
-The whole of `tests/test_85_energy.py` takes 5.4 s on 2 cores, including the four cross-check points and the flipped-sign copy.
+The whole of `tests/test_85_energy.py` took 12.2 s on 2 cores (`taskset -c 0,1 python3 -m pytest -q tests/test_85_energy.py`), including the four cross-check points, the flipped-sign copy and the short benches of the rail meters, the late rail and the AND2.
