@@ -473,8 +473,10 @@ and one more review read the change and ran schematic ngspice cases.
      - Blocks
      - Each family has its own highest 0, static cells read PFAL outputs
        only, and ``kahv_buf_2`` reads either family.
-     - ``open``, step 7 (``kahv_ecrl_inv_1`` and ``kahv_buf_2``). For the
-       PFAL cells, ``kahv_inv_1`` with an NMOS of 0.30 um switches at
+     - ``open``, step 7: the ECRL levels with ``kahv_ecrl_inv_1`` (its
+       views, its (0,0) hold and the residual bench driven from a clamped
+       PFAL) and the reader with ``kahv_buf_2``. For the PFAL cells,
+       ``kahv_inv_1`` with an NMOS of 0.30 um switches at
        1.517 V (typ) and 1.410 V (slow) on the extracted cell, above the
        highest 0 of 1.32 V (row ``reader_above_highest_zero``)
    * - M5
@@ -487,6 +489,7 @@ and one more review read the change and ran schematic ngspice cases.
        (typ, 3 ns PC) a rail complete at 30% of PC's rise drew 14.37 fJ
        from PC with 1 fF against 15.35 fJ settled, and 9.70 against
        9.03 fJ in all, which the rule reads as +7.4%
-       (``char/setup_hold.py sweep``). The bench's energy is compared with
-       the energy study's bench with the same late rail in
-       ``tests/test_72_pc_char.py``
+       (``char/setup_hold.py sweep``). ``tests/test_74_setup_hold.py``
+       compares the bench's energy at that point with the energy study's
+       bench with the same late rail, within 5% (24.51 against 24.47 fJ in
+       all, 29.44 against 29.66 fJ from PC)

@@ -474,3 +474,34 @@ def test_sweep_prints_every_instance_at_every_share(tmp_path, data, rules):
     assert all("energy +" in line.split("  ")[-1] for line in instances[6:])
     with pytest.raises(CharError, match="missing"):
         sh.sweep(INVERTER, TYPICAL, tmp_path / "none.spice", tmp_path / "sweep", (3.0, 0.06), "setup_rising", [0.0], data, rules)
+
+
+# second simulation of the bench's energy, a figure that sign-off does not simulate
+
+def test_bench_energy_agrees_with_the_energy_studys_bench(tmp_path, data, rules):
+    """The bench's energy at one point, a rail complete at 30% of PC's rise (typ, 10 fF, a quarter of 10 ns),
+    against the energy study's own bench and its window_energy with the same late rail over the same window,
+    from the wait before the measured rise to the end of the measured wait. A factor of 2, a rail left out
+    or a swapped sign fails here."""
+    from char import energy
+
+    netlist = ROOT / "build" / "extracted" / "kahv_pfal_inv_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make first")
+    [case] = [case for case in sh.cases(INVERTER, [0.01]) if case.pin == "A"]
+    run = sh.Run("setup_rising", sh.point(3.0, 0.06, rules), 0.3, "cross-check")
+    outcome = sh.simulate(tmp_path / "bench", INVERTER, [case], characterise.ports(netlist, INVERTER.name), [run], TYPICAL,
+                          sh.own_header(TYPICAL, netlist), data, rules)[run][case.name]
+
+    study = energy.open_study(netlist.parent, tmp_path / "study", energy.settings())
+    quarter = run.point.quarter
+    instance = energy.Instance("late", study.pfal, "pfal", energy.Pattern("data", (0, 1)), case.load,
+                               energy.LateRail("A", 1, 0.3, run.point.ramp / quarter))
+    bench = energy.Bench("late rail", tmp_path / "study", TYPICAL, study.texts[study.pfal], [instance], [quarter], 1, 1,
+                         study.data["sweep"]["steps_per_ramp"], {study.pfal: study.ports[study.pfal]})
+    energy.run(bench)
+    parts = energy.window_energy(energy.point_wave(bench, 0), instance, 4 * quarter, 9 * quarter)
+    assert outcome.from_pc == pytest.approx(parts["PC"], rel=0.05)
+    assert outcome.energy == pytest.approx(sum(parts.values()), rel=0.05)
+    # the late rail costs energy in both, against the bench's settled rails
+    assert outcome.energy > outcome.settled * (1 + rules.energy)
