@@ -156,9 +156,9 @@ def shapes(run, level, edge_share):
     """Times and levels of PC, the tested rail and its partner for one run.
 
     PC runs two cycles of four quarters from the point's start and then stays at 0 V. The tested rail's
-    own edge lasts the rail's ramp and every other edge a twentieth of a quarter. The partner holds the
-    opposite data through the first cycle, so the measured cycle follows a cycle that left the other output's
-    residual behind, and for hold_falling it is the data of the measured cycle.
+    edges in the measured cycle last the rail's ramp, and every other edge a twentieth of a quarter. The
+    first cycle carries the opposite data, so the measured cycle follows a cycle that left the other output's
+    residual behind. For hold_falling the partner carries the measured cycle's data.
     """
     p, kind, share = run.point, run.kind, run.share
     q, ramp, edge, start, m = p.quarter, p.ramp, edge_share * p.quarter, p.start, p.measured

@@ -446,10 +446,18 @@ def test_settings_refuse_points_that_are_not_the_four(tmp_path):
         pc.settings(tmp_path / "pc.toml", margin=0.15)
 
 
-def test_settings_refuse_a_slow_rail_entry_that_is_not_slower(tmp_path):
+@pytest.mark.parametrize("old,new,complaint", [
+    ("slow_rail = [3.0, 15.0]", "slow_rail = [15.0, 15.0]", "slow_rail"),
+    ("halvings = 7", "halvings = 0", "halvings"),
+    ("edge_share = 0.05", "edge_share = 0.5", "edge_share"),
+    ("c1_loads_pf = [0.001]", "c1_loads_pf = [0.002]", "c1_loads_pf"),
+    ("cases_point = [3.0, 0.06]", "cases_point = [3.0, 0.5]", "cases_point"),
+])
+def test_settings_refuse_a_broken_constraints_section(tmp_path, old, new, complaint):
     text = (ROOT / "char" / "power_clocked.toml").read_text()
-    (tmp_path / "pc.toml").write_text(text.replace("slow_rail = [3.0, 15.0]", "slow_rail = [15.0, 15.0]"))
-    with pytest.raises(CharError, match="slow_rail"):
+    assert old in text
+    (tmp_path / "pc.toml").write_text(text.replace(old, new))
+    with pytest.raises(CharError, match=complaint):
         pc.settings(tmp_path / "pc.toml", margin=0.15)
 
 
