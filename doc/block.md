@@ -13,4 +13,4 @@
 
 These come from `make block` (`build/block/flow.log`). Sign-off's `routed` check passes on the block (its DRC and LVS), and `make block-qa` runs the QA decks on `build/block/central.gds`. The guard-ring, ring-tie and power-clock decks find nothing; the power-clock deck checks the four strap nets with their eight labels. The balance deck finds the block's output pair z/z_n 64% apart (1.824 against 5.090 fF), which `make block-qa` lists without gating while the row in `signoff/pending` stays open. A planted Via3 from the PC0 strap to a VDD stripe (`tests/faults/block_pc0_vdd.patch`) is caught there by sign-off's faults check.
 
-`block/sta.tcl` times the block in OpenSTA at one corner, with PC0 to PC3 as four clocks a quarter period apart whose edges lie at the power-clocked files' 75% crossings, and with `sta::set_preset_clr_arcs_enabled 1`. At T = 10 ns a quarter it reports a worst setup slack of -0.08 ns (typ) and -0.11 ns (slow) and a worst hold slack of 0.06 ns and 0.14 ns. The setup misses are the plan's bound "complete before PC starts to rise" against an ordinary pipeline, whose rails complete one clock-to-output delay after the next PC starts to rise, and they are listed in `signoff/pending`. `tests/test_90_block_sta.py` runs the script at both corners and finds the clear arcs and the falling-rail hold checks of every stage.
+`block/sta.tcl` times the block in OpenSTA at one corner, with PC0 to PC3 as four clocks a quarter period apart whose edges lie at the power-clocked files' 75% crossings, and with `sta::set_preset_clr_arcs_enabled 1`. At T = 10 ns a quarter, with the setup and hold values bisected under the disturbance rule (Characterisation of the kahv cells, section Setup and hold), it reports a worst setup slack of 3.14 ns (typ) and 3.22 ns (slow) and a worst hold slack of 3.15 ns and 3.69 ns (`CORNER=... RAMP_NS=10 LIB_DIR=lib sta -no_init -exit block/sta.tcl`). The tightest setup is at the first stage, whose rails come from the static input buffers, and the tightest hold at the PC1 stage. `tests/test_90_block_sta.py` runs the script at both corners, holds both slacks at zero or above, and finds the clear arcs, the falling-rail hold checks and the setup and hold groups of every stage.
