@@ -438,15 +438,8 @@ def test_an_unknown_cell_fails(capsys):
     assert "unknown power-clocked cell" in capsys.readouterr().err
 
 
-def test_settings_refuse_points_that_are_not_the_four(tmp_path):
-    text = (ROOT / "char" / "power_clocked.toml").read_text()
-    assert "[15.0, 15.0]]" in text
-    (tmp_path / "pc.toml").write_text(text.replace("[15.0, 15.0]]", "[15.0, 9.0]]"))
-    with pytest.raises(CharError, match="points"):
-        pc.settings(tmp_path / "pc.toml", margin=0.15)
-
-
 @pytest.mark.parametrize("old,new,complaint", [
+    ("[15.0, 15.0]]", "[15.0, 9.0]]", "points"),
     ("slow_rail = [3.0, 15.0]", "slow_rail = [15.0, 15.0]", "slow_rail"),
     ("halvings = 7", "halvings = 0", "halvings"),
     ("edge_share = 0.05", "edge_share = 0.5", "edge_share"),
