@@ -193,7 +193,7 @@ For example, with PC at its fastest (3 ns, so T<sub>PC</sub> = 10 ns) and a rail
 
 ### Bisection
 
-The edges are bisected on the extracted netlists at both corners, after a cycle of opposite data, at the four points where a four-phase rail can occur: the fastest and the slowest PC (3 and 15 ns), each with the fastest rail (0.06 ns) and with a rail as slow as PC. A rail slower than PC has no edge to find, because its own ramp spans several of PC's quarters (Design review, M1). `make constraints` runs `char/setup_hold.py bisect` and writes the edges to `char/constraints.toml`, which is committed, and `char/power_clocked.py` builds the constraint tables from that file. The bisections take about 100 transients per cell and corner, too many for every build. On this 8-core machine with four runs at once the step took 323 s, with the AND2 runs last.
+The edges are bisected on the extracted netlists at both corners, after a cycle of opposite data, at the four points where a four-phase rail can occur: the fastest and the slowest PC (3 and 15 ns), each with the fastest rail (0.06 ns) and with a rail as slow as PC. A rail slower than PC has no edge to find, because its own ramp spans several of PC's quarters (Design review, M1). `make constraints` runs `char/setup_hold.py bisect` and writes the edges to `char/constraints.toml`, which is committed, and `char/power_clocked.py` builds the constraint tables from that file. The bisections take about 100 transients per cell and corner, too many for every build. On this 8-core machine with four runs at once the step took 323 s, with the AND2 runs last, and a second run on the same netlists (`python3 char/setup_hold.py bisect --out` to another file, 341 s) wrote the same file byte for byte.
 
 Each cell and corner is one ngspice process per step, with one thread, `.option seed=1` and a largest step of a hundredth of PC's quarter. PC runs two cycles of four equal quarters and then stays at 0 V. The first cycle carries the opposite data, so that the measured cycle follows a cycle that left the other output's residual behind (Design review, DR4). The tested rail's edges in the measured cycle take the rail's ramp, and every other edge a twentieth of a quarter. Each instance sits behind its own zero-volt sources on PC and on each rail, and the energy is the integral of V·I of all of them from the start of the wait before the measured rise to the end of the measured wait, widened where a rail is slower than a quarter. The waveforms are read and judged in Python.
 
