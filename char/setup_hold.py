@@ -330,10 +330,12 @@ def simulate(folder, cell, found, ports, runs, corner, header, data, rules_, kno
     energies of earlier calls by signature, so a bisection simulates its settled runs once."""
     given = data["constraints"]
     known = {} if known is None else known
+    references = [settled_run(run) for run in runs]
+    needed = list(runs) + [run for run in references if signature(run, corner.vdd, given["edge_share"]) not in known]
     index, order = {}, []
-    for run in list(runs) + [settled_run(run) for run in runs]:
+    for run in needed:
         key = signature(run, corner.vdd, given["edge_share"])
-        if key not in index and not (run.role == "settled" and key in known and run not in runs):
+        if key not in index:
             index[key] = len(order)
             order.append(run)
     deck = write_deck(folder, cell, found, ports, order, corner.vdd, header, given["edge_share"], given["steps_per_quarter"])
@@ -385,8 +387,6 @@ def liberty_values(path, cell_name, pins, kinds=KINDS):
     """{kind: liberty Table} of the cell's constraints, which every data pin must carry alike."""
     library = liberty.read(path)
     cell = library.find("cell", cell_name)
-    if cell is None:
-        raise CharError(f"{path} has no cell {cell_name}")
     found = {}
     for pin in pins:
         groups = {group.attributes.get("timing_type"): group for group in cell.find("pin", pin).find("timing")}

@@ -506,3 +506,8 @@ def test_bench_energy_agrees_with_the_energy_studys_bench(tmp_path, data, rules)
     assert outcome.energy == pytest.approx(sum(parts.values()), rel=0.05)
     # the late rail costs energy in both, against the bench's settled rails
     assert outcome.energy > outcome.settled * (1 + rules.energy)
+
+
+def test_a_cell_missing_from_the_file_fails():
+    with pytest.raises(liberty.LibertyError):
+        sh.liberty_values(ROOT / "lib" / "kahv_pc_typ_3p30V_25C.lib", "kahv_pfal_nothing_1", ["A"])
