@@ -247,8 +247,14 @@ def judge(held, netlists, percent, floor_ff, clocks=()):
             (x1, y1), (x2, y2) = found["labels"][first], found["labels"][second]
             pairs.append(Pair(cell, first, second, first_ff, second_ff, allowed(first_ff, second_ff, percent, floor_ff),
                               output, to_clock, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
-    pairs.sort(key=lambda pair: (not pair.output, -pair.difference_pct, pair.cell, pair.first))
-    return pairs
+    return worst_first(pairs)
+
+
+def worst_first(pairs):
+    """Outputs before inputs, the greatest difference first."""
+    # Equal pairs in different cells can differ in the last bits of their sums from run to run, so the order
+    # takes the difference as it is reported and breaks ties by name.
+    return sorted(pairs, key=lambda pair: (not pair.output, -round(pair.difference_pct, 4), pair.cell, pair.first))
 
 
 def run(gds, work, rules=table.TABLE, clocks=CLOCKS):

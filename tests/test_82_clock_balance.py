@@ -177,6 +177,15 @@ def test_the_worse_pair_comes_first_in_either_order(balance_cases, cell, worse):
     assert rows[0]["difference_pct"] > rows[1]["difference_pct"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_pairs_equal_as_reported_fall_back_to_the_cell_name_in_either_order(order):
+    # the second total differs in its last bits, below the reported 0.0001%
+    pairs = [Pair("sg13g2_sdfrbp_2", "Q", "Q_N", 0.86451, 0.75546, 0.01, True),
+             Pair("sg13g2_dfrbp_2", "Q", "Q_N", 0.86451, 0.75546 - 1e-15, 0.01, True),
+             Pair("sg13g2_dlhr_1", "Q", "Q_N", 1.127, 0.611, 0.01, True)]
+    assert [pair.cell for pair in balance.worst_first(pairs[::order])] == ["sg13g2_dlhr_1", "sg13g2_dfrbp_2", "sg13g2_sdfrbp_2"]
+
+
 def test_balance_counts_every_pair(balance_cases):
     assert balance_cases.counts["balance"]["stub"] == {"dual": 1}
     assert balance_cases.counts["balance"]["two_pairs_worse_first"] == {"dual": 2}
