@@ -60,18 +60,26 @@ The inverter also reads power-clocked outputs in the central block, so its switc
 
 ## PFAL cells
 
-A PFAL cell puts all its NMOS in one diffusion chain across the NMOS band, with the clamps at the two ends and the latch in the middle as Y_N [Y] VSS [Y_N] Y. The chain's pitch is one contacted diffusion plus one gate, 0.83 um, so the inverter's six gates take 5.28 um and the AND2's eight 6.94 um. With `ring.diffusion_gap` and half a ring side at each end that gives 13 sites (6.24 um) and 16 sites (7.68 um, 0.02 um to spare). The widths come from the energy study (`pfal.clamp_w`, `pfal.latch_w` and `pfal.function_w`), so the clamps are wider than the devices beside them. A narrower device lies against the gate-contact side of the band. In the diffusion between a narrower and a wider device, the wide part reaches back only Act.c (0.23 um) from the wider gate, so the step in the Activ edge keeps clear of both gates and of the contact. The AND2's series node between A and B has no contact.
+A PFAL cell puts all its NMOS in one diffusion chain across the NMOS band, with the latch in the middle as Y_N [Y] VSS [Y_N] Y. The chain's pitch is one contacted diffusion plus one gate, 0.83 um, so the inverter's six gates take 5.28 um and the AND2's eight 6.94 um. With `ring.diffusion_gap` and half a ring side at each end that gives 13 sites (6.24 um) and 16 sites (7.68 um, 0.02 um to spare). The widths come from the energy study (`pfal.clamp_w`, `pfal.latch_w` and `pfal.function_w`), so the clamps are wider than the devices beside them. A narrower device lies against the gate-contact side of the band. In the diffusion between a narrower and a wider device, the wide part reaches back only Act.c (0.23 um) from the wider gate, so the step in the Activ edge keeps clear of both gates and of the contact.
 
-The PMOS pair sits over the latch as Y_N [Y] PC [Y_N] Y, so each latch terminal runs straight up to its PMOS twin. Y and Y_N cross once, one wire level apart, and each hops the other's column on a short Metal2 wire. The latch source runs down to VSS, and the wires under the chain join each output's clamp gate and end diffusion to the latch terminal of the same net on that side. Every PC diffusion runs up to one Metal1 wire above the PMOS pair, which the PMOS source joins. The source also drops a Via1 onto the PC pin, a Metal2 bar over the middle of the cell from 1.115 to 3.925 um that covers the Via2 pad at each of the four Metal3 strap heights (1.26 to 3.78 um, Via2 0.19 um with a 0.05 um endcap).
+The PMOS pair sits over the latch as Y_N [Y] PC [Y_N] Y, so each latch terminal runs straight up to its PMOS twin. Y and Y_N cross once, one wire level apart, and each hops the other's column on a short Metal2 wire. The latch source runs down to VSS. In the inverter the clamps sit at the two ends of the chain, the wires under the chain join each output's clamp gate and end diffusion to the latch terminal of the same net on that side, and every PC diffusion runs up to one Metal1 wire above the PMOS pair, which the PMOS source joins. The source also drops a Via1 onto the PC pin, a Metal2 bar over the middle of the cell from 1.115 to 3.925 um that covers the Via2 pad at each of the four Metal3 strap heights (1.26 to 3.78 um, Via2 0.19 um with a 0.05 um endcap).
+
+The AND2 has three devices between PC and Y_N (A_N, B_N and the Y_N clamp), and on Y's side the Y clamp and the series pair. Its chain is PC [B_N] Y_N [A_N] PC [clamp] Y_N [latch] VSS [latch] Y [clamp] PC [A] n1 [B] Y, so every gate faces its partner across the latch and each output's pin is its clamp gate merged with its latch drain. An odd number of devices meets at PC and at Y, so one chain must end on PC at one side and on Y at the other. The two halves therefore differ at their ends, where PC and Y swap, and next to them, where Y_N and the series node n1 swap. PC's end diffusion is joined to its neighbour by a wire under the chain, and each output's end diffusion to its latch drain by a Metal2 wire over the contacts, which reaches the end of the chain on both sides. n1 has a contact and the same Metal1 as Y_N's end diffusion, so A and B see what A_N and B_N see. Only the PC diffusions next to the clamps run up to the PC wire.
+
+What the mirror cannot give is trimmed with three short wires, so that the figures of the balance deck (QA decks, section Dual-rail balance) stay well inside their limits.
+
+- The PC wire under the chain also runs on Y's side, past Y's end diffusion and up beside it to the top of Y's via pad. Without it Y_N couples about 0.07 fF more to PC than Y does, because Y_N's end diffusion lies between two PC diffusions.
+- Y's end diffusion runs up to the height of the gate contacts, which its Metal1 needs for M1.d, and PC's end diffusion does the same so that B and B_N stay equal.
+- Y_N's end diffusion and n1 run up to the top of the gate contacts' Metal1. This gives Y_N the 0.09 fF that its total lacks against Y.
 
 | Pin | Inverter track x (um) | AND2 track x (um) |
 |---|---|---|
-| Y | 0.72 | 6.96 |
-| Y_N | 5.52 | 1.20 |
-| A | 1.68 | 5.52 |
+| Y | 0.72 | 5.04 |
+| Y_N | 5.52 | 2.64 |
+| A | 1.68 | 6.00 |
 | A_N | 4.56 | 1.68 |
-| B | | 5.04 |
-| B_N | | 2.64 |
+| B | | 6.48 |
+| B_N | | 1.20 |
 | PC (Metal2) | 3.12 | 3.84 |
 
 Each signal pin holds a Via1 landing centred on the Metal2 track given, M1.b clear of every other net, and that track is free of the cell's own Metal2 from the landing to one cell edge (`tests/test_40_cells.py`). The AND2's PC bar lies half a track off the grid, because the latch sits where the chain puts it.
@@ -85,7 +93,7 @@ Each signal pin holds a Via1 landing centred on the Metal2 track given, M1.b cle
 | Cont | 6/0 | Contacts |
 | Metal1 | 8/0, label 8/25 | Rails, wiring and pins |
 | Via1 | 19/0 | Metal1 to Metal2 in the PFAL cells |
-| Metal2 | 10/0, label 10/25 | The PC pin and the latch's crossing |
+| Metal2 | 10/0, label 10/25 | The PC pin, the latch's crossing and the AND2's end-diffusion links |
 | pSD | 14/0 | P+ implant |
 | NWell | 31/0 | PMOS band |
 | ThickGateOx | 44/0 | The whole cell |
