@@ -123,9 +123,10 @@ build/block/central.gds: build/block/central.def $(GDS) block/stream.py
 # output pair, which is listed (signoff/pending)
 block-qa: build/qa/central/result.txt
 
-build/qa/central/result.txt: build/block/central.gds $(QA_DECKS)
+build/qa/central/result.txt: build/block/central.gds build/block/central.def $(QA_DECKS)
 	@mkdir -p $(@D)
-	$(call timed,$(PYTHON) decks/run_qa.py --ungated balance --work $(@D) build/block/central.gds > $@.part; status=$$?; \
+	$(call timed,$(PYTHON) decks/run_qa.py --ungated balance --def build/block/central.def --work $(@D) \
+		build/block/central.gds > $@.part; status=$$?; \
 		cat $@.part; test $$status -eq 0,block-qa)
 	@mv $@.part $@
 

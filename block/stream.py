@@ -8,6 +8,43 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
+NET_PROPERTY = "net"
+# routing metals (Metal1 to TopMetal2) and the label purpose that Magic and the decks read
+METALS = (8, 10, 30, 50, 67, 126, 134)
+LABEL_PURPOSE = 25
+
+
+def label_nets(layout, top):
+    """Write each routed net's name on its longest wire in the top cell, unless a pin already names it.
+
+    The DEF reader tags every wire with its net; the tags are dropped again, so the GDS holds plain shapes
+    and texts."""
+    named = {shape.text_string for index in layout.layer_indexes() for shape in top.shapes(index).each()
+             if shape.is_text()}
+    longest = {}
+    for layer in METALS:
+        index = layout.find_layer(layer, 0)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            net = shape.property(NET_PROPERTY)
+            if net is None or shape.is_text():
+                continue
+            box = shape.dbbox()
+            key = (max(box.width(), box.height()), -layer, -box.left, -box.bottom)
+            if net not in longest or key > longest[net][0]:
+                longest[net] = (key, layer, box.center())
+    written = 0
+    for net, (_, layer, centre) in sorted(longest.items()):
+        if net in named:
+            continue
+        top.shapes(layout.layer(layer, LABEL_PURPOSE)).insert(db.DText(net, db.DTrans(centre.x, centre.y)))
+        written += 1
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.prop_id:
+                shape.prop_id = 0
+    return written
 
 
 def main():
@@ -40,6 +77,7 @@ def main():
     config.macro_layouts = cells
     config.produce_cell_outlines = False
     config.produce_regions = False
+    config.net_property_name = NET_PROPERTY
     block = db.Layout()
     block.read(str(args.def_file), options)
 
@@ -50,9 +88,11 @@ def main():
     if missing:
         raise SystemExit(f"no layout for {', '.join(sorted(missing))}")
 
+    named = label_nets(block, top)
+
     args.out.parent.mkdir(parents=True, exist_ok=True)
     block.write(str(args.out))
-    print(f"wrote {args.out}: {sum(1 for _ in top.each_inst())} instances")
+    print(f"wrote {args.out}: {sum(1 for _ in top.each_inst())} instances, {named} routed nets named")
 
 
 if __name__ == "__main__":

@@ -44,7 +44,7 @@ GUARD_RING = Deck("guard_ring", "guard_ring.drc", ("rings", "gates", "pairs"),
                   ("open_ring", "gate_gap", "diffusion_gap", "no_thick_oxide"))
 RING_TIES = Deck("ring_ties", "ring_ties.lvs", ("rings", "checked"), ("not_tied", "wrong_supply"))
 POWER_CLOCK = Deck("power_clock", "power_clock.lvs", ("labels", "nets"), ("to_supply", "to_rail", "to_clock"))
-BALANCE = Deck("balance", "balance.py", ("dual",), ("unbalanced",))
+BALANCE = Deck("balance", "balance.py", ("dual",), balance.RULES)
 ALL = (GUARD_RING, RING_TIES, POWER_CLOCK, BALANCE)
 
 # what each count is called in the summary
@@ -116,8 +116,9 @@ def library(gds_files, work):
     return target
 
 
-def census(gds, clocks=CLOCKS):
-    """{cell: what the layout holds} for every top cell, found here without the decks."""
+def census(gds, clocks=CLOCKS, routed=None):
+    """{cell: what the layout holds} for every top cell, found here without the decks. routed is the
+    (design, pairs) of a routed block's DEF, whose pairs replace those of its labels."""
     clock_names = set(balance.clock_names(clocks))
     layout = balance.read_layout(gds)
     found = {}
@@ -145,7 +146,8 @@ def census(gds, clocks=CLOCKS):
             "rings": not (((pactiv - nwell) - gatpoly) + ((nactiv & nwell) - gatpoly)).is_empty(),
             "pairs": not nactiv.is_empty() and not pactiv.is_empty(),
             "clock_labels": sum(text in clock_names for text in texts),
-            "dual_pairs": len(balance.pairs_of(own)),
+            "dual_pairs": len(routed[1] if routed and top.name == routed[0] else
+                              balance.cell_pairs(own, clock_names, top.name)),
         }
     if not found:
         raise CouldNotRun(f"{gds} holds no cell: an empty layout")
@@ -167,7 +169,7 @@ def klayout():
     return program
 
 
-def launch(deck, gds, work, rules, supplies, clocks, decks):
+def launch(deck, gds, work, rules, supplies, clocks, decks, routed_def=None):
     """Start one batch run of a deck; its outputs are removed first so none is stale."""
     script = Path(decks) / deck.script
     if not script.is_file():
@@ -178,6 +180,8 @@ def launch(deck, gds, work, rules, supplies, clocks, decks):
     if script.suffix == ".py":
         command = [sys.executable, str(script), "--input", str(gds), "--work", str(work), "--rules", str(rules),
                    "--clocks", str(clocks), "--report", str(report), "--counts", str(counts), "--figures", str(figures)]
+        if routed_def:
+            command += ["--def", str(routed_def)]
     else:
         command = [klayout(), "-b", "-r", str(script), "-rd", f"input={gds}", "-rd", f"report={report}",
                    "-rd", f"counts={counts}", "-rd", f"rules={rules}", "-rd", f"supplies={supplies}",
@@ -265,17 +269,32 @@ def read_figures(path):
     if not path.is_file():
         raise CouldNotRun(f"balance wrote no {path.name}")
     with path.open(newline="") as handle:
-        rows = list(csv.DictReader(handle))
+        reader = csv.DictReader(handle)
+        rows = list(reader)
+        header = reader.fieldnames
+    if header != balance.FIGURES:
+        raise CouldNotRun(f"balance figures header is not understood: {header}")
     numbers = ("first_ff", "second_ff", "difference_ff", "difference_pct", "allowed_ff")
+    optional = ("first_to_clock_ff", "second_to_clock_ff", "first_to_anti_ff", "second_to_anti_ff",
+                "pc_difference_ff", "pc_difference_pct")
     figures = []
-    clock = ("first_to_clock_ff", "second_to_clock_ff")
     for number, row in enumerate(rows, start=2):
         try:
-            if row["kind"] not in ("output", "input") or None in row or None in row.values() or \
-                    (row[clock[0]] == "") != (row[clock[1]] == ""):
+            if None in row or None in row.values() or row["kind"] not in ("output", "input"):
                 raise ValueError
-            figures.append({**row, **{key: float(row[key]) for key in numbers}, "finding": int(row["finding"]),
-                            **{key: float(row[key]) if row[key] else None for key in clock}})
+            # a clock and its two couplings come together, and only an output has the charge figure
+            for group in (("clock", *optional[:2]), ("anti_clock", *optional[2:4])):
+                if len({row[key] == "" for key in group}) != 1:
+                    raise ValueError
+            charge = {row[key] == "" for key in optional[4:]}
+            if len(charge) != 1 or charge != {row["kind"] == "input" or row["clock"] == ""}:
+                raise ValueError
+            flags = {key: int(row[key]) for key in ("total_finding", "pc_finding")}
+            if set(flags.values()) - {0, 1} or (flags["pc_finding"] and row["kind"] == "input"):
+                raise ValueError
+            figures.append({**row, **{key: float(row[key]) for key in numbers},
+                            **{key: float(row[key]) if row[key] else None for key in optional}, **flags,
+                            "finding": flags["total_finding"] or flags["pc_finding"]})
         except (KeyError, TypeError, ValueError):
             raise CouldNotRun(f"balance figures line {number} is not understood: {row}") from None
     return figures
@@ -301,8 +320,8 @@ def unchecked(deck, counts, held):
     return missing
 
 
-def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS, clocks=CLOCKS):
-    """Every deck on one library in one run each; raises CouldNotRun."""
+def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS, clocks=CLOCKS, routed_def=None):
+    """Every deck on one library in one run each, with a routed block's DEF where there is one; raises CouldNotRun."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     for path, what in ((rules, "rule table"), (supplies, "supply table"), (clocks, "power-clock table")):
@@ -313,12 +332,16 @@ def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS, cloc
     except table.RuleError as error:
         raise CouldNotRun(f"rule table: {error}") from None
     gds = library([str(path) for path in gds_files], work)
-    held = census(gds, clocks)
+    routed = balance.def_pairs(routed_def, balance.clock_table(clocks)) if routed_def else None
+    held = census(gds, clocks, routed)
+    if routed and routed[0] not in held:
+        raise CouldNotRun(f"the DEF's design {routed[0]} is not a top cell of the layout")
     cells = sorted(held)
 
     # every deck at once, each a process of its own
     paths = (gds.resolve(), work.resolve(), Path(rules).resolve(), Path(supplies).resolve(), Path(clocks).resolve())
-    started = [(deck, *launch(deck, *paths, decks)) for deck in ALL]
+    routed_def = Path(routed_def).resolve() if routed_def else None
+    started = [(deck, *launch(deck, *paths, decks, routed_def)) for deck in ALL]
     counts, findings, failures = {}, [], []
     for deck, process, handle, outputs in started:
         try:
@@ -333,7 +356,7 @@ def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS, cloc
     rules_in_order = [rule for deck in ALL for rule in deck.rules]
     findings.sort(key=lambda finding: finding.order(rules_in_order))
     figures = read_figures(work / f"{BALANCE.name}.csv")
-    if sum(row["finding"] for row in figures) != sum(f.deck == BALANCE.name for f in findings):
+    if sum(row["total_finding"] + row["pc_finding"] for row in figures) != sum(f.deck == BALANCE.name for f in findings):
         raise CouldNotRun("balance figures and markers disagree on the findings")
     return Result(cells, counts, findings, held, figures)
 
@@ -355,12 +378,13 @@ def summary(result):
 
 def figure_line(row):
     larger = row["first"] if row["first_ff"] >= row["second_ff"] else row["second"]
-    line = (f"figure balance {row['cell']} {row['kind']} {row['first']}/{row['second']} {row['first_ff']:.3f} fF "
-            f"{row['second_ff']:.3f} fF: {row['difference_pct']:.2f}% more on {larger}, "
-            f"allowed {row['allowed_ff']:.3f} fF")
-    if row["first_to_clock_ff"] is not None:
-        line += f"; to the power clock {row['first_to_clock_ff']:.3f} fF and {row['second_to_clock_ff']:.3f} fF"
-    return line
+    line = (f"figure balance {row['cell']} {row['kind']} {row['first']}/{row['second']} total {row['first_ff']:.3f} fF "
+            f"{row['second_ff']:.3f} fF: {row['difference_pct']:.2f}% more on {larger}")
+    if row["pc_difference_ff"] is not None:
+        higher = row["first"] if row["pc_difference_ff"] >= 0 else row["second"]
+        clocks = row["clock"] + (f" against {row['anti_clock']}" if row["anti_clock"] else "")
+        line += f"; charge from {clocks} {row['pc_difference_pct']:.2f}% more with {higher} high"
+    return line + f"; allowed {row['allowed_ff']:.3f} fF"
 
 
 def markdown(result, gds, title):
@@ -375,7 +399,8 @@ def markdown(result, gds, title):
         "in `make stdcell-qa`; rerun it rather than edit this file.",
         "",
         "These findings are listed and not gated. A ring here is any tie diffusion, closed or not: "
-        "P+ Activ outside NWell or N+ Activ inside it. A dual-rail pair is any two labels X and X_N of a cell.",
+        "P+ Activ outside NWell or N+ Activ inside it. A dual-rail pair is two labels X and X_N of a cell that "
+        "carries a power-clock label.",
         "",
         "| Deck | Checked |",
         "|---|---|",
@@ -400,13 +425,15 @@ def markdown(result, gds, title):
                       "| Cell | Findings |", "|---|---|"]
             lines += [f"| {cell} | {count} |" for cell, count in sorted(per_cell.items())]
     if result.figures:
-        lines += ["", "## Balance figures", "", "Every dual-rail pair, the worst first. Input pairs (both nets on MOS gates "
-                  "only) are listed without a limit.", "",
-                  "| Cell | Kind | Pair | C first (fF) | C second (fF) | Difference | Allowed (fF) |",
-                  "|---|---|---|---|---|---|---|"]
-        lines += [f"| {row['cell']} | {row['kind']} | {row['first']}/{row['second']} | {row['first_ff']:.3f} | "
-                  f"{row['second_ff']:.3f} | {row['difference_pct']:.2f}% | "
-                  f"{row['allowed_ff']:.3f}{' (finding)' if row['finding'] else ''} |" for row in result.figures]
+        lines += ["", "## Balance figures", "", "Every dual-rail pair of a power-clocked cell, the worst first. Input "
+                  "pairs (both nets on MOS gates only) are judged on their totals alone.", "",
+                  "| Cell | Kind | Pair | C first (fF) | C second (fF) | Totals | Charge from PC | Allowed (fF) |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for row in result.figures:
+            charge = "" if row["pc_difference_pct"] is None else f"{row['pc_difference_pct']:.2f}%"
+            lines.append(f"| {row['cell']} | {row['kind']} | {row['first']}/{row['second']} | {row['first_ff']:.3f} | "
+                         f"{row['second_ff']:.3f} | {row['difference_pct']:.2f}% | {charge} | "
+                         f"{row['allowed_ff']:.3f}{' (finding)' if row['finding'] else ''} |")
     return "\n".join(lines) + "\n"
 
 
@@ -418,6 +445,8 @@ def main(argv=None):
     parser.add_argument("--supplies", default=str(SUPPLIES), help="ring type to net names table")
     parser.add_argument("--clocks", default=str(CLOCKS), help="power-clock names table")
     parser.add_argument("--decks", default=str(DECKS), help="folder of the deck scripts")
+    parser.add_argument("--def", dest="routed_def", help="routed DEF of a block among the inputs' top cells, whose "
+                        "power-clocked instances give the balance deck its pairs")
     parser.add_argument("--markdown", help="write the findings per rule and cell to this file")
     parser.add_argument("--title", default="the library", help="library name for --markdown")
     parser.add_argument("--listed", action="store_true",
@@ -427,7 +456,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        result = run(args.gds, args.work, args.rules, args.supplies, args.decks, args.clocks)
+        result = run(args.gds, args.work, args.rules, args.supplies, args.decks, args.clocks, args.routed_def)
     except CouldNotRun as error:
         print(f"QA could not run: {error}")
         return 2

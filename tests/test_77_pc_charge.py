@@ -177,3 +177,15 @@ def test_the_simulated_wiring_difference_agrees_with_the_hand_figure(live):
     assert (rising, falling) == ((0,), (1,))
     assert by_hand == pytest.approx(0.1031, abs=0.002)
     assert simulated == pytest.approx(by_hand, rel=0.2)
+
+
+def test_the_balance_decks_charge_figure_is_the_simulated_wiring_charge(live, tmp_path):
+    # the deck's own extraction and sign: positive means PC delivers more with Y high (A = 0)
+    from decks import balance
+    _, pairs = balance.run(ROOT / "build" / "gds" / f"{INVERTER}.gds", tmp_path)
+    [output] = [pair for pair in pairs if pair.output]
+    bench, text = live
+    capacitors = pc.wiring(extracted(INVERTER), INVERTER)
+    _, [(rising, _, simulated, _)] = pc.comparison(bench, pc.read_results(bench, text), capacitors, 0.0)
+    assert rising == (0,) and (output.first, output.second) == ("Y", "Y_N")
+    assert output.pc_ff * TYPICAL["vdd"] == pytest.approx(simulated, rel=0.2)

@@ -21,6 +21,7 @@ BALANCE_STEPS = range(36, 45)
 FLOOR_LENGTH = 1000
 FLOOR_STEPS = range(20, 27)
 STUB_LENGTH = 10000
+PC_LENGTH = 5000
 
 
 class Library:
@@ -119,20 +120,39 @@ def unlabelled(path):
 
 
 def label_off_metal(path, name="PC"):
-    """A library of one cell whose label name lands beside its only strip."""
+    """A library of one cell whose label name lands beside its strips: PC, or Y_N of a power-clocked Y."""
     lib = Library()
     cell = lib.cell("label_off_metal")
     lib.strip(cell, "VDD", 0, 0)
-    lib.strip(cell, "Y", 0, 10000)
+    if name == "PC":
+        lib.strip(cell, "A", 0, 10000)
+    else:
+        lib.strip(cell, "Y", 0, 10000)
+        lib.strip(cell, "PC", 0, 20000)
     lib.label(cell, "Metal1.label", name, 1000, 2000)
     lib.write(path)
 
 
-def stub_pair(lib, name, first, second, gap=10000):
-    """Two Metal1 stubs labelled Y and Y_N, far enough apart not to couple."""
+def stub_pair(lib, name, first, second, gap=10000, names=("Y", "Y_N"), clock="PC"):
+    """Two Metal1 stubs labelled Y and Y_N, far enough apart not to couple, in a cell whose power-clock strip
+    lies as far again above them."""
     cell = lib.cell(name)
-    lib.strip(cell, "Y", 0, 0, first)
-    lib.strip(cell, "Y_N", 0, gap, second)
+    lib.strip(cell, names[0], 0, 0, first)
+    lib.strip(cell, names[1], 0, gap, second)
+    if clock:
+        lib.strip(cell, clock, 0, 2 * gap, 1000)
+    return cell
+
+
+def beside(lib, name, length=PC_LENGTH):
+    """Y and Y_N alike, one beside a VSS strip and the other beside the PC strip, M1.b apart: the totals
+    agree, and only the charge from PC tells the two apart."""
+    cell = lib.cell(name)
+    space = table.load()["M1.b"] * 1000
+    for number, (net, neighbour) in enumerate((("Y", "VSS"), ("Y_N", "PC"))):
+        bottom = 10000 * number
+        lib.strip(cell, net, 0, bottom, length)
+        lib.strip(cell, neighbour, 0, bottom + WIDTH + round(space), length)
     return cell
 
 
@@ -149,6 +169,13 @@ def balance_cases(lib):
     # the hand calculation
     stub_pair(lib, "stub", STUB_LENGTH, STUB_LENGTH)
 
+    # charge from PC apart while the totals agree
+    beside(lib, "pc_beside")
+
+    # a static cell's Q and Q_N, far apart, and the same stubs as a power-clocked pair
+    stub_pair(lib, "static_q", BALANCE_LENGTH, 2 * BALANCE_LENGTH, names=("Q", "Q_N"), clock=None)
+    stub_pair(lib, "clocked_q", BALANCE_LENGTH, 2 * BALANCE_LENGTH, names=("Q", "Q_N"))
+
     # two pairs in one cell, the worse first in name order and then last
     for name, worse in (("two_pairs_worse_first", "A"), ("two_pairs_worse_last", "Z")):
         cell = lib.cell(name)
@@ -156,6 +183,66 @@ def balance_cases(lib):
             extra = 3000 if pair == worse else 1000
             lib.strip(cell, pair, 0, 20000 * number, BALANCE_LENGTH)
             lib.strip(cell, f"{pair}_N", 0, 20000 * number + 10000, BALANCE_LENGTH + extra)
+        lib.strip(cell, "PC", 0, 50000, 1000)
+
+
+def lone_output(path):
+    """A power-clocked cell whose Y has no Y_N."""
+    lib = Library()
+    cell = lib.cell("lone_output")
+    lib.strip(cell, "Y", 0, 0)
+    lib.strip(cell, "A", 0, 10000)
+    lib.strip(cell, "A_N", 0, 20000)
+    lib.strip(cell, "PC", 0, 30000)
+    lib.write(path)
+
+
+# A routed block: the straps PC0 to PC3 on Metal3, and the pair y/y_n of an instance on PC1, each net
+# beside a strap at Metal3's least spacing. y runs beside PC2, which waits, and y_n beside PC3, which falls
+# while PC1 rises.
+BLOCK = "block_pair"
+BLOCK_LENGTH = 10000
+METAL3_WIDTH = 200
+METAL3_SPACE = 210
+BLOCK_NETS = {"PC2": 0, "y": METAL3_WIDTH + METAL3_SPACE, "PC3": 6000, "y_n": 6000 + METAL3_WIDTH + METAL3_SPACE,
+              "PC0": 12000, "PC1": 18000, "z": 24000, "z_n": 30000}
+
+
+def block_pair(path, nets=BLOCK_NETS, lengths=None):
+    """The block's GDS; lengths gives a net a length of its own in nm."""
+    lib = Library()
+    cell = lib.cell(BLOCK)
+    lengths = lengths or {}
+    for net, bottom in nets.items():
+        box = db.Box(0, bottom, lengths.get(net, BLOCK_LENGTH), bottom + METAL3_WIDTH)
+        lib.draw(cell, METAL3, box)
+        lib.label(cell, METAL3_LABEL, net, box.center().x, box.center().y)
+    lib.write(path)
+
+
+BLOCK_DEF = """VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN block_pair ;
+UNITS DISTANCE MICRONS 1000 ;
+COMPONENTS 3 ;
+    - s1 kahv_pfal_inv_1 + PLACED ( 0 0 ) N ;
+    - oz0 kahv_inv_1 + PLACED ( 0 0 ) N ;
+    - oz1 kahv_inv_1 + PLACED ( 0 0 ) N ;
+END COMPONENTS
+NETS 5 ;
+    - PC1 ( PIN PC1 ) ( s1 PC ) + USE POWER ;
+    - y ( s1 Y ) ( oz1 A ) + USE SIGNAL ;
+    - y_n ( s1 Y_N ) ( oz0 A ) + USE SIGNAL ;
+    - z ( oz0 Y ) + USE SIGNAL ;
+    - z_n ( oz1 Y ) + USE SIGNAL ;
+END NETS
+END DESIGN
+"""
+
+
+def block_def(path, edit=lambda text: text):
+    Path(path).write_text(edit(BLOCK_DEF))
 
 
 def draw(path, which=("clock", "balance")):
