@@ -154,11 +154,12 @@ Not covered by this review are the balance tolerance against the unequal
 networks of an AND2, current density in the PC bar, Via2 and Metal3 straps,
 mismatch, and the block flow beyond reading it. The balance of the AND2 was
 worked later with the balance deck and the charge drawn from PC per data value
-(QA decks, section Dual-rail balance). Its outputs agree to 0.24% in total
-wiring capacitance, but three points are open in ``signoff/pending`` for this
-review: the input pair B/B_N differs by 16.9%, Y_N's larger coupling to PC
-makes the wiring charge differ by 3.2% between data values, and the devices
-alone make it differ by 3.5 to 10.2%.
+(QA decks, section Dual-rail balance). As first drawn, its outputs agreed to
+0.24% in total wiring capacitance while Y_N's larger coupling to PC made the
+wiring charge differ by 3.2% between data values, and its input pair B/B_N
+differed by 16.9%. R5 (M3) settled how the deck judges both, and the AND2 was
+redrawn to meet them. The devices' own data dependence has no limit, for the
+reason given in that section.
 
 Cases against the plan
 ----------------------
@@ -465,8 +466,13 @@ and one more review read the change and ran schematic ngspice cases.
        pair's own PC delivers the same charge whatever the data.
      - The figure weights the couplings by phase, with the clocks that
        hold or wait as ground, and input pairs are judged on their totals.
-     - ``open``: the balance deck's PC figure, input pairs and routed
-       pairs (Dual-rail balance as the power clock sees it)
+     - ``decks/balance.py`` prints both figures for every pair and marks
+       ``unbalanced`` and ``unbalanced_pc``, takes pairs only in cells with a
+       power-clock label, and pairs a routed block's Y and Y_N nets from its
+       DEF. ``tests/test_82_clock_balance.py`` holds a pair with one net
+       beside PC and equal totals, and a routed pair beside the anti-phase
+       strap that only the weighted figure finds. The redrawn
+       ``kahv_pfal_and2_1`` meets both figures on every pair (``make qa``)
    * - M4
      - ECRL outputs raise a library-wide highest 0 above the resized
        reader.

@@ -71,8 +71,8 @@ module kahv_pfal_and2_1 (A, A_N, B, B_N, PC, Y, Y_N);
   assign Y_N = PC & ~state;
 
   specify
-    (PC => Y) = (0.172, 0.163);
-    (PC => Y_N) = (0.171, 0.163);
+    (PC => Y) = (0.164, 0.156);
+    (PC => Y_N) = (0.164, 0.157);
   endspecify
 endmodule
 `endcelldefine

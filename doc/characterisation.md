@@ -142,16 +142,16 @@ These are the entries at the corners of the range from `make lib` on this tree (
 | | | Y, `cell_fall` | 106 | 902 | 108 | 934 |
 | | | Y_N, `cell_rise` | 110 | 1017 | 108 | 978 |
 | | | Y_N, `cell_fall` | 106 | 901 | 107 | 934 |
-| `kahv_pfal_and2_1` | `typ_3p30V_25C` | Y, `cell_rise` | 71 | 651 | 70 | 612 |
-| | | Y, `cell_fall` | 68 | 575 | 69 | 593 |
-| | | Y_N, `cell_rise` | 70 | 615 | 69 | 610 |
-| | | Y_N, `cell_fall` | 68 | 574 | 69 | 592 |
-| `kahv_pfal_and2_1` | `slow_3p00V_125C` | Y, `cell_rise` | 113 | 1131 | 111 | 984 |
-| | | Y, `cell_fall` | 108 | 906 | 110 | 937 |
-| | | Y_N, `cell_rise` | 112 | 1019 | 110 | 980 |
-| | | Y_N, `cell_fall` | 107 | 903 | 109 | 936 |
+| `kahv_pfal_and2_1` | `typ_3p30V_25C` | Y, `cell_rise` | 62 | 643 | 62 | 604 |
+| | | Y, `cell_fall` | 60 | 567 | 61 | 585 |
+| | | Y_N, `cell_rise` | 63 | 609 | 62 | 603 |
+| | | Y_N, `cell_fall` | 61 | 567 | 62 | 586 |
+| `kahv_pfal_and2_1` | `slow_3p00V_125C` | Y, `cell_rise` | 100 | 1117 | 98 | 970 |
+| | | Y, `cell_fall` | 96 | 893 | 97 | 924 |
+| | | Y_N, `cell_rise` | 101 | 1009 | 99 | 969 |
+| | | Y_N, `cell_fall` | 97 | 893 | 98 | 925 |
 
-The transitions lie within 0.6 ns of the PC transition everywhere (2.42 to 3.57 ns at 3 ns, 14.42 to 15.54 ns at 15 ns). The AND2's Y, whose function network is two NMOS in series, is the slowest output. At 3 ns and 10 fF the energy per cycle is 23.8 fJ (typical) and 23.2 fJ (slow) for the inverter and 30.9 and 28.7 fJ for the AND2. The inverter's figures agree with the energy study's constant-data figures at T = 10 ns (23.9 and 23.3 fJ, from `make energy`), which is expected, because the energy cycle starts from empty outputs. The study's alternating data costs 9% more. PC's own capacitance, the mean of its rise and fall figures, is 8.2 to 8.3 fF for the inverter and 10.0 to 10.1 fF for the AND2, and each data rail carries 1.1 to 1.3 fF.
+The transitions lie within 0.6 ns of the PC transition everywhere (2.43 to 3.56 ns at 3 ns, 14.43 to 15.53 ns at 15 ns). The AND2's Y, whose function network is two NMOS in series, is the slowest output. At 3 ns and 10 fF the energy per cycle is 23.8 fJ (typical) and 23.2 fJ (slow) for the inverter and 25.6 and 24.8 fJ for the AND2. The inverter's figures agree with the energy study's constant-data figures at T = 10 ns (23.9 and 23.3 fJ, from `make energy`), which is expected, because the energy cycle starts from empty outputs. The study's alternating data costs 9% more. PC's own capacitance, the mean of its rise and fall figures, is 8.2 to 8.3 fF for the inverter and 9.6 to 9.7 fF for the AND2, and each data rail carries 1.0 to 1.3 fF.
 
 ### Sign-off and checks
 
@@ -212,10 +212,10 @@ These are the edges of `make constraints` on this tree (`char/constraints.toml`)
 |---|---|---|---|---|
 | `kahv_pfal_inv_1` | `typ_3p30V_25C` | 0.156, 0.508, 0.109, 0.594 | 0.531, 0.422, 0.438, 0.234 | 0.904, 0.641, 0.937, 0.703 |
 | | `slow_3p00V_125C` | 0.172, 0.477, 0.125, 0.539 | 0.586, 0.492, 0.461, 0.305 | 0.888, 0.594, 0.922, 0.672 |
-| `kahv_pfal_and2_1` | `typ_3p30V_25C` | 0.141, 0.508, 0.102, 0.594 | 0.539, 0.430, 0.469, 0.234 | 0.904, 0.641, 0.937, 0.703 |
-| | `slow_3p00V_125C` | 0.156, 0.477, 0.109, 0.539 | 0.602, 0.492, 0.508, 0.305 | 0.888, 0.594, 0.922, 0.688 |
+| `kahv_pfal_and2_1` | `typ_3p30V_25C` | 0.141, 0.508, 0.109, 0.594 | 0.531, 0.422, 0.445, 0.234 | 0.904, 0.641, 0.937, 0.703 |
+| | `slow_3p00V_125C` | 0.156, 0.469, 0.117, 0.539 | 0.594, 0.492, 0.461, 0.305 | 0.888, 0.609, 0.922, 0.688 |
 
-The energy rule set every one of these edges (the `by` column of the file). With the fastest rail a rising rail may complete 10 to 17% into PC's rise. A rail as slow as PC crosses half the supply half a ramp before it completes, so its edge lies about half a ramp later. The holds leave wide room. A falling rail may leave once PC is 23 to 60% up, where the four-phase return leaves at the peak, and the next rail may start to rise 59 to 94% into PC's fall, where the return starts it at the end.
+The energy rule set every one of these edges (the `by` column of the file). With the fastest rail a rising rail may complete 11 to 17% into PC's rise. A rail as slow as PC crosses half the supply half a ramp before it completes, so its edge lies about half a ramp later. The holds leave wide room. A falling rail may leave once PC is 23 to 59% up, where the four-phase return leaves at the peak, and the next rail may start to rise 59 to 94% into PC's fall, where the return starts it at the end.
 
 On the inverter at the typical corner with 10 fF and a quarter of 10 ns, a rail complete at 30% of PC's rise drew 29.47 fJ from PC against 25.93 fJ with settled rails, and 24.51 fJ against 19.60 fJ from PC and the rails together (+25.0%). With 1 fF the same rail drew less from PC alone (14.37 against 15.35 fJ) and more in all (9.70 against 9.03 fJ, +7.4%), which is why the rails are metered (`python3 char/setup_hold.py sweep --cell kahv_pfal_inv_1 --corner typ_3p30V_25C --point 3 0.06 --constraint setup_rising --shares 0 0.3`).
 

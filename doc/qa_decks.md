@@ -51,43 +51,67 @@ In a block the block's own labels name the power clocks, so a cell's PC under th
 
 ## Dual-rail balance
 
-`balance.py` pairs the labels X and X_N (or X and X_n) at a cell's own level, extracts the cells that have such a pair with Magic and the kit's tech file (`ihp-sg13g2.magicrc`, flat, every capacitor kept), and sums every capacitor on each net, to substrate and to every other net. A pair is `unbalanced` when its two totals differ by more than the larger of `balance.output_cap_pct` of the larger total and `balance.output_cap_ff`.
+A power clock charges whichever output of a dual-rail pair goes high, so the two nets of a pair must carry the same wiring, or the energy drawn from PC depends on the data. `balance.py` takes pairs only in cells that carry a power-clock label (PC in a cell, PC0 to PC3 in a block). In a cell the pairs are the labels X and X_N (or X and X_n) at its own level, and a Y without its Y_N stops the run. A static cell's Q and Q_N, as in the flip-flops of `sg13g2_stdcell`, is never a pair. The deck extracts each such cell with Magic and the kit's tech file (`ihp-sg13g2.magicrc`, flat, every capacitor kept) and sums every capacitor on each net, to substrate and to every other net.
+
+Each output pair X/X_N gets two figures:
+
+| Figure | Formula | Marker |
+|---|---|---|
+| Totals | C_X − C_X_N | `unbalanced` |
+| Charge from PCk | (C_X − C_X_N) − 2·(C_X,PCk − C_X_N,PCk) + (C_X,PCk+2 − C_X_N,PCk+2) | `unbalanced_pc` |
+
+The second figure, times V, is the wiring charge that the pair's own power clock PCk delivers with X high less that with X_N high. The output that rises moves with PCk, so its coupling to PCk takes no charge, while the low output's coupling to PCk must be charged. The opposite phase PCk+2 falls while PCk rises, so a coupling to it sees twice the swing. The clocks that hold or wait count as ground. In a cell only its own PC appears. Both figures are judged against the larger of `balance.output_cap_pct` of the larger total and `balance.output_cap_ff`.
 
 | Row | Value | Why |
 |---|---|---|
 | `balance.output_cap_pct` | 1.0% | The redrawn PFAL cells reach 0.24% on both outputs. 1% of a 3.5 fF output is 0.035 fF, or 0.12 fC at 3.3 V, which is 0.2% of the 60 fC that PC delivers into the inverter with 10 fF loads. |
 | `balance.output_cap_ff` | 0.01 fF | The floor for nets of a few tenths of a fF, where 1% is below the extraction's round-off |
 
-The runner counts the pairs itself among the texts of each cell's own level, on any layer, and stops with exit 2 when the deck checked a different number. A pair whose nets both reach MOS gates only is an input pair. Its figure is printed, but it has no limit, since the rows are written for outputs. A pair of plain wires counts as an output. Every pair's figure is printed, the outputs first and the worst first within each kind.
+An input pair (both nets reach MOS gates only) is judged on its totals alone. It is the load of the driving stage's outputs, and the cell's own PC waits or holds while its inputs move, so that PC delivers the same charge to them whatever the data. A pair of plain wires counts as an output. Every pair is printed with both figures, the outputs first and the worse of the two figures first within each kind, and the runner stops with exit 2 when the deck checked a different number of pairs than it counts itself.
 
-| Cell | Pair | C (fF) | Difference |
-|---|---|---|---|
-| `kahv_pfal_inv_1` | Y / Y_N | 3.476 / 3.467 | 0.24% |
-| `kahv_pfal_and2_1` | Y / Y_N | 3.541 / 3.549 | 0.24% |
-| `kahv_pfal_inv_1` | A / A_N (input) | 0.601 / 0.601 | 0.01% |
-| `kahv_pfal_and2_1` | B / B_N (input) | 0.540 / 0.650 | 16.88% |
-| `kahv_pfal_and2_1` | A / A_N (input) | 0.539 / 0.536 | 0.58% |
+| Cell | Pair | C (fF) | Totals | Charge from PC | Allowed (fF) |
+|---|---|---|---|---|---|
+| `kahv_pfal_inv_1` | Y / Y_N | 3.476 / 3.467 | 0.24% | 0.90% | 0.035 |
+| `kahv_pfal_and2_1` | Y / Y_N | 3.008 / 3.013 | 0.15% | 0.20% | 0.030 |
+| `kahv_pfal_and2_1` | B / B_N (input) | 0.425 / 0.425 | 0.19% | | 0.010 |
+| `kahv_pfal_and2_1` | A / A_N (input) | 0.551 / 0.551 | 0.03% | | 0.010 |
+| `kahv_pfal_inv_1` | A / A_N (input) | 0.601 / 0.601 | 0.01% | | 0.010 |
 
 These figures come from `make qa` (`build/qa/kahv/result.txt`). A 10 um Metal1 stub, 0.16 um wide, extracts to 0.8604 fF, where the kit's Magic tables (35.015 aF/um² of area and 39.585 aF/um of perimeter over field, typical) give 0.860 fF by hand.
 
-The totals are what the driving stage sees for an input pair. For an output pair they are not quite what PC sees, because the output that rises moves together with PC. Its coupling to PC then needs no charge, while the low output's coupling to PC does. The wiring charge PC delivers when X rises therefore differs from that of X_N by V·[(C_X − C_X_N) − 2·(C_X,PC − C_X_N,PC)], and the runner prints the couplings to the power clock beside each pair. The AND2's outputs agree to 0.24% in total, but Y_N couples 0.104 fF more to PC, so its wiring charge differs by 3.2% between data values. The devices weigh more still. `char/pc_charge.py` (`make pc-charge`) integrates the PC current over PC's rise on the extracted netlists and on the same netlists without their wiring capacitors, at T = 10 ns after two cycles of the same data.
+The AND2 was first drawn with its totals 0.24% apart, while Y_N coupled 0.104 fF more to PC, so the charge figure was 5.6% apart, and its input B_N ran beside a PC column, 16.9% above B. It is now drawn with each function device facing its partner across the latch (Row template, section PFAL cells), which meets both figures on every pair.
+
+### Routed blocks
+
+A routed block is checked with its DEF (`--def`). The deck pairs the nets on the Y and Y_N pins of every instance whose PC pin is on one of the block's power clocks, and takes PCk from that pin and PCk+2 from the order of the block clocks in `decks/power_clocks.csv`. Static nets are never paired, and a Y with no Y_N, a PC pin on a net the table does not name, or a routed net without a label in the GDS exits 2. `block/stream.py` writes each routed net's name as a text on its longest wire, so Magic names the nets as the DEF does. A block without its DEF has several clock labels at its top level, so the phase of a pair is unknown and the deck exits 2.
+
+ROUTED_TABLE
+
+### Charge that the devices draw
+
+The devices' own part of the charge is not wiring, and no limit applies to it. A series network and a parallel network are not symmetric by nature, so the AND2's devices draw more from PC for some data values than for others however the cell is drawn. `char/pc_charge.py` (`make pc-charge`) reports it per cell. It integrates the PC current over PC's rise on the extracted netlists and on the same netlists without their wiring capacitors, at T = 10 ns after two cycles of the same data.
 
 | Cell | Corner | Load | Whole cell | Devices only | Wiring only |
 |---|---|---|---|---|---|
 | `kahv_pfal_inv_1` | typ | 0 fF | 0.36% | 0.00% | 0.62% |
 | `kahv_pfal_inv_1` | typ | 10 fF | 0.17% | 0.00% | 0.62% |
-| `kahv_pfal_and2_1` | typ | 0 fF | 4.16% | 9.83% | 3.25% |
-| `kahv_pfal_and2_1` | typ | 10 fF | 2.86% | 3.65% | 3.20% |
-| `kahv_pfal_and2_1` | slow | 0 fF | 4.11% | 10.16% | 3.24% |
-| `kahv_pfal_and2_1` | slow | 10 fF | 2.76% | 3.48% | 3.18% |
+| `kahv_pfal_and2_1` | typ | 0 fF | 3.58% | 9.76% | 2.40% |
+| `kahv_pfal_and2_1` | typ | 10 fF | 2.58% | 3.66% | 1.34% |
+| `kahv_pfal_and2_1` | slow | 0 fF | 3.51% | 10.17% | 2.80% |
+| `kahv_pfal_and2_1` | slow | 10 fF | 2.48% | 3.49% | 1.25% |
 
-The figure is the spread of the rise charge over the data values, in percent of the largest. The inverter's devices are exactly mirrored. In the AND2 a second conducting parallel device adds 0.9 fC and the series node, charged to about 2.4 V whenever A = 1, adds 0.5 fC. So the AND2's device capacitance needs a line of its own beside the wiring figure, and the wiring limit on the totals does not cover what PC sees. Both are open in `signoff/pending` for the design review, together with the AND2's input pair. For the inverter at typ with no load, the wiring difference by the formula above (0.1031 fC) and by simulation (0.1006 fC) agree within 3%, and `tests/test_77_pc_charge.py` holds them within 20% at that point. On the AND2 the formula holds for A=1 B=1 against A=0 B=0 (ratio 0.94 at typ with no load) but not against A=0 B=1 (ratios 0.10 to 0.54 over both corners and loads), because B's rail lifts the floating low output during the wait, which the formula does not model.
+These are the steady-data spreads of `make pc-charge` (`build/pc_charge/report.md`) on the redrawn AND2.
+
+The figure is the spread of the rise charge over the data values, in percent of the largest. The inverter's devices are exactly mirrored. In the AND2 a second conducting parallel device adds about 0.9 fC and the series node, charged to about 2.4 V whenever A = 1, adds about 0.5 fC.
+
+For the inverter at typ with no load, the wiring difference by the formula above (0.1031 fC) and by simulation (0.1006 fC) agree within 3%. `tests/test_77_pc_charge.py` holds the simulated figure within 20% of both the hand figure from the extracted netlist and the deck's own charge figure at that point. On the redrawn AND2 the formula gives -0.020 fC, while the simulated wiring parts differ by 0.036 fC (A=1 B=1 against A=0 B=0), -0.41 fC (against A=0 B=1) and -0.19 fC (against A=1 B=0) at typ with no load, out of about 18.2 fC. So the wiring still depends on the data by up to 2.2%, through what the formula leaves out. For A=0 B=1, B's rail lifts the floating low output during the wait (Y starts PC's rise at 0.136 V), and the series node n1 is charged only when A = 1.
 
 ## Running the decks
 
 ```
 python3 decks/run_qa.py --work build/qa/mine my_library.gds
 python3 decks/run_qa.py --work build/qa/mine cell_a.gds cell_b.gds     # merged into one library first
+python3 decks/run_qa.py --work build/qa/block --def block.def block.gds  # a routed block with its DEF
 ```
 
 The runner starts every deck at once, each over the whole library. It prints one line per finding (deck, cell, rule, the distance where there is one, the marker's centre in um), one `figure` line per dual-rail pair, and for each deck what it checked. The markers stay in `guard_ring.lyrdb`, `ring_ties.lyrdb`, `power_clock.lyrdb` and `balance.lyrdb` in the run folder, so `klayout my_library.gds -m build/qa/mine/guard_ring.lyrdb` opens them in the marker browser. The decks can also be run alone, for example `klayout -b -r decks/guard_ring.drc -rd input=my_library.gds` or `python3 decks/balance.py --input my_library.gds --work DIR`.
@@ -124,7 +148,7 @@ Each planted copy is a patch in `tests/faults/` that sign-off applies to a copy 
 
 `tests/cases/qa_layouts.py` draws the cases into one library, so the tests need a single run of each deck. Every guard-ring rule has a case exactly at its table value, which must be clean, and one a grid unit past it, which must give that one finding with the drawn distance. Two cells hold two findings of each spacing rule with different distances, the smaller on the left in one and on the right in the other, and the least must be printed first in both. The ring-tie cases cover a label on Metal2 through Via1, a ring with no contact under a labelled strip, a signal name, VDD on a ptap, VSS on an ntap, both names on one net, and the IO names with and without their own table. A case of `kahv_inv_1`, `kahv_tap` and `kahv_fill_1` abutted in two rows that share a VSS rail must be clean, with three merged rings. A second run with both ring limits one grid unit wider in the table shows that the deck takes its limits from the table. A tie whose only label sits in a mirrored subcell away from the origin must be clean, which holds the label placement through the instance path.
 
-`tests/cases/clock_layouts.py` draws the power-clock and balance cases. A PC strip lies one grid unit from a VDD strip, from an unlabelled strip over a contacted ptap and from an unlabelled Metal1 rail across the cell boundary, which must all be clean, and touches each of them, which must give one finding. PC also reaches VSS on Metal2 through a Via1, VSS through N+ diffusion and VDD through GatPoly. A block cell has Metal3 straps PC0 to PC3 and VDD, with PC0 bridged to PC1, PC2 touching VDD, PC3 one grid unit from it, and a subcell's PC bar on PC3 through a Via2. The balance cases are pairs of 20 um Metal1 stubs, one of them longer by 36 to 44 grid units, first on Y_N and then on Y, so that the last clean pair and the first finding lie one grid unit apart; the step where the limit falls must agree with the hand figure within two grid units. Pairs of 1 um stubs do the same for the floor. A label beside its strip, a cell without labels, a missing GDS, a garbled power-clock or rule table and a missing Magic must each exit 2.
+`tests/cases/clock_layouts.py` draws the power-clock and balance cases. A PC strip lies one grid unit from a VDD strip, from an unlabelled strip over a contacted ptap and from an unlabelled Metal1 rail across the cell boundary, which must all be clean, and touches each of them, which must give one finding. PC also reaches VSS on Metal2 through a Via1, VSS through N+ diffusion and VDD through GatPoly. A block cell has Metal3 straps PC0 to PC3 and VDD, with PC0 bridged to PC1, PC2 touching VDD, PC3 one grid unit from it, and a subcell's PC bar on PC3 through a Via2. The balance cases are pairs of 20 um Metal1 stubs in a cell with a distant PC strip, one of them longer by 36 to 44 grid units, first on Y_N and then on Y, so that the last clean pair and the first finding lie one grid unit apart for both figures; the step where the limit falls must agree with the hand figure within two grid units. Pairs of 1 um stubs do the same for the floor. The charge figure is held just inside and just past its limit with the larger coupling on X and then on X_N, for the own clock and for the anti-phase clock, in `tests/test_82_clock_balance.py`. In `pc_beside` Y runs beside a VSS strip and Y_N beside the PC strip at M1.b, so the totals agree and only the charge figure finds the pair. The same Q/Q_N stubs are no pair in a cell without PC and two findings in a cell with it. A routed case has Metal3 straps PC0 to PC3 and a DEF whose instance on PC1 drives y beside the PC2 strap and y_n beside the PC3 strap, so only the phase-weighted figure finds it, while its static z/z_n stay unpaired. The same block without its DEF, DEF files with a Y or Y_N on no net, a PC pin on an unknown clock, an unlabelled routed net, a design that is no top cell, a missing NETS section or an unreadable net statement, a power-clocked cell with Y and no Y_N, and a garbled figures file must each exit 2. A label beside its strip, a cell without labels, a missing GDS, a garbled power-clock or rule table and a missing Magic must each exit 2.
 
 ## Limits of the decks
 
@@ -132,5 +156,6 @@ Each planted copy is a patch in `tests/faults/` that sign-off applies to a copy 
 - Supply labels are read from the label purpose of each metal only. A layout that labels its supplies on the pin purpose gives `not_tied` on every ring, a false finding and never a silent pass.
 - A device's type comes from pSD alone, as in the kit's LVS. An NMOS drawn inside NWell has its source and drain read as ntap, which then show as untied rings.
 - Cells are checked flat. A large block has not been tried.
-- The balance deck pairs only the labels at a cell's own level, so the pairs inside a routed block, whose nets carry no labels of the block, are not checked there.
+- In a routed block the balance deck needs the block's DEF, and it pairs only the Y and Y_N pins of power-clocked instances. A block from another flow, with other output names, is not paired.
+- The charge figure takes the clocks that hold or wait as ground and the anti-phase clock as falling at the same rate as PCk rises, as in the four-phase trapezoid.
 - A power-clock label that sits on a metal pin purpose only, without a label-purpose text, is not read, and the runner stops with exit 2 rather than passing.
