@@ -1051,8 +1051,8 @@ proc add_keepouts {} {
 }
 
 # pair routes
-# Trim stubs in um, set from the balance deck's figures on this layout. They must be set again whenever a cell's
-# layout changes.
+# Trim stubs in um, as block/trim.py found them from the balance deck's figures. They must be found again whenever
+# a cell's layout changes.
 set trims {
   y0 clock 0.74
   y0_n quiet 2.63
@@ -1060,7 +1060,7 @@ set trims {
   y1_n quiet 1.55
   y2 ground 7.77
   y2_n anti 1.53
-  y3 clock 2.29
+  y3 ground 2.29
   y3_n quiet 5.12
 }
 if {[info exists ::env(TRIMS)]} {
