@@ -950,10 +950,13 @@ proc find_stub {name route kind length} {
   set anchors {}
   set both [list $outward [expr {-$outward}]]
   if {$kind eq "quiet"} {
-    lassign $spine left right y
-    set anchors [list [list $left $y 0 -1] [list $right $y 0 1]]
-    if {$outward > 0} {
-      set anchors [lreverse $anchors]
+    # a route of one straight tooth has no spine to lengthen
+    if {[llength $spine]} {
+      lassign $spine left right y
+      set anchors [list [list $left $y 0 -1] [list $right $y 0 1]]
+      if {$outward > 0} {
+        set anchors [lreverse $anchors]
+      }
     }
   } else {
     set tracks {}
@@ -1054,14 +1057,12 @@ proc add_keepouts {} {
 # Trim stubs in um, as block/trim.py found them from the balance deck's figures. They must be found again whenever
 # a cell's layout changes.
 set trims {
-  y0 clock 0.74
-  y0_n quiet 2.63
-  y1 ground 3.50
-  y1_n quiet 1.55
-  y2 ground 7.77
-  y2_n anti 1.53
-  y3 ground 2.29
-  y3_n quiet 5.12
+  y0 clock 4.27
+  y0_n clock 4.16
+  y1 ground 3.34
+  y1_n quiet 1.46
+  y2 quiet 0.01
+  y3 quiet 0.28
 }
 if {[info exists ::env(TRIMS)]} {
   set trims $::env(TRIMS)
