@@ -119,13 +119,12 @@ build/block/central.odb build/block/central.def &: block/flow.tcl block/central.
 build/block/central.gds: build/block/central.def $(GDS) block/stream.py
 	$(PYTHON) block/stream.py --def $< --gds build/gds --out $@
 
-# QA decks on the routed block: any finding fails the build, except the balance of the block's own
-# output pair, which is listed (signoff/pending)
+# QA decks on the routed block, with its DEF for the balance deck's pairs: any finding fails the build
 block-qa: build/qa/central/result.txt
 
 build/qa/central/result.txt: build/block/central.gds build/block/central.def $(QA_DECKS)
 	@mkdir -p $(@D)
-	$(call timed,$(PYTHON) decks/run_qa.py --ungated balance --def build/block/central.def --work $(@D) \
+	$(call timed,$(PYTHON) decks/run_qa.py --def build/block/central.def --work $(@D) \
 		build/block/central.gds > $@.part; status=$$?; \
 		cat $@.part; test $$status -eq 0,block-qa)
 	@mv $@.part $@

@@ -67,7 +67,7 @@ The second figure, times V, is the wiring charge that the pair's own power clock
 | `balance.output_cap_pct` | 1.0% | The redrawn PFAL cells reach 0.24% on both outputs. 1% of a 3.5 fF output is 0.035 fF, or 0.12 fC at 3.3 V, which is 0.2% of the 60 fC that PC delivers into the inverter with 10 fF loads. |
 | `balance.output_cap_ff` | 0.01 fF | The floor for nets of a few tenths of a fF, where 1% is below the extraction's round-off |
 
-An input pair (both nets reach MOS gates only) is judged on its totals alone. It is the load of the driving stage's outputs, and the cell's own PC waits or holds while its inputs move, so that PC delivers the same charge to them whatever the data. A pair of plain wires counts as an output. Every pair is printed with both figures, the outputs first and the worse of the two figures first within each kind, and the runner stops with exit 2 when the deck checked a different number of pairs than it counts itself.
+An input pair (both nets reach MOS gates only) is judged on its totals alone. It is the load of the driving stage's outputs, and the cell's own PC waits or holds while its inputs move, so that PC delivers the same charge to them whatever the data. A pair of plain wires counts as an output. Two labels on one net, such as a power clock joined to a supply, leave Magic's netlist with one of the names, so the deck looks the other up in the `equiv` lines of Magic's `.ext` file. Every pair is printed with both figures, the outputs first and the worse of the two figures first within each kind, and the runner stops with exit 2 when the deck checked a different number of pairs than it counts itself.
 
 | Cell | Pair | C (fF) | Totals | Charge from PC | Allowed (fF) |
 |---|---|---|---|---|---|
@@ -85,7 +85,16 @@ The AND2 was first drawn with its totals 0.24% apart, while Y_N coupled 0.104 fF
 
 A routed block is checked with its DEF (`--def`). The deck pairs the nets on the Y and Y_N pins of every instance whose PC pin is on one of the block's power clocks, and takes PCk from that pin and PCk+2 from the order of the block clocks in `decks/power_clocks.csv`. Static nets are never paired, and a Y with no Y_N, a PC pin on a net the table does not name, or a routed net without a label in the GDS exits 2. `block/stream.py` writes each routed net's name as a text on its longest wire, so Magic names the nets as the DEF does. A block without its DEF has several clock labels at its top level, so the phase of a pair is unknown and the deck exits 2.
 
-ROUTED_TABLE
+On the central block (`make block-qa`, `build/qa/central/result.txt`):
+
+| Pair | Clock, against | C (fF) | Totals | Charge from PC | Allowed (fF) |
+|---|---|---|---|---|---|
+| y2 / y2_n | PC2, PC0 | 5.591 / 5.602 | 0.19% | 0.21% | 0.056 |
+| y3 / y3_n | PC3, PC1 | 5.857 / 5.869 | 0.20% | 0.15% | 0.059 |
+| y1 / y1_n | PC1, PC3 | 5.157 / 5.153 | 0.09% | 0.16% | 0.052 |
+| y0 / y0_n | PC0, PC2 | 6.024 / 6.024 | 0.01% | 0.12% | 0.060 |
+
+The router alone left these pairs 0.8 to 58% apart in total and 1.8 to 88% in charge, and the block's static outputs z/z_n, which the deck used to pair, 64%. The flow now draws each pair as a matched comb and trims what the cells leave (Central block, section Pair routes).
 
 ### Charge that the devices draw
 
@@ -126,7 +135,7 @@ A run could not run when an input or deck is missing, the rule, supply or power-
 
 A diffusion pair is one N+ and one P+ Activ shape of the same cell, so a cell with n of one and p of the other counts n·p pairs. The spacing check weighs all of them, although only those nearer than the limit can give a finding.
 
-`make qa` runs the decks on every project cell and fails on any finding. `make stdcell-qa` runs them on the kit's `sg13g2_stdcell` GDS with `--listed`, which turns the verdict round: those cells have no guard rings, so the run must find something, and a run that finds nothing exits 2. Its findings per rule and cell are written to `build/doc/stdcell_qa.md`, which `make views` copies to `doc/stdcell_qa.md` and sign-off compares with the committed copy. Both targets are part of `make`. `make block-qa` runs the decks on the routed block and fails on any finding except those of the balance deck, which it lists with `--ungated balance`: the block's output pair z/z_n differs by 64% (1.824 against 5.090 fF), because the router gives z_n the longer route, and that figure is open in `signoff/pending`.
+`make qa` runs the decks on every project cell and fails on any finding. `make stdcell-qa` runs them on the kit's `sg13g2_stdcell` GDS with `--listed`, which turns the verdict round: those cells have no guard rings, so the run must find something, and a run that finds nothing exits 2. Its findings per rule and cell are written to `build/doc/stdcell_qa.md`, which `make views` copies to `doc/stdcell_qa.md` and sign-off compares with the committed copy. Both targets are part of `make`. `make block-qa` runs the decks on the routed block with its DEF and fails on any finding.
 
 ## Planted copies
 
@@ -139,8 +148,9 @@ Each planted copy is a patch in `tests/faults/` that sign-off applies to a copy 
 | `no_thick_oxide.patch`: ThickGateOx cut away from the NMOS | `kahv_inv_1` | `run_qa.py`, `no_thick_oxide`, and sign-off `lvs:kahv_inv_1` |
 | `ring_wrong_supply.patch`: rail labels swapped in the template | `kahv_fill_1` | `run_qa.py`, `wrong_supply` on both rings |
 | `pc_to_vdd.patch`: the PC bar carried up on Metal2 onto the VDD rail | `kahv_pfal_inv_1` | `run_qa.py`, `to_supply` (and `to_rail`) |
-| `yn_extra_metal.patch`: a 1.5 um Metal1 stub on the Y_N pin alone | `kahv_pfal_inv_1` | `run_qa.py`, `unbalanced` (Y_N 6.5% above Y) |
+| `yn_extra_metal.patch`: a 1.5 um Metal1 stub on the Y_N pin alone | `kahv_pfal_inv_1` | `run_qa.py`, `unbalanced` (Y_N 6.5% above Y) and `unbalanced_pc` |
 | `block_pc0_vdd.patch`: a Via3 from the lowest PC0 strap to the first VDD Metal4 stripe, in `block/flow.tcl` | the central block | `run_qa.py` on the block, `to_supply` |
+| `block_pair_extra_metal.patch`: y1_n's trim stub 3 um longer, in `block/flow.tcl` | the central block | `run_qa.py` on the block, `unbalanced` and `unbalanced_pc` on y1/y1_n |
 
 `tests/faults/qa_deck_wrong_activ_layer.patch` is a test bug in the guard-ring deck itself, and `balance_wrong_label_purpose.patch` and `nets_wrong_label_purpose.patch` make the balance deck and the two LVS decks read their labels from the pin purpose. The tests apply each to a copy of `decks/` and expect exit 2.
 
@@ -148,7 +158,7 @@ Each planted copy is a patch in `tests/faults/` that sign-off applies to a copy 
 
 `tests/cases/qa_layouts.py` draws the cases into one library, so the tests need a single run of each deck. Every guard-ring rule has a case exactly at its table value, which must be clean, and one a grid unit past it, which must give that one finding with the drawn distance. Two cells hold two findings of each spacing rule with different distances, the smaller on the left in one and on the right in the other, and the least must be printed first in both. The ring-tie cases cover a label on Metal2 through Via1, a ring with no contact under a labelled strip, a signal name, VDD on a ptap, VSS on an ntap, both names on one net, and the IO names with and without their own table. A case of `kahv_inv_1`, `kahv_tap` and `kahv_fill_1` abutted in two rows that share a VSS rail must be clean, with three merged rings. A second run with both ring limits one grid unit wider in the table shows that the deck takes its limits from the table. A tie whose only label sits in a mirrored subcell away from the origin must be clean, which holds the label placement through the instance path.
 
-`tests/cases/clock_layouts.py` draws the power-clock and balance cases. A PC strip lies one grid unit from a VDD strip, from an unlabelled strip over a contacted ptap and from an unlabelled Metal1 rail across the cell boundary, which must all be clean, and touches each of them, which must give one finding. PC also reaches VSS on Metal2 through a Via1, VSS through N+ diffusion and VDD through GatPoly. A block cell has Metal3 straps PC0 to PC3 and VDD, with PC0 bridged to PC1, PC2 touching VDD, PC3 one grid unit from it, and a subcell's PC bar on PC3 through a Via2. The balance cases are pairs of 20 um Metal1 stubs in a cell with a distant PC strip, one of them longer by 36 to 44 grid units, first on Y_N and then on Y, so that the last clean pair and the first finding lie one grid unit apart for both figures; the step where the limit falls must agree with the hand figure within two grid units. Pairs of 1 um stubs do the same for the floor. The charge figure is held just inside and just past its limit with the larger coupling on X and then on X_N, for the own clock and for the anti-phase clock, in `tests/test_82_clock_balance.py`. In `pc_beside` Y runs beside a VSS strip and Y_N beside the PC strip at M1.b, so the totals agree and only the charge figure finds the pair. The same Q/Q_N stubs are no pair in a cell without PC and two findings in a cell with it. A routed case has Metal3 straps PC0 to PC3 and a DEF whose instance on PC1 drives y beside the PC2 strap and y_n beside the PC3 strap, so only the phase-weighted figure finds it, while its static z/z_n stay unpaired. The same block without its DEF, DEF files with a Y or Y_N on no net, a PC pin on an unknown clock, an unlabelled routed net, a design that is no top cell, a missing NETS section or an unreadable net statement, a power-clocked cell with Y and no Y_N, and a garbled figures file must each exit 2. A label beside its strip, a cell without labels, a missing GDS, a garbled power-clock or rule table and a missing Magic must each exit 2.
+`tests/cases/clock_layouts.py` draws the power-clock and balance cases. A PC strip lies one grid unit from a VDD strip, from an unlabelled strip over a contacted ptap and from an unlabelled Metal1 rail across the cell boundary, which must all be clean, and touches each of them, which must give one finding. PC also reaches VSS on Metal2 through a Via1, VSS through N+ diffusion and VDD through GatPoly. A block cell has Metal3 straps PC0 to PC3 and VDD, with PC0 bridged to PC1, PC2 touching VDD, PC3 one grid unit from it, and a subcell's PC bar on PC3 through a Via2. The balance cases are pairs of 20 um Metal1 stubs in a cell with a distant PC strip, one of them longer by 36 to 44 grid units, first on Y_N and then on Y, so that the last clean pair and the first finding lie one grid unit apart for both figures; the step where the limit falls must agree with the hand figure within two grid units. Pairs of 1 um stubs do the same for the floor. The charge figure is held just inside and just past its limit with the larger coupling on X and then on X_N, for the own clock and for the anti-phase clock, in `tests/test_82_clock_balance.py`. In `pc_beside` Y runs beside a VSS strip and Y_N beside the PC strip at M1.b, so the totals agree and only the charge figure finds the pair. The same Q/Q_N stubs are no pair in a cell without PC and two findings in a cell with it. A routed case has Metal3 straps PC0 to PC3 and a DEF whose instance on PC1 drives y beside the PC2 strap and y_n beside the PC3 strap, so only the phase-weighted figure finds it, while its static z/z_n stay unpaired. The same block without its DEF, DEF files with a Y or Y_N on no net, a PC pin on an unknown clock, an unlabelled routed net, a design that is no top cell, a missing NETS section or an unreadable net statement, a power-clocked cell with Y and no Y_N, and a garbled figures file or `equiv` line must each exit 2. A PC strip that touches a VDD strip gives `to_supply`, and the balance deck still judges the pair beside it. A label beside its strip, a cell without labels, a missing GDS, a garbled power-clock or rule table and a missing Magic must each exit 2.
 
 ## Limits of the decks
 
