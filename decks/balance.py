@@ -376,22 +376,31 @@ def capacitances(path):
 
 
 def aliases(path):
-    """{label: every name of its node} from the equiv lines of a Magic .ext file. Two labels on one net, such
-    as a power clock joined to a supply, leave the netlist with one of the names only."""
+    """{name: every name of its node} from the equiv and merge lines of a Magic .ext file. Two labels on one net,
+    such as a power clock joined to a supply, leave the netlist with one of the names only."""
     path = Path(path)
     if not path.is_file():
         raise CouldNotRun(f"no Magic extraction file at {path}")
-    groups = {}
+    parent = {}
+
+    def root(name):
+        parent.setdefault(name, name)
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.startswith("equiv "):
+        if not line.startswith(("equiv ", "merge ")):
             continue
         names = re.findall(r'"([^"]*)"', line)
         if len(names) != 2:
             raise CouldNotRun(f"{path.name} line {number} is not understood: {line!r}")
-        joined = groups.get(names[0], {names[0]}) | groups.get(names[1], {names[1]})
-        for name in joined:
-            groups[name] = joined
-    return groups
+        parent[root(names[0])] = root(names[1])
+    groups = {}
+    for name in parent:
+        groups.setdefault(root(name), set()).add(name)
+    return {name: groups[root(name)] for name in parent}
 
 
 # judging

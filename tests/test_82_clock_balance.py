@@ -339,8 +339,10 @@ def test_extracted_netlist_faults(name, complaint):
 
 
 def test_labels_joined_on_one_node_share_its_name():
+    # equiv lines join labels of one cell, merge lines nodes joined through a subcell such as a via
     joined = balance.aliases(CASES / "joined.ext")
-    assert joined["PC"] == joined["VDD"] == joined["VDD2"] == {"VDD", "PC", "VDD2"}
+    names = {"VDD", "PC", "VDD2", "via_1/m3_n29_n20#", "VSS_PAD"}
+    assert joined["PC"] == joined["VDD"] == joined["VSS_PAD"] == names
     assert "Y" not in joined
 
 

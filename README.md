@@ -13,7 +13,7 @@ make          # builds every cell and its views (GDS, LEF, extracted netlists, L
 make check    # runs the tests (pytest), then signoff run signoff/kahv.toml
 ```
 
-`make` also prints the FO4 delay, area and input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1`. It runs the QA decks on every project cell (`make qa`, which fails on any finding) and on the kit's `sg13g2_stdcell` GDS (`make stdcell-qa`, whose findings are listed in `doc/stdcell_qa.md` and not gated). It also places and routes the central block with OpenROAD (`make block`) and runs the QA decks on it (`make block-qa`). `make views` copies the rebuilt LEF, Liberty, Verilog and stdcell listing over the committed files in `lef/`, `lib/`, `verilog/` and `doc/`. To check your own GDS, run `python3 decks/run_qa.py --work DIR LIBRARY.gds`. `make study` reruns the schematic study behind the design review's cases, and `make energy` the energy study of `doc/energy.md` (about 5 minutes on 8 cores). `make pc-charge` measures how much of the charge drawn from PC depends on the data (QA decks, section Dual-rail balance; about a minute). `make constraints` bisects the setup and hold edges of the power-clocked cells into `char/constraints.toml`, from which the power-clocked Liberty files are built (Characterisation of the kahv cells, section Setup and hold; about 5 minutes on 8 cores). It is not part of `make`, so rerun it and commit the file whenever a power-clocked cell changes.
+`make` also prints the FO4 delay, area and input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1`. It runs the QA decks on every project cell (`make qa`, which fails on any finding) and on the kit's `sg13g2_stdcell` GDS (`make stdcell-qa`, whose findings are listed in `doc/stdcell_qa.md` and not gated). It also places and routes the central block with OpenROAD (`make block`) and runs the QA decks on it (`make block-qa`). `make views` copies the rebuilt LEF, Liberty, Verilog and stdcell listing over the committed files in `lef/`, `lib/`, `verilog/` and `doc/`. To check your own GDS, run `python3 decks/run_qa.py --work DIR LIBRARY.gds`, with `--def BLOCK.def` for a routed block so that the balance deck finds its dual-rail pairs. `make study` reruns the schematic study behind the design review's cases, and `make energy` the energy study of `doc/energy.md` (about 5 minutes on 8 cores). `make pc-charge` measures how much of the charge drawn from PC depends on the data (QA decks, section Dual-rail balance; about a minute). `make constraints` bisects the setup and hold edges of the power-clocked cells into `char/constraints.toml`, from which the power-clocked Liberty files are built (Characterisation of the kahv cells, section Setup and hold; about 5 minutes on 8 cores). It is not part of `make`, so rerun it and commit the file whenever a power-clocked cell changes.
 
 `signoff` is a tool the project needs: the project's sign-off command, which runs the kit's DRC, abutment, LVS, extraction, LEF and model checks on the cells. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 

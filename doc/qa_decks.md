@@ -67,7 +67,7 @@ The second figure, times V, is the wiring charge that the pair's own power clock
 | `balance.output_cap_pct` | 1.0% | The redrawn PFAL cells reach 0.24% on both outputs. 1% of a 3.5 fF output is 0.035 fF, or 0.12 fC at 3.3 V, which is 0.2% of the 60 fC that PC delivers into the inverter with 10 fF loads. |
 | `balance.output_cap_ff` | 0.01 fF | The floor for nets of a few tenths of a fF, where 1% is below the extraction's round-off |
 
-An input pair (both nets reach MOS gates only) is judged on its totals alone. It is the load of the driving stage's outputs, and the cell's own PC waits or holds while its inputs move, so that PC delivers the same charge to them whatever the data. A pair of plain wires counts as an output. Two labels on one net, such as a power clock joined to a supply, leave Magic's netlist with one of the names, so the deck looks the other up in the `equiv` lines of Magic's `.ext` file. Every pair is printed with both figures, the outputs first and the worse of the two figures first within each kind, and the runner stops with exit 2 when the deck checked a different number of pairs than it counts itself.
+An input pair (both nets reach MOS gates only) is judged on its totals alone. It is the load of the driving stage's outputs, and the cell's own PC waits or holds while its inputs move, so that PC delivers the same charge to them whatever the data. A pair of plain wires counts as an output. Two labels on one net, such as a power clock joined to a supply, leave Magic's netlist with one of the names, so the deck looks the other up in the `equiv` and `merge` lines of Magic's `.ext` file. Every pair is printed with both figures, the outputs first and the worse of the two figures first within each kind, and the runner stops with exit 2 when the deck checked a different number of pairs than it counts itself.
 
 | Cell | Pair | C (fF) | Totals | Charge from PC | Allowed (fF) |
 |---|---|---|---|---|---|
@@ -158,7 +158,7 @@ Each planted copy is a patch in `tests/faults/` that sign-off applies to a copy 
 
 `tests/cases/qa_layouts.py` draws the cases into one library, so the tests need a single run of each deck. Every guard-ring rule has a case exactly at its table value, which must be clean, and one a grid unit past it, which must give that one finding with the drawn distance. Two cells hold two findings of each spacing rule with different distances, the smaller on the left in one and on the right in the other, and the least must be printed first in both. The ring-tie cases cover a label on Metal2 through Via1, a ring with no contact under a labelled strip, a signal name, VDD on a ptap, VSS on an ntap, both names on one net, and the IO names with and without their own table. A case of `kahv_inv_1`, `kahv_tap` and `kahv_fill_1` abutted in two rows that share a VSS rail must be clean, with three merged rings. A second run with both ring limits one grid unit wider in the table shows that the deck takes its limits from the table. A tie whose only label sits in a mirrored subcell away from the origin must be clean, which holds the label placement through the instance path.
 
-`tests/cases/clock_layouts.py` draws the power-clock and balance cases. A PC strip lies one grid unit from a VDD strip, from an unlabelled strip over a contacted ptap and from an unlabelled Metal1 rail across the cell boundary, which must all be clean, and touches each of them, which must give one finding. PC also reaches VSS on Metal2 through a Via1, VSS through N+ diffusion and VDD through GatPoly. A block cell has Metal3 straps PC0 to PC3 and VDD, with PC0 bridged to PC1, PC2 touching VDD, PC3 one grid unit from it, and a subcell's PC bar on PC3 through a Via2. The balance cases are pairs of 20 um Metal1 stubs in a cell with a distant PC strip, one of them longer by 36 to 44 grid units, first on Y_N and then on Y, so that the last clean pair and the first finding lie one grid unit apart for both figures; the step where the limit falls must agree with the hand figure within two grid units. Pairs of 1 um stubs do the same for the floor. The charge figure is held just inside and just past its limit with the larger coupling on X and then on X_N, for the own clock and for the anti-phase clock, in `tests/test_82_clock_balance.py`. In `pc_beside` Y runs beside a VSS strip and Y_N beside the PC strip at M1.b, so the totals agree and only the charge figure finds the pair. The same Q/Q_N stubs are no pair in a cell without PC and two findings in a cell with it. A routed case has Metal3 straps PC0 to PC3 and a DEF whose instance on PC1 drives y beside the PC2 strap and y_n beside the PC3 strap, so only the phase-weighted figure finds it, while its static z/z_n stay unpaired. The same block without its DEF, DEF files with a Y or Y_N on no net, a PC pin on an unknown clock, an unlabelled routed net, a design that is no top cell, a missing NETS section or an unreadable net statement, a power-clocked cell with Y and no Y_N, and a garbled figures file or `equiv` line must each exit 2. A PC strip that touches a VDD strip gives `to_supply`, and the balance deck still judges the pair beside it. A label beside its strip, a cell without labels, a missing GDS, a garbled power-clock or rule table and a missing Magic must each exit 2.
+`tests/cases/clock_layouts.py` draws the power-clock and balance cases. A PC strip lies one grid unit from a VDD strip, from an unlabelled strip over a contacted ptap and from an unlabelled Metal1 rail across the cell boundary, which must all be clean, and touches each of them, which must give one finding. PC also reaches VSS on Metal2 through a Via1, VSS through N+ diffusion and VDD through GatPoly. A block cell has Metal3 straps PC0 to PC3 and VDD, with PC0 bridged to PC1, PC2 touching VDD, PC3 one grid unit from it, and a subcell's PC bar on PC3 through a Via2. The balance cases are pairs of 20 um Metal1 stubs in a cell with a distant PC strip, one of them longer by 36 to 44 grid units, first on Y_N and then on Y, so that the last clean pair and the first finding lie one grid unit apart for both figures; the step where the limit falls must agree with the hand figure within two grid units. Pairs of 1 um stubs do the same for the floor. The charge figure is held just inside and just past its limit with the larger coupling on X and then on X_N, for the own clock and for the anti-phase clock, in `tests/test_82_clock_balance.py`. In `pc_beside` Y runs beside a VSS strip and Y_N beside the PC strip at M1.b, so the totals agree and only the charge figure finds the pair. The same Q/Q_N stubs are no pair in a cell without PC and two findings in a cell with it. A routed case has Metal3 straps PC0 to PC3 and a DEF whose instance on PC1 drives y beside the PC2 strap and y_n beside the PC3 strap, so only the phase-weighted figure finds it, while its static z/z_n stay unpaired. The same block without its DEF, DEF files with a Y or Y_N on no net, a PC pin on an unknown clock, an unlabelled routed net, a design that is no top cell, a missing NETS section or an unreadable net statement, a power-clocked cell with Y and no Y_N, and a garbled figures file or `equiv` line must each exit 2. In the block, PC0 joined to VDD through a Via3 cell is found as `to_supply` in the same way. A PC strip that touches a VDD strip gives `to_supply`, and the balance deck still judges the pair beside it. A label beside its strip, a cell without labels, a missing GDS, a garbled power-clock or rule table and a missing Magic must each exit 2.
 
 ## Limits of the decks
 
