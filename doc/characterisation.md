@@ -84,7 +84,7 @@ A rising PC can only raise an output, so the rising-edge arcs have no fall table
 
 ### Thresholds
 
-When PC falls with the pair at (0,0), as in four-phase operation, the output that was high is left floating at its residual. The worst residual on the extracted netlists is 1.166 V (section Trapezoid bench), so the highest 0 is 1.32 V, which is 44% of the slow corner's 3.0 V peak. Thresholds hold for a whole file, and every threshold of the power-clocked files, on both edges, must sit above that level:
+When PC falls with the pair at (0,0), as in four-phase operation, the output that was high is left floating at its residual. The worst residual on the extracted netlists is 1.165 V (section Trapezoid bench), so the highest 0 is 1.32 V, which is 44% of the slow corner's 3.0 V peak. Thresholds hold for a whole file, and every threshold of the power-clocked files, on both edges, must sit above that level:
 
 | Threshold | Share of the PC peak | `typ_3p30V_25C` | `slow_3p00V_125C` |
 |---|---|---|---|

@@ -179,7 +179,7 @@ The full table of all 108 candidates is in `build/energy/energy.md`, and each ca
 
 The redrawn cell draws 18.73 fJ at typical and 16.96 fJ at slow, 0.10 fJ below what the first drawing's grid predicted for these sizes, so keeping the old wiring was a fair approximation. The first drawing's sizes on the new wiring likewise come out within 0.12 fJ of what that cell drew. The reasons hold as before. No PMOS pair below 0.66 um reaches 90% at slow (82.1 to 89.0% with clamps), no unclamped candidate meets the residual (1.44 to 1.63 V), and the function NMOS at 0.30 um saves 1.9 fJ. The 0.40 and 0.30 um clamps come within 0.22 fJ of the chosen one, which keeps the lowest residual and 0.15 V of margin to the highest 0 at slow. The peak margin at slow is 1.98 points at T = 10 ns.
 
-`kahv_pfal_and2_1` uses the same widths, with its four function NMOS at 0.30 um. Its peak at the slow corner with 50 fF sets the start of the power-clocked range. On the redrawn extracted AND2 it is 89.25% at T = 9 ns, 90.32% at 9.5 ns and 91.20% at 10 ns, so the range now starts at T = 10 ns (`python3 char/benches/run_trapezoid.py --netlists build/extracted --corner slow_3p00V_125C --periods T`, Characterisation of the kahv cells, section Trapezoid bench). The AND2's worst residual, 1.166 V at slow with 50 fF and T = 10 ns (`signoff sim signoff/kahv.toml pfal_trapezoid`), plus `levels.residual_margin` gives the highest 0 of 1.32 V.
+`kahv_pfal_and2_1` uses the same widths, with its four function NMOS at 0.30 um. Its peak at the slow corner with 50 fF sets the start of the power-clocked range. On the extracted AND2, as drawn for the balance deck's charge figure, it is 89.48% at T = 9 ns, 90.53% at 9.5 ns and 91.38% at 10 ns, so the range starts at T = 10 ns (`python3 char/benches/run_trapezoid.py --netlists build/extracted --corner slow_3p00V_125C --periods T`, Characterisation of the kahv cells, section Trapezoid bench). The worst residual of both cells, 1.165 V (the inverter at slow, `signoff sim signoff/kahv.toml pfal_trapezoid`), plus `levels.residual_margin` gives the highest 0 of 1.32 V. The AND2 reaches 1.163 V there.
 
 ### Other changes
 
