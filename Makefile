@@ -32,7 +32,7 @@ CHAR_PC := char/power_clocked.py char/power_clocked.toml char/constraints.toml c
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy pc-charge constraints \
-	block block-qa clean
+	block block-qa gui clean
 .DELETE_ON_ERROR:
 
 all: cells lef lib verilog figures qa stdcell-qa block block-qa
@@ -148,3 +148,11 @@ pc-charge: $(NETLISTS)
 
 clean:
 	rm -rf build
+
+# The QA decks in KLayout's Tools menu: an autorun macro that runs them on the open layout
+KLAYOUT_MACROS ?= $(or $(KLAYOUT_HOME),$(HOME)/.klayout)/macros
+
+gui: decks/gui/kahv_qa.lym
+	@mkdir -p $(KLAYOUT_MACROS)
+	sed 's#@DECKS@#$(CURDIR)/decks#' decks/gui/kahv_qa.lym > $(KLAYOUT_MACROS)/kahv_qa.lym
+	@echo "installed $(KLAYOUT_MACROS)/kahv_qa.lym; restart KLayout to find the decks in its Tools menu"

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Dual-rail balance: extracted wiring capacitance of each X and X_N pair of a power-clocked cell, by Magic.
 
-Exit status: 0 balanced, 1 findings, 2 could not run. With --report the findings go to the marker
-database, and the status is 0 once the run has worked, so that any other status is a crash.
+Exit status: 0 balanced, 1 findings, 2 could not run.
 """
 
 import argparse
 import csv
+import fnmatch
 import os
 import re
 import shutil
@@ -466,14 +466,18 @@ def worst_first(pairs):
     return sorted(pairs, key=lambda pair: (not pair.output, -round(pair.worst_pct, 4), pair.cell, pair.first))
 
 
-def run(gds, work, rules=table.TABLE, clocks=CLOCKS, routed_def=None):
-    """(census, pairs) for a library GDS, and for a routed block with its DEF; raises CouldNotRun."""
+def run(gds, work, rules=table.TABLE, clocks=CLOCKS, routed_def=None, scope=("*",)):
+    """(census, pairs) for a library GDS, and for a routed block with its DEF; raises CouldNotRun. With a scope
+    only the top cells whose names match a pattern are judged, since the pairs are a top cell's own labels."""
     if not Path(gds).is_file():
         raise CouldNotRun(f"no layout at {gds}")
     percent, floor_ff = limits(rules)
     names = clock_table(clocks)
     routed = def_pairs(routed_def, names) if routed_def else None
     held = census(gds, names, routed)
+    for cell, found in held.items():
+        if not any(fnmatch.fnmatchcase(cell, pattern) for pattern in scope):
+            found["pairs"] = []
     wanted = sorted(cell for cell, found in held.items() if found["pairs"])
     netlists = extract(gds, wanted, work) if wanted else {}
     return held, judge(held, netlists, percent, floor_ff, names)
@@ -491,12 +495,18 @@ def write_report(pairs, cells, path, gds):
     charge.description = "Dual-rail output pair whose wiring charge from its power clock differs by more than the table allows"
     ids = {cell: markers.create_cell(cell).rdb_id() for cell in cells}
     for pair in pairs:
-        for category, found, text in ((total, pair.total_finding, pair.describe_total),
-                                      (charge, pair.pc_finding, pair.describe_pc)):
+        for category, found, text, difference in ((total, pair.total_finding, pair.describe_total,
+                                                   pair.difference_ff),
+                                                  (charge, pair.pc_finding, pair.describe_pc, pair.pc_ff)):
             if not found:
                 continue
             item = markers.create_item(ids[pair.cell], category.rdb_id())
             item.add_value(db.DBox(*pair.where).enlarged(0.1, 0.1))
+            # the pair's labels are the cell's own, so the cell itself holds the finding
+            item.add_value(f"cell: {pair.cell}")
+            item.add_value(f"path: {pair.cell}")
+            item.add_value(f"measured: {abs(difference):.3f} fF ({100 * abs(difference) / pair.larger_ff:.2f}%)")
+            item.add_value(f"limit: {pair.allowed_ff:.3f} fF")
             item.add_value(text())
     markers.save(str(path))
 
@@ -531,10 +541,14 @@ def main(argv=None):
     parser.add_argument("--report", help="marker database to write")
     parser.add_argument("--counts", help="pairs checked per cell, to write")
     parser.add_argument("--figures", help="every pair's figures, to write as CSV")
+    parser.add_argument("--scope", action="append", default=[], metavar="PATTERN",
+                        help="judge only top cells whose names match (glob, repeatable)")
     args = parser.parse_args(argv)
 
     try:
-        held, pairs = run(args.input, args.work, args.rules, args.clocks, args.routed_def)
+        if any(not pattern.strip() for pattern in args.scope):
+            raise CouldNotRun(f"scope {args.scope} holds an empty pattern")
+        held, pairs = run(args.input, args.work, args.rules, args.clocks, args.routed_def, args.scope or ["*"])
     except CouldNotRun as error:
         print(f"balance could not run: {error}")
         return 2
@@ -547,9 +561,9 @@ def main(argv=None):
         write_figures(pairs, args.figures)
     for pair in pairs:
         print(pair.line())
-    found = [pair for pair in pairs if pair.finding]
-    print(f"balance: {len(cells)} cells, {len(pairs)} dual-rail pairs; {len(found)} findings")
-    return 1 if found and not args.report else 0
+    found = sum(pair.total_finding + pair.pc_finding for pair in pairs)
+    print(f"balance: {len(cells)} cells, {len(pairs)} dual-rail pairs; {found} {'finding' if found == 1 else 'findings'}")
+    return 1 if found else 0
 
 
 if __name__ == "__main__":

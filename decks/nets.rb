@@ -3,11 +3,12 @@
 
 require 'csv'
 
-# kit layers: metal drawing and pin, with the label purpose of each metal
+# kit layers: metal drawing and pin, with the label purpose of each metal. The GUI loads this file again
+# on every run, so each constant is set once.
 METALS = [[8, 'Metal1'], [10, 'Metal2'], [30, 'Metal3'], [50, 'Metal4'], [67, 'Metal5'],
-          [126, 'TopMetal1'], [134, 'TopMetal2']].freeze
-VIAS = [19, 29, 49, 66, 125, 133].freeze
-LABEL_PURPOSE = 25
+          [126, 'TopMetal1'], [134, 'TopMetal2']].freeze unless defined?(METALS)
+VIAS = [19, 29, 49, 66, 125, 133].freeze unless defined?(VIAS)
+LABEL_PURPOSE = 25 unless defined?(LABEL_PURPOSE)
 
 # [kind, net] rows of a two-column name table, each net once and each kind one of kinds
 def read_names(path, what, header, kinds)
@@ -66,17 +67,34 @@ def metal_stack(l2n, shapes)
   [cont, metals, vias]
 end
 
-# Every label on metal, by net: cluster id -> [[name, in top cell?, point]]. A label inside a subcell
-# is placed through its instance path; a label that lands on no metal is left out, so callers count.
-def labels_by_net(l2n, library, top, metals)
+# Every label on a net, by net: cluster id -> [[name, in top cell?, point, in scope?]]. Labels on the label
+# purpose of a metal name that metal; a text on the TEXT layer (63/0), where the kit's PCells put names such
+# as TIE, names the first of metals and then extra conductors found under it. A label inside a subcell is
+# placed through its instance path; a label that lands on nothing is left out, so callers count.
+TEXT_LAYER = [63, 0].freeze unless defined?(TEXT_LAYER)
+
+def labels_by_net(l2n, library, top, metals, patterns = ['*'], extra = [])
   labels = Hash.new { |hash, key| hash[key] = [] }
-  METALS.each_with_index do |(layer, _), index|
-    top.begin_shapes_rec(library.layer(layer, LABEL_PURPOSE)).each do |found|
+  sources = METALS.each_with_index.map { |(layer, _), index| [[layer, LABEL_PURPOSE], [metals[index]]] }
+  sources << [TEXT_LAYER, metals + extra]
+  sources.each do |(layer, datatype), conductors|
+    index = library.find_layer(layer, datatype)
+    index || next
+    place = ->(found) { (found.trans * found.shape.text.trans).disp }
+    scoped = {}
+    unless every_cell?(patterns)
+      scoped_iterator(library, top, index, patterns).each do |found|
+        found.shape.is_text? && scoped[[found.shape.text.string, place.(found).to_s]] = true
+      end
+    end
+    top.begin_shapes_rec(index).each do |found|
       found.shape.is_text? || next
-      at = (found.trans * found.shape.text.trans).disp
+      at = place.(found)
       point = RBA::Point.new(at.x, at.y)
-      net = l2n.probe_net(metals[index], point)
-      net && labels[net.cluster_id] << [found.shape.text.string, found.path.empty?, point]
+      net = conductors.lazy.map { |conductor| l2n.probe_net(conductor, point) }.find(&:itself)
+      net || next
+      in_scope = every_cell?(patterns) || scoped.key?([found.shape.text.string, at.to_s])
+      labels[net.cluster_id] << [found.shape.text.string, found.path.empty?, point, in_scope]
     end
   end
   labels

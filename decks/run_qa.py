@@ -8,6 +8,7 @@ with --ungated has its findings listed while the others stay gated.
 
 import argparse
 import csv
+import fnmatch
 import hashlib
 import os
 import re
@@ -29,6 +30,7 @@ from rules import table  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
 SUPPLIES = DECKS / "ring_supplies.csv"
+STALE = "STALE.txt"
 CLOCKS = DECKS / "power_clocks.csv"
 
 
@@ -50,6 +52,8 @@ ALL = (GUARD_RING, RING_TIES, POWER_CLOCK, BALANCE)
 # what each count is called in the summary
 COUNT_WORDS = {"rings": "rings", "gates": "gates", "pairs": "diffusion pairs", "checked": "rings on nets",
                "labels": "power-clock labels", "nets": "power-clock nets", "dual": "dual-rail pairs"}
+# what every marker says besides its shape, each as a "key: value" string
+MARKER_FIELDS = ("cell", "path", "measured", "limit")
 # the census entry that tells whether a deck had anything to check in a library
 APPLIES = {"power_clock": ("clock_labels", "power-clock label"), "balance": ("dual_pairs", "dual-rail pair")}
 
@@ -63,11 +67,15 @@ class Finding:
     y: float
     figure: float = None
     text: str = ""
+    inner: str = ""
+    path: str = ""
+    measured: str = ""
+    limit: str = ""
 
     def line(self):
-        size = f" {self.figure:.3f} um" if self.figure is not None else ""
         note = f": {self.text}" if self.text else ""
-        return f"{self.deck} {self.cell} {self.rule}{size} at ({self.x:.3f}, {self.y:.3f}){note}"
+        return (f"{self.deck} {self.cell} {self.rule} at ({self.x:.3f}, {self.y:.3f}) in {self.inner} ({self.path}), "
+                f"measured {self.measured}, limit {self.limit}{note}")
 
     def order(self, rules):
         # worst first: the least spacing of a rule leads
@@ -95,18 +103,39 @@ class Result:
 
 # Library
 
+def read_inputs(gds_files):
+    """[(path, layout)] for every input; every input that cannot be read is named, each on a line of its own."""
+    problems, layouts = [], []
+    for path in map(Path, gds_files):
+        if not path.exists():
+            problems.append(f"input {path}: no such file")
+            continue
+        if not path.is_file():
+            problems.append(f"input {path}: not a file")
+            continue
+        layout = db.Layout()
+        try:
+            layout.read(str(path))
+        except RuntimeError as error:
+            problems.append(f"input {path} is no readable layout: {str(error).splitlines()[0]}")
+            continue
+        if not list(layout.top_cells()):
+            problems.append(f"input {path} holds no cell: an empty layout")
+            continue
+        layouts.append((path, layout))
+    if problems:
+        raise CouldNotRun("\n".join(problems))
+    return layouts
+
+
 def library(gds_files, work):
     """One GDS whose top cells are the cells to check: the file itself, or the inputs merged."""
-    for path in gds_files:
-        if not Path(path).is_file():
-            raise CouldNotRun(f"no layout at {path}")
-    if len(gds_files) == 1:
-        return Path(gds_files[0])
+    layouts = read_inputs(gds_files)
+    if len(layouts) == 1:
+        return layouts[0][0]
     merged = db.Layout()
     merged.dbu = 0.001
-    for path in gds_files:
-        source = db.Layout()
-        source.read(str(path))
+    for path, source in layouts:
         for top in source.top_cells():
             if merged.cell(top.name) is not None:
                 raise CouldNotRun(f"cell {top.name} of {path} is in another input too")
@@ -116,38 +145,67 @@ def library(gds_files, work):
     return target
 
 
-def census(gds, clocks=CLOCKS, routed=None):
+def in_scope(name, scope):
+    return any(fnmatch.fnmatchcase(name, pattern) for pattern in scope)
+
+
+def scoped_shapes(top, index, scope):
+    """Recursive shapes below top, only those inside instances of cells that match a scope pattern."""
+    shapes = top.begin_shapes_rec(index)
+    if scope != ["*"]:
+        layout = top.layout()
+        # a selected cell's children stay unselected unless named too
+        wanted = set()
+        for cell in layout.each_cell():
+            if in_scope(cell.name, scope):
+                wanted.add(cell.cell_index())
+                wanted.update(cell.called_cells())
+        shapes.unselect_all_cells()
+        shapes.select_cells(sorted(wanted))
+    return shapes
+
+
+def census(gds, clocks=CLOCKS, routed=None, scope=("*",)):
     """{cell: what the layout holds} for every top cell, found here without the decks. routed is the
     (design, pairs) of a routed block's DEF, whose pairs replace those of its labels."""
+    scope = list(scope)
     clock_names = set(balance.clock_names(clocks))
     layout = balance.read_layout(gds)
     found = {}
     for top in layout.top_cells():
-        def region(name):
-            return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+        def region(name, within=("*",)):
+            index = layout.find_layer(*LAYERS[name])
+            return db.Region() if index is None else db.Region(scoped_shapes(top, index, list(within)))
 
         activ, gatpoly, psd, nwell = (region(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
+        scoped = region("Activ", scope) & activ
         nactiv, pactiv = activ - psd, activ & psd
+        ties = ((pactiv - nwell) - gatpoly) + ((nactiv & nwell) - gatpoly)
         shapes = any(not top.begin_shapes_rec(index).at_end() for index in layout.layer_indexes())
-        # texts on any layer: of the whole hierarchy, and of the cell's own level
-        texts, own = [], set()
+        # texts on any layer: of the whole hierarchy, those in the scope, and those of the cell's own level
+        texts, clock_texts, own = [], 0, set()
         for index in layout.layer_indexes():
-            found_texts = top.begin_shapes_rec(index)
-            while not found_texts.at_end():
-                if found_texts.shape().is_text():
-                    texts.append(found_texts.shape().text_string)
-                    if found_texts.path() == []:
-                        own.add(found_texts.shape().text_string)
-                found_texts.next()
+            for found_text in top.begin_shapes_rec(index).each():
+                if found_text.shape().is_text():
+                    texts.append(found_text.shape().text_string)
+                    if found_text.path() == []:
+                        own.add(found_text.shape().text_string)
+            for found_text in scoped_shapes(top, index, scope).each():
+                if found_text.shape().is_text() and found_text.shape().text_string in clock_names:
+                    clock_texts += 1
+        if routed and top.name == routed[0]:
+            pairs = routed[1]
+        else:
+            pairs = balance.cell_pairs(own, clock_names, top.name)
         found[top.name] = {
             "shapes": shapes,
             "texts": len(texts),
-            "gates": not (gatpoly & activ).is_empty(),
-            "rings": not (((pactiv - nwell) - gatpoly) + ((nactiv & nwell) - gatpoly)).is_empty(),
-            "pairs": not nactiv.is_empty() and not pactiv.is_empty(),
-            "clock_labels": sum(text in clock_names for text in texts),
-            "dual_pairs": len(routed[1] if routed and top.name == routed[0] else
-                              balance.cell_pairs(own, clock_names, top.name)),
+            "gates": not (region("GatPoly", scope) & scoped).is_empty(),
+            "rings": not ties.interacting(scoped).is_empty(),
+            "pairs": not (nactiv & scoped).is_empty() and not pactiv.is_empty()
+            or not (pactiv & scoped).is_empty() and not nactiv.is_empty(),
+            "clock_labels": clock_texts,
+            "dual_pairs": len(pairs) if in_scope(top.name, scope) else 0,
         }
     if not found:
         raise CouldNotRun(f"{gds} holds no cell: an empty layout")
@@ -169,8 +227,8 @@ def klayout():
     return program
 
 
-def launch(deck, gds, work, rules, supplies, clocks, decks, routed_def=None):
-    """Start one batch run of a deck; its outputs are removed first so none is stale."""
+def launch(deck, gds, work, rules, supplies, clocks, decks, routed_def=None, scope=("*",)):
+    """Start one batch run of a deck into a fresh run folder."""
     script = Path(decks) / deck.script
     if not script.is_file():
         raise CouldNotRun(f"no deck at {script}")
@@ -182,10 +240,11 @@ def launch(deck, gds, work, rules, supplies, clocks, decks, routed_def=None):
                    "--clocks", str(clocks), "--report", str(report), "--counts", str(counts), "--figures", str(figures)]
         if routed_def:
             command += ["--def", str(routed_def)]
+        command += [item for pattern in scope for item in ("--scope", pattern)]
     else:
         command = [klayout(), "-b", "-r", str(script), "-rd", f"input={gds}", "-rd", f"report={report}",
                    "-rd", f"counts={counts}", "-rd", f"rules={rules}", "-rd", f"supplies={supplies}",
-                   "-rd", f"clocks={clocks}"]
+                   "-rd", f"clocks={clocks}", "-rd", f"scope={','.join(scope)}"]
     # a deck folder given from elsewhere still imports the project's rule table
     env = {**os.environ, "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
     handle = log.open("w")
@@ -193,17 +252,21 @@ def launch(deck, gds, work, rules, supplies, clocks, decks, routed_def=None):
 
 
 def finish(deck, process, handle, outputs, cells):
+    # each deck exits 0 when clean and 1 on findings, as the runner does
     status = process.wait()
     handle.close()
     report, counts, log = outputs
-    if status:
+    if status not in (0, 1):
         said = log.read_text(errors="replace").strip().splitlines()
         errors = [line for line in said if line.startswith(("ERROR", "balance could not run"))]
         raise CouldNotRun(f"{deck.name} exited with {status}: {errors[0] if errors else ' | '.join(said[-3:])}")
     for path in (report, counts):
         if not path.is_file():
             raise CouldNotRun(f"{deck.name} wrote no {path.name}")
-    return read_counts(deck, counts, cells), read_report(deck, report, cells)
+    found = read_report(deck, report, cells)
+    if bool(found) != (status == 1):
+        raise CouldNotRun(f"{deck.name} exited with {status} but wrote {len(found)} markers")
+    return read_counts(deck, counts, cells), found
 
 
 def read_counts(deck, path, cells):
@@ -242,7 +305,7 @@ def read_report(deck, path, cells):
         rule, cell = categories.get(item.category_id()), names.get(item.cell_id())
         if rule is None or cell is None:
             raise CouldNotRun(f"{deck.name} has a marker with no category or cell")
-        shapes, texts = [], []
+        shapes, texts, fields = [], [], {}
         for value in item.each_value():
             if value.is_edge_pair():
                 shapes.append((value.edge_pair().bbox(), value.edge_pair().distance()))
@@ -251,15 +314,22 @@ def read_report(deck, path, cells):
             elif value.is_box():
                 shapes.append((value.box(), None))
             elif value.is_string():
-                texts.append(value.string())
+                key, _, rest = value.string().partition(": ")
+                if key in MARKER_FIELDS and rest:
+                    fields[key] = rest
+                else:
+                    texts.append(value.string())
             else:
                 raise CouldNotRun(f"{deck.name} {rule} marker in {cell} holds a value that is not understood: {value}")
         if len(shapes) != 1:
             raise CouldNotRun(f"{deck.name} {rule} marker in {cell} has {len(shapes)} shapes, not one")
+        if missing := [key for key in MARKER_FIELDS if key not in fields]:
+            raise CouldNotRun(f"{deck.name} {rule} marker in {cell} gives no {', '.join(missing)}")
         box, figure = shapes[0]
         centre = box.center()
         findings.append(Finding(deck.name, cell, rule, round(centre.x, 4), round(centre.y, 4),
-                                None if figure is None else round(figure, 4), "; ".join(texts)))
+                                None if figure is None else round(figure, 4), "; ".join(texts), fields["cell"],
+                                fields["path"], fields["measured"], fields["limit"]))
     return findings
 
 
@@ -320,10 +390,44 @@ def unchecked(deck, counts, held):
     return missing
 
 
-def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS, clocks=CLOCKS, routed_def=None):
-    """Every deck on one library in one run each, with a routed block's DEF where there is one; raises CouldNotRun."""
+def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS, clocks=CLOCKS, routed_def=None,
+        scope=("*",)):
+    """Every deck on one library in one run each, with a routed block's DEF where there is one; raises CouldNotRun.
+
+    The decks write into a fresh folder inside work, whose outputs replace those of the last run only once the
+    run has worked. A run that could not run leaves the earlier outputs and a STALE.txt that says so."""
     work = Path(work)
+    if work.exists() and not work.is_dir():
+        raise CouldNotRun(f"--work {work} is not a folder")
+    scope = list(scope)
+    if not scope or any(not pattern.strip() for pattern in scope):
+        raise CouldNotRun(f"scope {scope} holds an empty pattern")
+    if any("," in pattern for pattern in scope):
+        raise CouldNotRun(f"scope {scope}: a pattern holds a comma, which the decks read as a separator")
     work.mkdir(parents=True, exist_ok=True)
+    fresh = work / ".run"
+    if fresh.exists():
+        shutil.rmtree(fresh)
+    fresh.mkdir()
+    try:
+        result = run_in(gds_files, fresh, rules, supplies, decks, clocks, routed_def, scope)
+    except CouldNotRun as error:
+        (work / STALE).write_text("The last run in this folder could not run, so any markers here come from an "
+                                  f"earlier run:\n{error}\n")
+        raise
+    for made in sorted(fresh.iterdir()):
+        target = work / made.name
+        if target.is_dir() and not target.is_symlink():
+            shutil.rmtree(target)
+        elif target.exists():
+            target.unlink()
+        made.rename(target)
+    fresh.rmdir()
+    (work / STALE).unlink(missing_ok=True)
+    return result
+
+
+def run_in(gds_files, work, rules, supplies, decks, clocks, routed_def, scope):
     for path, what in ((rules, "rule table"), (supplies, "supply table"), (clocks, "power-clock table")):
         if not Path(path).is_file():
             raise CouldNotRun(f"no {what} at {path}")
@@ -333,7 +437,7 @@ def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS, cloc
         raise CouldNotRun(f"rule table: {error}") from None
     gds = library([str(path) for path in gds_files], work)
     routed = balance.def_pairs(routed_def, balance.clock_table(clocks)) if routed_def else None
-    held = census(gds, clocks, routed)
+    held = census(gds, clocks, routed, scope)
     if routed and routed[0] not in held:
         raise CouldNotRun(f"the DEF's design {routed[0]} is not a top cell of the layout")
     cells = sorted(held)
@@ -341,7 +445,7 @@ def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS, cloc
     # every deck at once, each a process of its own
     paths = (gds.resolve(), work.resolve(), Path(rules).resolve(), Path(supplies).resolve(), Path(clocks).resolve())
     routed_def = Path(routed_def).resolve() if routed_def else None
-    started = [(deck, *launch(deck, *paths, decks, routed_def)) for deck in ALL]
+    started = [(deck, *launch(deck, *paths, decks, routed_def, scope)) for deck in ALL]
     counts, findings, failures = {}, [], []
     for deck, process, handle, outputs in started:
         try:
@@ -361,6 +465,10 @@ def run(gds_files, work, rules=table.TABLE, supplies=SUPPLIES, decks=DECKS, cloc
     return Result(cells, counts, findings, held, figures)
 
 
+def findings_word(count):
+    return f"{count} finding" if count == 1 else f"{count} findings"
+
+
 # Reports
 
 def summary(result):
@@ -372,7 +480,7 @@ def summary(result):
         totals = {key: sum(numbers[key] for numbers in result.counts[deck.name].values()) for key in deck.counts}
         found = [f for f in result.findings if f.deck == deck.name]
         checked = ", ".join(f"{totals[key]} {COUNT_WORDS[key]}" for key in deck.counts)
-        lines.append(f"{deck.name}: {len(result.cells)} cells, checked {checked}; {len(found)} findings")
+        lines.append(f"{deck.name}: {len(result.cells)} cells, checked {checked}; {findings_word(len(found))}")
     return lines
 
 
@@ -387,20 +495,21 @@ def figure_line(row):
     return line + f"; allowed {row['allowed_ff']:.3f} fF"
 
 
-def markdown(result, gds, title):
-    """The findings per rule with a count per cell, for a library whose findings are listed and not gated."""
+def markdown(result, gds, title, listed=True, scope=("*",)):
+    """The findings per rule with a count per cell."""
     digest = hashlib.sha256(Path(gds).read_bytes()).hexdigest()[:16]
     version = subprocess.run([klayout(), "-v"], capture_output=True, text=True).stdout.strip()
     magic = subprocess.run([shutil.which("magic") or "magic", "--version"], capture_output=True, text=True).stdout.strip()
     lines = [
         f"# QA findings on {title}",
         "",
-        f"Generated by decks/run_qa.py ({version}, Magic {magic}) from `{Path(gds).name}` (sha256 {digest}...) "
-        "in `make stdcell-qa`; rerun it rather than edit this file.",
+        f"Generated by decks/run_qa.py ({version}, Magic {magic}) from `{Path(gds).name}` (sha256 {digest}...)"
+        + ("" if list(scope) == ["*"] else f", scoped to {', '.join(f'`{pattern}`' for pattern in scope)}")
+        + "; rerun it rather than edit this file.",
         "",
-        "These findings are listed and not gated. A ring here is any tie diffusion, closed or not: "
-        "P+ Activ outside NWell or N+ Activ inside it. A dual-rail pair is two labels X and X_N of a cell that "
-        "carries a power-clock label.",
+        ("These findings are listed and not gated." if listed else "These findings are gated: any one fails the run.")
+        + " A ring here is any tie diffusion, closed or not: P+ Activ outside NWell or N+ Activ inside it. "
+        "A dual-rail pair is two labels X and X_N of a cell that carries a power-clock label.",
         "",
         "| Deck | Checked |",
         "|---|---|",
@@ -421,7 +530,7 @@ def markdown(result, gds, title):
             if not per_cell:
                 lines.append("No finding.")
                 continue
-            lines += [f"{sum(per_cell.values())} findings in {len(per_cell)} of {len(result.cells)} cells.", "",
+            lines += [f"{findings_word(sum(per_cell.values()))} in {len(per_cell)} of {len(result.cells)} cells.", "",
                       "| Cell | Findings |", "|---|---|"]
             lines += [f"| {cell} | {count} |" for cell, count in sorted(per_cell.items())]
     if result.figures:
@@ -447,6 +556,9 @@ def main(argv=None):
     parser.add_argument("--decks", default=str(DECKS), help="folder of the deck scripts")
     parser.add_argument("--def", dest="routed_def", help="routed DEF of a block among the inputs' top cells, whose "
                         "power-clocked instances give the balance deck its pairs")
+    parser.add_argument("--scope", action="append", default=[], metavar="PATTERN",
+                        help="judge only devices inside instances of cells whose names match (glob, repeatable); "
+                        "every cell by default")
     parser.add_argument("--markdown", help="write the findings per rule and cell to this file")
     parser.add_argument("--title", default="the library", help="library name for --markdown")
     parser.add_argument("--listed", action="store_true",
@@ -455,10 +567,14 @@ def main(argv=None):
                         help="list this deck's findings without failing on them")
     args = parser.parse_args(argv)
 
+    scope = args.scope or ["*"]
     try:
-        result = run(args.gds, args.work, args.rules, args.supplies, args.decks, args.clocks, args.routed_def)
+        result = run(args.gds, args.work, args.rules, args.supplies, args.decks, args.clocks, args.routed_def, scope)
     except CouldNotRun as error:
-        print(f"QA could not run: {error}")
+        for line in str(error).splitlines():
+            print(f"QA could not run: {line}")
+        if (Path(args.work) / STALE).is_file():
+            print(f"the markers in {args.work}, if any, are from an earlier run ({Path(args.work) / STALE})")
         return 2
     for finding in result.findings:
         print(finding.line())
@@ -473,15 +589,15 @@ def main(argv=None):
     if args.markdown:
         Path(args.markdown).parent.mkdir(parents=True, exist_ok=True)
         gds = args.gds[0] if len(args.gds) == 1 else Path(args.work) / "library.gds"
-        Path(args.markdown).write_text(markdown(result, gds, args.title))
+        Path(args.markdown).write_text(markdown(result, gds, args.title, args.listed, scope))
     if args.listed:
-        print(f"QA listed {len(result.findings)} findings")
+        print(f"QA listed {findings_word(len(result.findings))}")
         return 0
     listed = [f for f in result.findings if f.deck in args.ungated]
     if listed:
-        print(f"QA listed {len(listed)} findings of {', '.join(sorted(set(args.ungated)))}, not gated")
+        print(f"QA listed {findings_word(len(listed))} of {', '.join(sorted(set(args.ungated)))}, not gated")
     if gated := [f for f in result.findings if f.deck not in args.ungated]:
-        print(f"QA found {len(gated)} findings")
+        print(f"QA found {findings_word(len(gated))}")
         return 1
     idle = [f"{deck.name} (no {APPLIES[deck.name][1]})" for deck in ALL if not result.applies(deck)]
     print(("QA clean apart from the listed findings" if listed else "QA clean") +

@@ -143,7 +143,7 @@ def test_supply_names_come_from_the_table(variant):
 
 def test_missing_gds_exits_2(tmp_path):
     status, said = run_main("--work", tmp_path, tmp_path / "none.gds")
-    assert status == 2 and "no layout at" in said
+    assert status == 2 and "no such file" in said
 
 
 def test_garbled_rule_table_exits_2(tmp_path, case_gds):
@@ -194,6 +194,7 @@ def test_marker_figure_is_the_edge_pair_distance():
     [found] = run_qa.read_report(run_qa.GUARD_RING, CASES / "marker_diffusion_gap.lyrdb", ["nmos_at"])
     assert (found.rule, found.cell, found.figure) == ("diffusion_gap", "nmos_at", pytest.approx(0.205))
     assert (found.x, found.y) == (pytest.approx(0.2525), pytest.approx(1.0))
+    assert (found.inner, found.path, found.measured, found.limit) == ("nmos_at", "nmos_at", "0.205 um", "0.210 um")
 
 
 def test_counts_are_read():
@@ -206,6 +207,7 @@ def test_counts_are_read():
     (run_qa.read_report, "marker_foreign_cell.lyrdb", "not a cell of the layout"),
     (run_qa.read_report, "marker_two_shapes.lyrdb", "2 shapes"),
     (run_qa.read_report, "marker_text_only.lyrdb", "0 shapes"),
+    (run_qa.read_report, "marker_no_fields.lyrdb", "gives no cell, path, measured, limit"),
     (run_qa.read_report, "marker_garbled.lyrdb", "unreadable"),
     (run_qa.read_report, "no_such.lyrdb", "unreadable"),
     (run_qa.read_counts, "counts_garbled.txt", "line 2 is not understood"),
@@ -268,7 +270,7 @@ def layers_read(deck, call):
 def test_the_decks_read_the_kit_layers_the_template_draws():
     names = {"activ": "Activ", "gatpoly": "GatPoly", "psd": "pSD", "nwell": "NWell", "thick_oxide": "ThickGateOx",
              "cont": "Cont"}
-    drc = layers_read(ROOT / "decks/guard_ring.drc", "src.input")
+    drc = layers_read(ROOT / "decks/guard_ring.drc", "layer.")
     ties = layers_read(ROOT / "decks/ring_ties.lvs", "shapes.")
     clocks = layers_read(ROOT / "decks/power_clock.lvs", "shapes.")
     stack = layers_read(ROOT / "decks/nets.rb", "shapes.")

@@ -102,7 +102,7 @@ def test_a_library_without_power_clocks_is_not_applicable(tmp_path):
 @pytest.mark.parametrize("case,complaint", [
     ("off_metal", "has 1 power-clock labels but power_clock found 0 on nets"),
     ("unlabelled", "carries no label"),
-    ("missing", "no layout at"),
+    ("missing", "no such file"),
 ])
 def test_could_not_run_exits_2(tmp_path, case, complaint):
     gds = tmp_path / "lib.gds"

@@ -10,6 +10,9 @@ from layout.cells import kahv_fill_1, kahv_inv_1, kahv_tap  # noqa: E402
 from layout.template import LAYERS  # noqa: E402
 from rules import table  # noqa: E402
 
+# where the kit's PCells put their names, such as TIE on an rf device's guard ring
+TEXT = (63, 0)
+
 
 class Library:
     def __init__(self, rules=None):
@@ -89,7 +92,7 @@ class Library:
 
     # A tie band under a labelled Metal1 strip
 
-    def tie(self, cell, kind, labels, contacted=True, via_to_metal2=False):
+    def tie(self, cell, kind, labels, contacted=True, via_to_metal2=False, text_layer=False):
         nm = self.nm
         ring, half = nm("ring.width"), nm("Cnt.a") // 2
         band = db.Box(0, 0, 4 * nm("template.site_width"), ring)
@@ -104,7 +107,7 @@ class Library:
             self.draw(cell, "Cont", db.Box(centre.x - half, centre.y - half, centre.x + half, centre.y + half))
         strip = band.enlarged(0, nm("M1.c1"))
         self.draw(cell, "Metal1", strip)
-        layer = LAYERS["Metal1.label"]
+        layer = TEXT if text_layer else LAYERS["Metal1.label"]
         if via_to_metal2:
             via = nm("V1.a") // 2
             self.draw(cell, "Via1", db.Box(centre.x - via, centre.y - via, centre.x + via, centre.y + via))
@@ -178,6 +181,8 @@ def draw(path, rules=None):
     lib.tie(lib.cell("tie_ptap_both"), "p", ["VSS", "VDD"])
     lib.tie(lib.cell("tie_ptap_iovss"), "p", ["iovss"])
     lib.tie(lib.cell("tie_ntap_iovdd"), "n", ["iovdd"])
+    lib.tie(lib.cell("tie_text_vss"), "p", ["VSS"], text_layer=True)
+    lib.tie(lib.cell("tie_text_tie"), "p", ["TIE"], text_layer=True)
 
     # a tie whose only label sits in a subcell placed away from the origin and mirrored
     master = lib.cell("tie_ptap_vss_master")
@@ -188,6 +193,25 @@ def draw(path, rules=None):
 
     lib.write(path)
     return sorted(cell.name for cell in lib.layout.top_cells())
+
+
+def chip(path, rules=None):
+    """A chip top over a block of two rows: a good cell at the table values and a bad one whose ring has a
+    slot, placed twice, once turned. The scope tests pick either by name."""
+    lib = Library(rules)
+    grid = lib.nm("grid")
+    good, bad = lib.cell("row_good"), lib.cell("row_bad")
+    lib.ringed(good, "n")
+    outer = lib.ringed(bad, "n", ring_gap=grid)
+    block = lib.cell("block")
+    block.insert(db.CellInstArray(good.cell_index(), db.Trans(0, 0)))
+    block.insert(db.CellInstArray(bad.cell_index(), db.Trans(3 * outer.width(), 0)))
+    block.insert(db.CellInstArray(bad.cell_index(), db.Trans(db.Trans.R180, 9 * outer.width(), 3 * outer.height())))
+    top = lib.cell("chip")
+    top.insert(db.CellInstArray(block.cell_index(), db.Trans(10000, 20000)))
+    lib.label(top, LAYERS["Metal1.label"], "chip", 0, 0)
+    lib.write(path)
+    return outer
 
 
 def draw_empty(path, with_cell=True):

@@ -17,16 +17,16 @@ Diffusion types follow the kit's LVS. N+ Activ is Activ outside pSD and P+ Activ
 
 | Rule | Finding | Marker |
 |---|---|---|
-| `open_ring` | An NMOS diffusion not inside a hole of a ptap, or a PMOS diffusion not inside a hole of an ntap | The device diffusion |
+| `open_ring` | An NMOS diffusion not inside a hole of a ptap, or a PMOS diffusion not inside a hole of an ntap | The ring's gap, or the device where no ring closes around it |
 | `gate_gap` | A gate closer than `ring.gate_gap` to a tie of its type | The edge pair, with its distance |
 | `diffusion_gap` | N+ and P+ Activ closer than `ring.diffusion_gap` | The edge pair, with its distance |
 | `no_thick_oxide` | A gate not wholly inside ThickGateOx | The gate |
 
-A ring with a gap, even of one grid unit, has no hole, so the device inside it is an `open_ring`. A tie with no device in it, such as the solid ring bands of `kahv_fill_1` and `kahv_tap`, is only a tie and gives no finding. N+ and P+ Activ that meet inside one Activ shape form a butted tie and are not a `diffusion_gap` finding. Both limits are read by name from `rules/kahv_rules.csv`, as the kit's decks read their JSON. The deck types no dimension.
+A ring with a gap, even of one grid unit, has no hole, so the device inside it is an `open_ring`. To find the gap, the deck closes the ties by 0.05, 0.15, 0.3 and 0.6 um in turn (a grow and shrink that shuts gaps up to twice as wide), and the pieces that the first closing to put the device in a hole adds next to that hole are the gap. A larger closing would also fill the hole the device sits in. Where none of them closes a ring around the device, the marker is the device itself. A tie with no device in it, such as the solid ring bands of `kahv_fill_1` and `kahv_tap`, is only a tie and gives no finding. N+ and P+ Activ that meet inside one Activ shape form a butted tie and are not a `diffusion_gap` finding. Both limits are read by name from `rules/kahv_rules.csv`, as the kit's decks read their JSON. The deck types no dimension.
 
 ## Ring ties
 
-`ring_ties.lvs` extracts each cell from the ties through Cont, Metal1 to TopMetal2 and the vias between them, and names each net from the labels (the label purpose, datatype 25, of each metal) that land on it. The names that tie each ring type come from `decks/ring_supplies.csv`.
+`ring_ties.lvs` extracts each cell from the ties through Cont, Metal1 to TopMetal2 and the vias between them, and names each net from the labels (the label purpose, datatype 25, of each metal) that land on it. A text on the TEXT layer (63/0), where the kit's own PCells put names such as TIE on an rf device's guard ring, names the first metal under it, or else the tie itself. TIE is no supply in the default table, so such a ring is `not_tied` on a net named TIE until the layout ties it to VSS. The names that tie each ring type come from `decks/ring_supplies.csv`.
 
 | Ring | Its net carries | Finding |
 |---|---|---|
@@ -123,7 +123,27 @@ python3 decks/run_qa.py --work build/qa/mine cell_a.gds cell_b.gds     # merged 
 python3 decks/run_qa.py --work build/qa/block --def block.def block.gds  # a routed block with its DEF
 ```
 
-The runner starts every deck at once, each over the whole library. It prints one line per finding (deck, cell, rule, the distance where there is one, the marker's centre in um), one `figure` line per dual-rail pair, and for each deck what it checked. The markers stay in `guard_ring.lyrdb`, `ring_ties.lyrdb`, `power_clock.lyrdb` and `balance.lyrdb` in the run folder, so `klayout my_library.gds -m build/qa/mine/guard_ring.lyrdb` opens them in the marker browser. The decks can also be run alone, for example `klayout -b -r decks/guard_ring.drc -rd input=my_library.gds` or `python3 decks/balance.py --input my_library.gds --work DIR`.
+The runner starts every deck at once, each over the whole library. It prints one line per finding and one `figure` line per dual-rail pair, then what each deck checked. A finding line names the deck, the top cell, the rule, the marker's centre in um, the innermost cell whose instance holds the marker with the instance path from the top, the measured value and the table's limit:
+
+```
+guard_ring chip open_ring at (17.260, 20.983) in row_bad (chip/block@(10.000,20.000)/row_bad@(17.110,20.000)), measured a gap 0.005 um wide, limit a closed ptap ring: ptap ring broken here
+```
+
+Each step of the path is a cell with its instance's origin, since GDS instances have no names. Where instances overlap, the smallest one that holds the marker is taken. The markers stay in `guard_ring.lyrdb`, `ring_ties.lyrdb`, `power_clock.lyrdb` and `balance.lyrdb` in the run folder, each with the same cell, path, measured and limit strings, so `klayout my_library.gds -m build/qa/mine/guard_ring.lyrdb` opens them in the marker browser. The decks write into a fresh folder inside the run folder and replace the last run's files only once the run has worked. A run that could not run leaves the earlier files as they were and a `STALE.txt` that says why, and the next good run removes it.
+
+### Scope
+
+On a chip, only the guard-ringed row is meant to keep these rules, and the rest of the chip (thin-oxide core, pads) gives findings that mean nothing. `--scope PATTERN`, repeated for more patterns, restricts a run to the devices inside instances of the cells whose names match (glob patterns, case sensitive, every cell by default). The ties, wells and implants of the whole layout still count, so a scoped device is judged against its ring wherever that is drawn. `ring_ties` judges the rings drawn inside the scope, `power_clock` the power-clock nets with a label inside it, and `balance` the top cells whose own names match, because its pairs are a top cell's own labels.
+
+```
+python3 decks/run_qa.py --work build/qa/chip --scope 'kahv_*' chip.gds
+```
+
+### Decks alone and in KLayout
+
+Each KLayout deck runs alone too, as `klayout -b -r decks/guard_ring.drc -rd input=LIB.gds` with the optional `-rd scope=PATTERN,PATTERN`, `-rd cells=A,B`, `-rd report=FILE.lyrdb` and `-rd counts=FILE.txt`, and `python3 decks/balance.py --input LIB.gds --work DIR` runs the balance deck. Each prints its count of findings and exits as the runner does, 0 clean, 1 on findings and 2 when it could not run.
+
+`make gui` installs `decks/gui/kahv_qa.lym` as an autorun macro in `~/.klayout/macros` (or `$KLAYOUT_HOME/macros`), with the path of this deck folder written in. After a restart, KLayout's Tools menu holds the three KLayout decks, all three at once, and all three with a scope that a dialog asks for. Each runs on the layout of the current view, every top cell, and puts its markers in the marker browser. The balance deck needs Magic and runs in batch only. `tests/test_81_shuttle_use.py` installs the macro into a scratch KLayout home, opens a layout in KLayout without a window and triggers the menu entries, which must find a planted gap.
 
 | Exit | Meaning |
 |---|---|
@@ -162,7 +182,8 @@ Each planted copy is a patch in `tests/faults/` that sign-off applies to a copy 
 
 ## Limits of the decks
 
-- An `open_ring` marker shows the device, not where its ring is broken.
+- A ring gap wider than 1.2 um, or a ring with a whole side missing, is marked on the device rather than on the gap.
+- Supply and power-clock names on the TEXT layer are read, but the balance deck takes its pair labels from the label purpose of each metal only.
 - Supply labels are read from the label purpose of each metal only. A layout that labels its supplies on the pin purpose gives `not_tied` on every ring, a false finding and never a silent pass.
 - A device's type comes from pSD alone, as in the kit's LVS. An NMOS drawn inside NWell has its source and drain read as ntap, which then show as untied rings.
 - Cells are checked flat. A large block has not been tried.
