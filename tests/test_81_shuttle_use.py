@@ -253,3 +253,13 @@ def test_the_listing_says_whether_its_findings_are_gated(chip, tmp_path, listed,
     markdown = tmp_path / "listing.md"
     run_main(*(["--listed"] if listed else []), "--work", tmp_path / "run", "--markdown", markdown, chip)
     assert wording in markdown.read_text()
+
+
+@pytest.mark.parametrize("scope,cells", [("stub", ["stub"]), ("stu", []), ("two_pairs_*", ["two_pairs_worse_first",
+                                                                                             "two_pairs_worse_last"])])
+def test_the_balance_deck_judges_the_top_cells_in_the_scope(tmp_path, scope, cells):
+    lib = clock_layouts.Library()
+    clock_layouts.balance_cases(lib)
+    lib.write(tmp_path / "balance.gds")
+    result = run_qa.run([tmp_path / "balance.gds"], tmp_path / "run", scope=[scope])
+    assert sorted({row["cell"] for row in result.figures}) == cells
