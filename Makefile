@@ -10,6 +10,7 @@ KIND_kahv_fill_1 := fill
 
 CORNERS := typ_3p30V_25C slow_3p00V_125C
 
+REQUIREMENTS := build/.requirements
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kahv_site.lef
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
@@ -35,7 +36,17 @@ timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s
 	block block-qa clean
 .DELETE_ON_ERROR:
 
-all: cells lef lib verilog figures qa stdcell-qa block block-qa
+all: $(REQUIREMENTS) cells lef lib verilog figures qa stdcell-qa block block-qa
+
+# Python packages, installed before anything that runs Python
+$(REQUIREMENTS): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+$(GDS) $(LEF) $(NETLISTS) $(LIB) $(VERILOG) build/qa/kahv/result.txt build/doc/stdcell_qa.md build/block/central.gds \
+	build/qa/central/result.txt: | $(REQUIREMENTS)
+figures test study energy constraints pc-charge: | $(REQUIREMENTS)
 
 cells: $(GDS)
 
