@@ -3,6 +3,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 OPENROAD ?= openroad
+# ngspice runs at once in the characterisers. nproc alone would follow OMP_NUM_THREADS, which .ci/run sets to 1.
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 CELLS := kahv_inv_1 kahv_tap kahv_fill_1 kahv_pfal_inv_1 kahv_pfal_and2_1
 KIND_kahv_tap := tap
@@ -72,10 +74,10 @@ $(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) signoff/kahv.toml
 	$(SIGNOFF) extract signoff/kahv.toml
 
 $(STATIC_LIB) &: $(NETLISTS) $(LEF) $(CHAR_LIB)
-	$(PYTHON) char/characterise.py --netlists build/extracted --lef build/lef --work build/char --out build/lib
+	$(PYTHON) char/characterise.py --netlists build/extracted --lef build/lef --work build/char --out build/lib --jobs $(JOBS)
 
 $(PC_LIB) &: $(NETLISTS) $(LEF) $(CHAR_PC)
-	$(PYTHON) char/power_clocked.py --netlists build/extracted --lef build/lef --work build/char_pc --out build/lib
+	$(PYTHON) char/power_clocked.py --netlists build/extracted --lef build/lef --work build/char_pc --out build/lib --jobs $(JOBS)
 
 $(VERILOG): $(LIB) char/verilog.py char/liberty.py char/power_clocked.toml char/templates/kahv.v.j2 cells/kahv_cells.csv
 	$(PYTHON) char/verilog.py --lib build/lib --out $@
@@ -145,17 +147,17 @@ study:
 
 # energy study of kahv_pfal_inv_1 against kahv_inv_1: sweep, estimates, cross-check and sizing
 energy: $(NETLISTS)
-	$(call timed,$(PYTHON) char/energy.py --netlists build/extracted --work build/energy,energy)
+	$(call timed,$(PYTHON) char/energy.py --netlists build/extracted --work build/energy --jobs $(JOBS),energy)
 
 # Setup and hold edges of the power-clocked cells, bisected on the extracted netlists. The edge file is
 # committed and the power-clocked Liberty files are built from it, because the bisections take too long for
 # every build; sign-off's benches check the values that come out.
 constraints: $(NETLISTS)
-	$(call timed,$(PYTHON) char/setup_hold.py bisect --netlists build/extracted --work build/setup_hold,constraints)
+	$(call timed,$(PYTHON) char/setup_hold.py bisect --netlists build/extracted --work build/setup_hold --jobs $(JOBS),constraints)
 
 # charge drawn from PC per data value, with and without the extracted wiring
 pc-charge: $(NETLISTS)
-	$(call timed,$(PYTHON) char/pc_charge.py,pc-charge)
+	$(call timed,$(PYTHON) char/pc_charge.py --jobs $(JOBS),pc-charge)
 
 clean:
 	rm -rf build

@@ -340,6 +340,13 @@ def write_liberty(path, corner, cells, results, lef_folder, data):
     path.write_text(text)
 
 
+def ngspice_runs(text):
+    runs = int(text)
+    if runs < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {runs}")
+    return runs
+
+
 def arguments(description, work, argv=None):
     """The command line that both characterisers share."""
     parser = argparse.ArgumentParser(description=description)
@@ -347,7 +354,7 @@ def arguments(description, work, argv=None):
     parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the areas")
     parser.add_argument("--work", default=work, help="run folders, one per cell and corner")
     parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--jobs", type=ngspice_runs, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
     return parser.parse_args(argv)
 
 

@@ -1232,7 +1232,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--work", default="build/energy", help="run folders, the summary, the report and the plot")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--jobs", type=characterise.ngspice_runs, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once")
     parser.add_argument("--settings", default=SETTINGS, help="the study's settings")
     parser.add_argument("--crosscheck", action="store_true", help="only the cross-check, one point per cell and corner")
     parser.add_argument("--kind", choices=("pfal", "static"), action="append",

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "char" / "benches"))
 import run_trapezoid as trapezoid  # noqa: E402
-from char import energy, functions  # noqa: E402
+from char import characterise, energy, functions  # noqa: E402
 
 CELLS = ("kahv_pfal_inv_1", "kahv_pfal_and2_1")
 NETLISTS = ROOT / "build" / "extracted"
@@ -429,14 +429,14 @@ def main(argv=None):
     parser.add_argument("--period-ns", type=float, default=10.0, help="PC's rise, hold, fall and wait time T")
     parser.add_argument("--loads-ff", type=float, nargs="+", default=[0.0, 10.0], help="load on each output")
     parser.add_argument("--steps", type=int, default=400, help="time steps per T, the largest step being T/steps")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=characterise.ngspice_runs, default=3, help="ngspice runs at once")
     args = parser.parse_args(argv)
     if "PDK_ROOT" not in os.environ:
         sys.exit("PDK_ROOT is not set")
     if shutil.which("ngspice") is None:
         sys.exit("ngspice is not on the path")
-    if args.steps < 10 or args.jobs < 1 or args.period_ns <= 0 or any(load < 0 for load in args.loads_ff):
-        sys.exit("--steps must be at least 10, --jobs at least 1, the period positive and the loads not negative")
+    if args.steps < 10 or args.period_ns <= 0 or any(load < 0 for load in args.loads_ff):
+        sys.exit("--steps must be at least 10, the period positive and the loads not negative")
 
     known = trapezoid.corners()
     names = args.corner or list(known)

@@ -563,7 +563,8 @@ def main(argv=None):
     parser.add_argument("--lib", default="lib", help="check: folder of the power-clocked Liberty files")
     parser.add_argument("--work", default="build/setup_hold", help="run folders, one per cell and corner")
     parser.add_argument("--out", default=str(pc.EDGES), help="bisect: the generated edge file")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--jobs", type=characterise.ngspice_runs, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once")
     parser.add_argument("--point", type=float, nargs=2, metavar=("PC", "RAIL"), help="sweep: transitions in ns")
     parser.add_argument("--constraint", choices=KINDS, help="sweep: the constraint whose rail moves")
     parser.add_argument("--shares", type=float, nargs="+", help="sweep: shares of PC's ramp to run")

@@ -564,3 +564,19 @@ def test_a_latch_model_fails_the_hold_steps(tmp_path):
     found = pfal_mismatches(model, tmp_path / "sim")
     assert {line.split()[0] for line in found} == set(PFAL)
     assert all(any(hold in line for hold in HOLDS) for line in found), found
+
+
+# command line
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_fewer_than_one_ngspice_run_is_refused(jobs, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        characterise.main(["--jobs", jobs])
+    assert stopped.value.code == 2
+    assert f"--jobs: must be at least 1, not {jobs}" in capsys.readouterr().err
+
+
+def test_one_ngspice_run_is_taken(tmp_path, capsys):
+    # an empty netlist folder stops the run just after the command line
+    assert characterise.main(["--jobs", "1", "--netlists", str(tmp_path), "--work", str(tmp_path / "work")]) == 1
+    assert "is missing: run signoff extract first" in capsys.readouterr().err
