@@ -24,6 +24,7 @@ LAYOUT_LIB := $(wildcard layout/*.py) rules/table.py rules/kahv_rules.csv
 QA_DECKS := decks/run_qa.py decks/guard_ring.drc decks/ring_ties.lvs decks/ring_supplies.csv decks/nets.rb \
 	decks/power_clock.lvs decks/power_clocks.csv decks/balance.py rules/kahv_rules.csv
 STDCELL_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+IO_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds
 CHAR_LIB := char/characterise.py char/waveform.py char/functions.py char/static.toml \
 	char/templates/header.sp.j2 char/templates/static.sp.j2 char/templates/fo4.sp.j2 \
 	char/templates/static.lib.j2 cells/kahv_cells.csv signoff/kahv.limits.toml
@@ -35,10 +36,10 @@ CHAR_PC := char/power_clocked.py char/power_clocked.toml char/constraints.toml c
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy pc-charge constraints \
-	block block-qa clean
+	block block-qa io-qa io-qa-drivers clean
 .DELETE_ON_ERROR:
 
-all: $(REQUIREMENTS) cells lef lib verilog figures qa stdcell-qa block block-qa
+all: $(REQUIREMENTS) cells lef lib verilog figures qa stdcell-qa io-qa block block-qa
 
 # Python packages, installed before anything that runs Python
 $(REQUIREMENTS): requirements.txt
@@ -46,8 +47,8 @@ $(REQUIREMENTS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-$(GDS) $(LEF) $(NETLISTS) $(LIB) $(VERILOG) build/qa/kahv/result.txt build/doc/stdcell_qa.md build/block/central.gds \
-	build/qa/central/result.txt: | $(REQUIREMENTS)
+$(GDS) $(LEF) $(NETLISTS) $(LIB) $(VERILOG) build/qa/kahv/result.txt build/doc/stdcell_qa.md build/doc/io_qa.md \
+	build/doc/io_qa_drivers.md build/block/central.gds build/qa/central/result.txt: | $(REQUIREMENTS)
 figures test study energy constraints pc-charge: | $(REQUIREMENTS)
 
 cells: $(GDS)
@@ -103,12 +104,46 @@ build/doc/stdcell_qa.md: $(QA_DECKS) $(STDCELL_GDS)
 		$(STDCELL_GDS) > build/qa/sg13g2_stdcell/result.txt; status=$$?; tail -n 5 build/qa/sg13g2_stdcell/result.txt; \
 		test $$status -eq 0,stdcell-qa)
 
+# The kit's IO cells, checked with their own supply names and listed as the stdcell library is. The
+# runner's note names make stdcell-qa, or no target in later versions, so each IO listing names its own.
+IO_QA_NOTE := The whole-library run took 72 s on 2 cores (`taskset -c 0,1 /usr/bin/time -v make io-qa`), \
+	with 0.87 GiB in its largest process and 1.8 GiB for the four decks together. The CI budget is 60 minutes \
+	on 2 cores, so `make` includes it.
+
+io-qa: build/doc/io_qa.md
+
+build/doc/io_qa.md: $(QA_DECKS) decks/io_supplies.csv $(IO_GDS)
+	@mkdir -p $(@D) build/qa/sg13g2_io
+	$(call timed,$(PYTHON) decks/run_qa.py --listed --supplies decks/io_supplies.csv --work build/qa/sg13g2_io \
+		--markdown build/qa/sg13g2_io/io_qa.md --title sg13g2_io $(IO_GDS) > build/qa/sg13g2_io/result.txt; \
+		status=$$?; tail -n 5 build/qa/sg13g2_io/result.txt; test $$status -eq 0,io-qa)
+	@sed -e 's| in `make stdcell-qa`;|;|' \
+		-e 's|; rerun it rather than edit this file\.|, in `make io-qa`; rerun it rather than edit this file.\n\n$(IO_QA_NOTE)|' \
+		build/qa/sg13g2_io/io_qa.md > $@
+	@grep -q ', in `make io-qa`;' $@ || { echo "io-qa: the runner's note was not rewritten"; rm $@; exit 1; }
+
+# The 3.3 V output drivers of the IO cells alone. The whole-library run finds nothing inside them, so this
+# run is gated. It needs the runner's --scope.
+IO_DRIVERS := sg13g2_Clamp_[NP]2N2D sg13g2_Clamp_[NP]8N8D sg13g2_Clamp_[NP]15N15D
+
+io-qa-drivers: build/doc/io_qa_drivers.md
+
+build/doc/io_qa_drivers.md: $(QA_DECKS) decks/io_supplies.csv $(IO_GDS)
+	@mkdir -p $(@D) build/qa/sg13g2_io_drivers
+	$(call timed,$(PYTHON) decks/run_qa.py $(IO_DRIVERS:%=--scope '%') --supplies decks/io_supplies.csv \
+		--work build/qa/sg13g2_io_drivers --markdown build/qa/sg13g2_io_drivers/io_qa.md \
+		--title 'sg13g2_io output drivers' $(IO_GDS) > build/qa/sg13g2_io_drivers/result.txt; status=$$?; \
+		tail -n 5 build/qa/sg13g2_io_drivers/result.txt; test $$status -eq 0,io-qa-drivers)
+	@sed -e 's| in `make stdcell-qa`;|;|' \
+		-e 's|; rerun it rather than edit this file\.|, in `make io-qa-drivers`; rerun it rather than edit this file.|' \
+		build/qa/sg13g2_io_drivers/io_qa.md > $@
+
 # copy the rebuilt views over the committed ones
 views: all
 	cp $(LEF) lef/
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
-	cp build/doc/stdcell_qa.md doc/
+	cp build/doc/stdcell_qa.md build/doc/io_qa.md doc/
 
 check: all
 	$(MAKE) --no-print-directory test
