@@ -107,8 +107,8 @@ build/doc/stdcell_qa.md: $(QA_DECKS) $(STDCELL_GDS)
 # The kit's IO cells, checked with their own supply names and listed as the stdcell library is. The
 # runner's note names make stdcell-qa, or no target in later versions, so each IO listing names its own.
 IO_QA_NOTE := The whole-library run took 72 s on 2 cores (`taskset -c 0,1 /usr/bin/time -v make io-qa`), \
-	with 0.87 GiB in its largest process and 1.8 GiB for the four decks together. The CI budget is 60 minutes \
-	on 2 cores, so `make` includes it.
+	with 0.87 GiB in its largest process. Its four decks run at once and held 1.8 GiB together at their peak \
+	in a second, sampled run. The CI budget is 60 minutes on 2 cores, so `make` includes it.
 
 io-qa: build/doc/io_qa.md
 
