@@ -6,16 +6,52 @@ The template, its height budget and the cells drawn so far are described in `doc
 
 ## Setting up
 
-`PDK_ROOT` must name the folder that holds `ihp-sg13g2`. Then two commands, from the repository root:
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`, and `FLOW_HOME` the `flow` folder of OpenROAD-flow-scripts, whose `platforms/ihp-sg13g2` gives `make block` the technology LEF and the GDS layer map. Then two commands, from the repository root:
 
 ```
-make          # builds every cell and its views (GDS, LEF, extracted netlists, Liberty, Verilog) and runs the QA decks
+make          # installs the Python packages, builds every cell and its views, runs the QA decks and routes the central block
 make check    # runs the tests (pytest), then signoff run signoff/kahv.toml
 ```
 
-`make` also prints the FO4 delay, area and input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1`. It runs the QA decks on every project cell (`make qa`, which fails on any finding) and on the kit's `sg13g2_stdcell` GDS (`make stdcell-qa`, whose findings are listed in `doc/stdcell_qa.md` and not gated). It also places and routes the central block with OpenROAD (`make block`) and runs the QA decks on it (`make block-qa`). `make views` copies the rebuilt LEF, Liberty, Verilog and stdcell listing over the committed files in `lef/`, `lib/`, `verilog/` and `doc/`. To check your own GDS, run `python3 decks/run_qa.py --work DIR LIBRARY.gds`, with `--def BLOCK.def` for a routed block so that the balance deck finds its dual-rail pairs. `make study` reruns the schematic study behind the design review's cases, and `make energy` the energy study of `doc/energy.md` (about 5 minutes on 8 cores). `make pc-charge` measures how much of the charge drawn from PC depends on the data (QA decks, section Dual-rail balance; about a minute). `make constraints` bisects the setup and hold edges of the power-clocked cells into `char/constraints.toml`, from which the power-clocked Liberty files are built (Characterisation of the kahv cells, section Setup and hold; about 5 minutes on 8 cores). It is not part of `make`, so rerun it and commit the file whenever a power-clocked cell changes.
+Before anything else, `make` installs the pinned packages of `requirements.txt` with `python3 -m pip` and leaves the stamp `build/.requirements`, so it installs them again only when `requirements.txt` changes. A Debian system Python refuses such an install, so on those machines we point `PYTHON` at a virtual environment (`make PYTHON=venv/bin/python`, and the same for `make check`). From a clean tree, `make` took 3 min 35 s on 2 cores of this 8-core machine (`make clean && taskset -c 0,1 make`). The power-clocked characterisation took 98 s of that and the QA run on the IO library 60 s.
+
+The characterisers start several ngspice runs at once, one for each core that the process may use unless `JOBS` says otherwise. `make`, `make constraints`, `make energy` and `make pc-charge` all pass it on, so `make JOBS=2` keeps them to two runs on a shared machine.
+
+`make` also prints the FO4 delay, area and input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1`. It runs the QA decks on every project cell (`make qa`, which fails on any finding) and on the kit's `sg13g2_stdcell` and `sg13g2_io` GDS (`make stdcell-qa` and `make io-qa`, whose findings are listed in `doc/stdcell_qa.md` and `doc/io_qa.md` and not gated). It also places and routes the central block with OpenROAD (`make block`) and runs the QA decks on it (`make block-qa`). `make views` copies the rebuilt LEF, Liberty, Verilog and the two listings over the committed files in `lef/`, `lib/`, `verilog/` and `doc/`. `make study` reruns the schematic study behind the design review's cases, and `make energy` the energy study (Energy study of the central inverters; about 5 minutes on 8 cores). `make pc-charge` measures how much of the charge drawn from PC depends on the data (QA decks, section Dual-rail balance; about a minute). `make constraints` bisects the setup and hold edges of the power-clocked cells into `char/constraints.toml`, from which the power-clocked Liberty files are built (Characterisation of the kahv cells, section Setup and hold; about 5 minutes on 8 cores). It is not part of `make`, so rerun it and commit the file whenever a power-clocked cell changes.
 
 `signoff` is a tool the project needs: the project's sign-off command, which runs the kit's DRC, abutment, LVS, extraction, LEF and model checks on the cells. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+### Checking a GDS
+
+To check your own layout, run `python3 decks/run_qa.py --work DIR LIBRARY.gds`. A routed block also needs `--def BLOCK.def`, so that the balance deck finds its dual-rail pairs, and a library whose rings are tied to names other than VDD and VSS needs its own supply table (`--supplies TABLE.csv`, such as `decks/io_supplies.csv`).
+
+| Exit | Meaning |
+|---|---|
+| 0 | Clean |
+| 1 | Findings |
+| 2 | Could not run |
+
+With `--listed`, as for the kit's libraries, findings are expected, so the run exits 0 when it lists some and 2 when it finds none. Each deck leaves its markers in one file in the `--work` folder (`guard_ring.lyrdb`, `ring_ties.lyrdb`, `power_clock.lyrdb` and `balance.lyrdb`), and `klayout LIBRARY.gds -m DIR/guard_ring.lyrdb` opens them in KLayout's marker browser.
+
+### The IO library
+
+The rings of the kit's `sg13g2_io` cells are tied to iovss or vss (ptap) and to iovdd or vdd (ntap), because the IO cells carry the core supply as well as their own. `decks/io_supplies.csv` names all four. The library has one top cell, its gallery `sg12g2_Gallery`, so `doc/io_qa.md` counts every finding against it. The markers of `make io-qa` lie in these cells:
+
+| Rule | Findings | Where |
+|---|---|---|
+| `open_ring` | 160 | The level shifters and the core-voltage gates of the pad logic |
+| `no_thick_oxide` | 104 | The core-voltage gates (897 of the 1001 gates are under ThickGateOx) |
+| `not_tied` | 2 | The two ntap strips of `sg13g2_Filler200` at the gallery's left edge, on nets without a name |
+
+The pads' 3.3 V output drivers hold no finding. They are the thick-oxide devices on the pad in `sg13g2_Clamp_N2N2D` and `sg13g2_Clamp_P2N2D` (4 mA), `_N8N8D` and `_P8N8D` (16 mA) and `_N15N15D` and `_P15N15D` (30 mA). `make io-qa-drivers` checks them alone and fails on any finding, with `--scope` patterns `sg13g2_Clamp_[NP]2N2D`, `sg13g2_Clamp_[NP]8N8D` and `sg13g2_Clamp_[NP]15N15D`, so it needs a runner that takes `--scope`. The ESD clamps `sg13g2_Clamp_[NP]20N0D` and the supply clamp `sg13g2_Clamp_N43N43D4R` are left out, because their gates are tied off or driven by the RC trigger rather than by the pad logic.
+
+The whole-library run took 72 s on 2 cores (`taskset -c 0,1 /usr/bin/time -v make io-qa`), with 0.87 GiB in its largest process. Its four decks run at once and held 1.8 GiB together at their peak in a second, sampled run. CI has 60 minutes on 2 cores, so `make io-qa` is part of `make`.
+
+## Designing a block with the cells
+
+To place and route the cells, read the technology LEF first (`sg13g2_tech.lef`, which `block/flow.tcl` takes from `$FLOW_HOME/platforms/ihp-sg13g2/lef`), then `lef/kahv_site.lef` for the row site, then the cell LEFs in `lef/`. Each corner has two Liberty files, and both must be read: `lib/kahv_CORNER.lib` for the static and row cells and `lib/kahv_pc_CORNER.lib` for the power-clocked cells.
+
+The power clocks PC0 to PC3 are special nets, which the placer and router leave alone, so the flow draws them itself. `block/flow.tcl` draws four Metal3 straps in each row, a Metal4 spine for each phase and one Via2 where a cell's PC bar crosses the strap of its own phase (Central block). For timing, each power clock is a clock of its own, a quarter period after the one before, and `set_clock_transition` must give each its transition, because the setup and hold values of the power-clocked files grow with PC's transition (Characterisation of the kahv cells, section Setup and hold). OpenSTA also needs `sta::set_preset_clr_arcs_enabled 1`, or it ignores the clear arcs on which the outputs fall. `block/sta.tcl` does both.
 
 ## Dependencies
 
@@ -28,7 +64,8 @@ make check    # runs the tests (pytest), then signoff run signoff/kahv.toml
 | pytest | Tests |
 | KLayout, Magic, netgen, ngspice | Used by `signoff`; KLayout also runs the QA decks, Magic the balance deck's extraction, and ngspice the characteriser, `make study` and `make pc-charge` |
 | OpenROAD, OpenSTA | The central block's place and route and its timing |
+| OpenROAD-flow-scripts at `$FLOW_HOME` | The technology LEF and layer map of `make block` |
 | `signoff` | Sign-off |
 | GNU make | Build |
 
-`requirements.txt` pins the Python packages. The EDA tools and the kit come with the machine image, so CI installs no Debian package.
+`requirements.txt` pins the Python packages, and `make` installs them. The EDA tools, the kit and OpenROAD-flow-scripts come with the machine image, so CI installs no Debian package.
