@@ -562,7 +562,9 @@ def main(argv=None):
     for pair in pairs:
         print(pair.line())
     found = sum(pair.total_finding + pair.pc_finding for pair in pairs)
-    print(f"balance: {len(cells)} cells, {len(pairs)} dual-rail pairs; {found} {'finding' if found == 1 else 'findings'}")
+    words = [f"{count} {word}" + ("" if count == 1 else "s")
+             for count, word in ((len(cells), "cell"), (len(pairs), "dual-rail pair"), (found, "finding"))]
+    print(f"balance: {words[0]}, {words[1]}; {words[2]}")
     return 1 if found else 0
 
 

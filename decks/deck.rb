@@ -112,7 +112,8 @@ def finish_deck(name, report, report_path, counts_path, counts, view)
   report.save(report_path)
   File.write(counts_path, counts.join("\n") + "\n")
   found = report.num_items
-  puts "#{name}: #{counts.size} cells, #{found} #{found == 1 ? 'finding' : 'findings'}; markers in #{report_path}"
+  cells = counts.size == 1 ? '1 cell' : "#{counts.size} cells"
+  puts "#{name}: #{cells}, #{found} #{found == 1 ? 'finding' : 'findings'}; markers in #{report_path}"
   if view
     index = view.add_rdb(report)
     view.show_rdb(index, view.active_cellview_index)

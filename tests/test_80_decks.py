@@ -257,7 +257,7 @@ def test_listing_counts_findings_per_rule_and_cell(tmp_path):
               "balance": {name: {"dual": 0} for name in "abc"}}
     text = run_qa.markdown(Result(["a", "b", "c"], counts, findings), gds, "lib")
     section = text.split("## open_ring (guard_ring)")[1].split("##")[0]
-    assert "3 findings in 2 of 3 cells" in section
+    assert "3 findings in 2 cells" in section
     assert re.findall(r"\| (\w) \| (\d) \|", section) == [("a", "1"), ("b", "2")]
     assert "## gate_gap (guard_ring)\n\nNo finding." in text
 

@@ -71,7 +71,7 @@ def test_a_deck_alone_refuses_an_empty_scope_pattern(chip, tmp_path):
 def test_a_scoped_deck_alone_matches_the_runner(chip, tmp_path):
     status, said = deck_alone("guard_ring.drc", f"input={chip}", "scope=row_good", f"report={tmp_path / 'g.lyrdb'}",
                               f"counts={tmp_path / 'g.txt'}")
-    assert status == 0 and "guard_ring: 1 cells, 0 findings" in said
+    assert status == 0 and "guard_ring: 1 cell, 0 findings" in said
 
 
 # where a finding lies
@@ -136,7 +136,7 @@ def test_a_text_layer_name_ties_a_ring(cases):
 def test_a_deck_alone_exits_0_when_clean(deck, tmp_path):
     status, said = deck_alone(deck, f"input={ROOT / 'build/gds/kahv_pfal_inv_1.gds'}",
                               f"report={tmp_path / 'r.lyrdb'}", f"counts={tmp_path / 'c.txt'}")
-    assert status == 0 and f"{deck.split('.')[0]}: 1 cells, 0 findings" in said
+    assert status == 0 and f"{deck.split('.')[0]}: 1 cell, 0 findings" in said
 
 
 @pytest.mark.parametrize("deck,case,count", [("guard_ring.drc", "chip", "2 findings"),
@@ -158,7 +158,7 @@ def test_a_deck_alone_prints_its_count_and_exits_1_on_findings(deck, case, count
         gds = tmp_path / "clock.gds"
         lib.write(gds)
     status, said = deck_alone(deck, f"input={gds}", f"report={tmp_path / 'r.lyrdb'}", f"counts={tmp_path / 'c.txt'}")
-    assert status == 1 and f"1 cells, {count}" in said
+    assert status == 1 and f"1 cell, {count}" in said
 
 
 @pytest.mark.parametrize("deck", ["guard_ring.drc", "ring_ties.lvs", "power_clock.lvs"])
@@ -263,3 +263,13 @@ def test_the_balance_deck_judges_the_top_cells_in_the_scope(tmp_path, scope, cel
     lib.write(tmp_path / "balance.gds")
     result = run_qa.run([tmp_path / "balance.gds"], tmp_path / "run", scope=[scope])
     assert sorted({row["cell"] for row in result.figures}) == cells
+
+
+def test_the_listing_counts_findings_in_the_cell_that_holds_them(chip, tmp_path):
+    markdown = tmp_path / "listing.md"
+    run_main("--listed", "--work", tmp_path / "run", "--markdown", markdown, "--made-by", "make chip-qa",
+             "--note", "A note.", chip)
+    text = markdown.read_text()
+    section = text.split("## open_ring (guard_ring)")[1].split("##")[0]
+    assert "2 findings in 1 cell" in section and "| row_bad | 2 |" in section
+    assert ", in `make chip-qa`; rerun it" in text and "\n\nA note.\n\n" in text

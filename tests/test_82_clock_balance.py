@@ -94,8 +94,8 @@ def test_a_library_without_power_clocks_is_not_applicable(tmp_path):
     lib.write(tmp_path / "static.gds")
     result = run_qa.run([tmp_path / "static.gds"], tmp_path / "run")
     lines = run_qa.summary(result)
-    assert "power_clock: 1 cells, no power-clock label in any; not applicable" in lines
-    assert "balance: 1 cells, no dual-rail pair in any; not applicable" in lines
+    assert "power_clock: 1 cell, no power-clock label in any; not applicable" in lines
+    assert "balance: 1 cell, no dual-rail pair in any; not applicable" in lines
     assert result.findings == [] and result.figures == []
 
 

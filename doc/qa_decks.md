@@ -155,7 +155,7 @@ A run could not run when an input or deck is missing, the rule, supply or power-
 
 A diffusion pair is one N+ and one P+ Activ shape of the same cell, so a cell with n of one and p of the other counts n·p pairs. The spacing check weighs all of them, although only those nearer than the limit can give a finding.
 
-`make qa` runs the decks on every project cell and fails on any finding. `make stdcell-qa` runs them on the kit's `sg13g2_stdcell` GDS with `--listed`, which turns the verdict round: those cells have no guard rings, so the run must find something, and a run that finds nothing exits 2. Its findings per rule and cell are written to `build/doc/stdcell_qa.md`, which `make views` copies to `doc/stdcell_qa.md` and sign-off compares with the committed copy. Both targets are part of `make`. `make block-qa` runs the decks on the routed block with its DEF and fails on any finding.
+`make qa` runs the decks on every project cell and fails on any finding. `make stdcell-qa` runs them on the kit's `sg13g2_stdcell` GDS with `--listed`, which turns the verdict round: those cells have no guard rings, so the run must find something, and a run that finds nothing exits 2. Its findings per rule and cell are written to `build/doc/stdcell_qa.md`, which `make views` copies to `doc/stdcell_qa.md` and sign-off compares with the committed copy. `make io-qa` does the same on the kit's `sg13g2_io` GDS with the IO cells' own supply table (`decks/io_supplies.csv`, iovss or vss on ptap rings and iovdd or vdd on ntap rings) into `doc/io_qa.md`. The findings there lie in the 1.2 V level shifters and pad logic, which have no guard rings of this kind and thin-oxide gates, and the listing counts them in the cells that hold them. `make io-qa-drivers` scopes the same run to the IO cells' own 3.3 V output drivers (`sg13g2_Clamp_[NP]2N2D`, `_[NP]8N8D` and `_[NP]15N15D`) and gates it: they keep every rule, and `doc/io_qa_drivers.md` lists the run. All four targets are part of `make`. `make block-qa` runs the decks on the routed block with its DEF and fails on any finding.
 
 ## Planted copies
 
