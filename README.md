@@ -17,7 +17,7 @@ Before anything else, `make` installs the pinned packages of `requirements.txt` 
 
 The characterisers start several ngspice runs at once, one for each core that the process may use unless `JOBS` says otherwise. `make`, `make constraints`, `make energy` and `make pc-charge` all pass it on, so `make JOBS=2` keeps them to two runs on a shared machine.
 
-`make` also prints the FO4 delay, area and input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1`. It runs the QA decks on every project cell (`make qa`, which fails on any finding) and on the kit's `sg13g2_stdcell` and `sg13g2_io` GDS (`make stdcell-qa` and `make io-qa`, whose findings are listed in `doc/stdcell_qa.md` and `doc/io_qa.md` and not gated). It also places and routes the central block with OpenROAD (`make block`) and runs the QA decks on it (`make block-qa`). `make views` copies the rebuilt LEF, Liberty, Verilog and the two listings over the committed files in `lef/`, `lib/`, `verilog/` and `doc/`. `make study` reruns the schematic study behind the design review's cases, and `make energy` the energy study (Energy study of the central inverters; about 5 minutes on 8 cores). `make pc-charge` measures how much of the charge drawn from PC depends on the data (QA decks, section Dual-rail balance; about a minute). `make constraints` bisects the setup and hold edges of the power-clocked cells into `char/constraints.toml`, from which the power-clocked Liberty files are built (Characterisation of the kahv cells, section Setup and hold; about 5 minutes on 8 cores). It is not part of `make`, so rerun it and commit the file whenever a power-clocked cell changes.
+`make` also prints the FO4 delay, area and input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1`. It runs the QA decks on every project cell (`make qa`, which fails on any finding) and on the kit's `sg13g2_stdcell` and `sg13g2_io` GDS (`make stdcell-qa` and `make io-qa`, whose findings are listed in `doc/stdcell_qa.md` and `doc/io_qa.md` and not gated). It also places and routes the central block with OpenROAD (`make block`) and runs the QA decks on it (`make block-qa`). `make views` copies the rebuilt LEF, Liberty, Verilog and the three listings over the committed files in `lef/`, `lib/`, `verilog/` and `doc/`. `make study` reruns the schematic study behind the design review's cases, and `make energy` the energy study (Energy study of the central inverters; about 5 minutes on 8 cores). `make pc-charge` measures how much of the charge drawn from PC depends on the data (QA decks, section Dual-rail balance; about a minute). `make constraints` bisects the setup and hold edges of the power-clocked cells into `char/constraints.toml`, from which the power-clocked Liberty files are built (Characterisation of the kahv cells, section Setup and hold; about 5 minutes on 8 cores). It is not part of `make`, so rerun it and commit the file whenever a power-clocked cell changes.
 
 `signoff` is a tool the project needs: the project's sign-off command, which runs the kit's DRC, abutment, LVS, extraction, LEF and model checks on the cells. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -31,11 +31,13 @@ To check your own layout, run `python3 decks/run_qa.py --work DIR LIBRARY.gds`. 
 | 1 | Findings |
 | 2 | Could not run |
 
-With `--listed`, as for the kit's libraries, findings are expected, so the run exits 0 when it lists some and 2 when it finds none. Each deck leaves its markers in one file in the `--work` folder (`guard_ring.lyrdb`, `ring_ties.lyrdb`, `power_clock.lyrdb` and `balance.lyrdb`), and `klayout LIBRARY.gds -m DIR/guard_ring.lyrdb` opens them in KLayout's marker browser.
+`--scope PATTERN`, repeated as needed, judges only the devices inside instances of the cells whose names match, such as `--scope 'kahv_*'` for the guard-ringed row of a chip. Each finding line names the innermost cell that holds it, its instance path from the top, the measured value and the limit. With `--listed`, as for the kit's libraries, findings are expected, so the run exits 0 when it lists some and 2 when it finds none. Each deck leaves its markers in one file in the `--work` folder (`guard_ring.lyrdb`, `ring_ties.lyrdb`, `power_clock.lyrdb` and `balance.lyrdb`), and `klayout LIBRARY.gds -m DIR/guard_ring.lyrdb` opens them in KLayout's marker browser. A run that could not run keeps the last good run's files and leaves `STALE.txt` beside them.
+
+`make gui` installs a macro that puts the KLayout decks in KLayout's Tools menu (into `~/.klayout/macros`, or `$KLAYOUT_HOME/macros`). After a restart of KLayout, each entry runs on the open layout and shows its markers in the marker browser (QA decks, section Decks alone and in KLayout).
 
 ### The IO library
 
-The rings of the kit's `sg13g2_io` cells are tied to iovss or vss (ptap) and to iovdd or vdd (ntap), because the IO cells carry the core supply as well as their own. `decks/io_supplies.csv` names all four. The library has one top cell, its gallery `sg12g2_Gallery`, so `doc/io_qa.md` counts every finding against it. The markers of `make io-qa` lie in these cells:
+The rings of the kit's `sg13g2_io` cells are tied to iovss or vss (ptap) and to iovdd or vdd (ntap), because the IO cells carry the core supply as well as their own. `decks/io_supplies.csv` names all four. The library has one top cell, its gallery `sg12g2_Gallery`, and each finding names the innermost cell that holds it, which is how `doc/io_qa.md` counts them. The markers of `make io-qa` lie in these cells:
 
 | Rule | Findings | Where |
 |---|---|---|
@@ -43,9 +45,9 @@ The rings of the kit's `sg13g2_io` cells are tied to iovss or vss (ptap) and to 
 | `no_thick_oxide` | 104 | The core-voltage gates (897 of the 1001 gates are under ThickGateOx) |
 | `not_tied` | 2 | The two ntap strips of `sg13g2_Filler200` at the gallery's left edge, on nets without a name |
 
-The pads' 3.3 V output drivers hold no finding. They are the thick-oxide devices on the pad in `sg13g2_Clamp_N2N2D` and `sg13g2_Clamp_P2N2D` (4 mA), `_N8N8D` and `_P8N8D` (16 mA) and `_N15N15D` and `_P15N15D` (30 mA). `make io-qa-drivers` checks them alone and fails on any finding, with `--scope` patterns `sg13g2_Clamp_[NP]2N2D`, `sg13g2_Clamp_[NP]8N8D` and `sg13g2_Clamp_[NP]15N15D`, so it needs a runner that takes `--scope`. The ESD clamps `sg13g2_Clamp_[NP]20N0D` and the supply clamp `sg13g2_Clamp_N43N43D4R` are left out, because their gates are tied off or driven by the RC trigger rather than by the pad logic.
+The pads' 3.3 V output drivers hold no finding. They are the thick-oxide devices on the pad in `sg13g2_Clamp_N2N2D` and `sg13g2_Clamp_P2N2D` (4 mA), `_N8N8D` and `_P8N8D` (16 mA) and `_N15N15D` and `_P15N15D` (30 mA). `make io-qa-drivers` checks them alone and fails on any finding, with the `--scope` patterns `sg13g2_Clamp_[NP]2N2D`, `sg13g2_Clamp_[NP]8N8D` and `sg13g2_Clamp_[NP]15N15D`, and lists its clean run in `doc/io_qa_drivers.md`. The ESD clamps `sg13g2_Clamp_[NP]20N0D` and the supply clamp `sg13g2_Clamp_N43N43D4R` are left out, because their gates are tied off or driven by the RC trigger rather than by the pad logic.
 
-The whole-library run took 72 s on 2 cores (`taskset -c 0,1 /usr/bin/time -v make io-qa`), with 0.87 GiB in its largest process. Its four decks run at once and held 1.8 GiB together at their peak in a second, sampled run. CI has 60 minutes on 2 cores, so `make io-qa` is part of `make`.
+The whole-library run took 72 s on 2 cores (`taskset -c 0,1 /usr/bin/time -v make io-qa`), with 0.87 GiB in its largest process. Its four decks run at once and held 1.8 GiB together at their peak in a second, sampled run. CI has 60 minutes on 2 cores, so `make io-qa` and `make io-qa-drivers`, which takes about as long, are part of `make`.
 
 ## Designing a block with the cells
 
