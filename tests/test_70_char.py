@@ -1,3 +1,4 @@
+import importlib
 import itertools
 import json
 import math
@@ -569,9 +570,13 @@ def test_a_latch_model_fails_the_hold_steps(tmp_path):
 # command line
 
 @pytest.mark.parametrize("jobs", ["0", "-1"])
-def test_fewer_than_one_ngspice_run_is_refused(jobs, capsys):
+@pytest.mark.parametrize("script,head", [("characterise", []), ("power_clocked", []), ("pc_charge", []), ("energy", []),
+                                         ("setup_hold", ["bisect"])])
+def test_fewer_than_one_ngspice_run_is_refused(script, head, jobs, capsys):
+    # every characteriser that make starts takes JOBS through the same option type
+    module = importlib.import_module(f"char.{script}")
     with pytest.raises(SystemExit) as stopped:
-        characterise.main(["--jobs", jobs])
+        module.main([*head, "--jobs", jobs])
     assert stopped.value.code == 2
     assert f"--jobs: must be at least 1, not {jobs}" in capsys.readouterr().err
 

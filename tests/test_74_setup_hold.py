@@ -515,14 +515,6 @@ def test_a_cell_missing_from_the_file_fails():
 
 # command line
 
-@pytest.mark.parametrize("jobs", ["0", "-1"])
-def test_fewer_than_one_ngspice_run_is_refused(jobs, capsys):
-    with pytest.raises(SystemExit) as stopped:
-        sh.main(["bisect", "--jobs", jobs])
-    assert stopped.value.code == 2
-    assert f"--jobs: must be at least 1, not {jobs}" in capsys.readouterr().err
-
-
 def test_one_ngspice_run_is_taken(capsys):
     assert sh.main(["bisect", "--jobs", "1", "--cell", "kahv_pfal_nothing_1"]) == 1
     assert "unknown power-clocked cell" in capsys.readouterr().err

@@ -193,14 +193,6 @@ def test_the_balance_decks_charge_figure_is_the_simulated_wiring_charge(live, tm
 
 # command line
 
-@pytest.mark.parametrize("jobs", ["0", "-1"])
-def test_fewer_than_one_ngspice_run_is_refused(jobs, capsys):
-    with pytest.raises(SystemExit) as stopped:
-        pc.main(["--jobs", jobs])
-    assert stopped.value.code == 2
-    assert f"--jobs: must be at least 1, not {jobs}" in capsys.readouterr().err
-
-
 def test_one_ngspice_run_is_taken():
     with pytest.raises(SystemExit, match="unknown corner nokit_corner"):
         pc.main(["--jobs", "1", "--corner", "nokit_corner"])

@@ -731,14 +731,6 @@ def test_pc_current_with_its_sign_flipped_fails_the_crosscheck(tmp_path):
 
 # command line
 
-@pytest.mark.parametrize("jobs", ["0", "-1"])
-def test_fewer_than_one_ngspice_run_is_refused(jobs, capsys):
-    with pytest.raises(SystemExit) as stopped:
-        energy.main(["--jobs", jobs])
-    assert stopped.value.code == 2
-    assert f"--jobs: must be at least 1, not {jobs}" in capsys.readouterr().err
-
-
 def test_one_ngspice_run_is_taken(tmp_path, capsys):
     # an empty netlist folder stops the study just after the command line
     assert energy.main(["--jobs", "1", "--netlists", str(tmp_path), "--work", str(tmp_path / "work")]) == 1
