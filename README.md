@@ -13,7 +13,7 @@ make          # installs the Python packages, builds every cell and its views, r
 make check    # runs the tests (pytest), then signoff run signoff/kahv.toml
 ```
 
-Before anything else, `make` installs the pinned packages of `requirements.txt` with `python3 -m pip` and leaves the stamp `build/.requirements`, so it installs them again only when `requirements.txt` changes. A Debian system Python refuses such an install, so on those machines we point `PYTHON` at a virtual environment (`make PYTHON=venv/bin/python`, and the same for `make check`). From a clean tree, `make` took 3 min 35 s on 2 cores of this 8-core machine (`make clean && taskset -c 0,1 make`). The power-clocked characterisation took 98 s of that and the QA run on the IO library 60 s.
+Before anything else, `make` installs the pinned packages of `requirements.txt` with `python3 -m pip` and leaves the stamp `build/.requirements`, so it installs them again only when `requirements.txt` changes. A Debian system Python refuses such an install, so on those machines we point `PYTHON` at a virtual environment (`make PYTHON=venv/bin/python`, and the same for `make check`). From a fresh clone, `make` took 300 s on 2 cores of an 8-core machine (the build step of `taskset -c 0,1 bash .ci/run`), of which the power-clocked characterisation took 118 s and the two QA runs on the IO library 64 and 59 s. `make check` took 810 s more there (443 s of tests and 365 s of sign-off).
 
 The characterisers start several ngspice runs at once, one for each core that the process may use unless `JOBS` says otherwise. `make`, `make constraints`, `make energy` and `make pc-charge` all pass it on, so `make JOBS=2` keeps them to two runs on a shared machine.
 
