@@ -35,8 +35,8 @@ CHAR_PC := char/power_clocked.py char/power_clocked.toml char/constraints.toml c
 # step timing
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy pc-charge constraints \
-	block block-qa io-qa io-qa-drivers gui clean
+.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy pc-charge trapezoid \
+	constraints block block-qa io-qa io-qa-drivers gui clean
 .DELETE_ON_ERROR:
 
 all: $(REQUIREMENTS) cells lef lib verilog figures qa stdcell-qa io-qa io-qa-drivers block block-qa
@@ -49,7 +49,7 @@ $(REQUIREMENTS): requirements.txt
 
 $(GDS) $(LEF) $(NETLISTS) $(LIB) $(VERILOG) build/qa/kahv/result.txt build/doc/stdcell_qa.md build/doc/io_qa.md \
 	build/doc/io_qa_drivers.md build/block/central.gds build/qa/central/result.txt: | $(REQUIREMENTS)
-figures test study energy constraints pc-charge: | $(REQUIREMENTS)
+figures test study energy constraints pc-charge trapezoid: | $(REQUIREMENTS)
 
 cells: $(GDS)
 
@@ -185,6 +185,11 @@ constraints: $(NETLISTS)
 # charge drawn from PC per data value, with and without the extracted wiring
 pc-charge: $(NETLISTS)
 	$(call timed,$(PYTHON) char/pc_charge.py --jobs $(JOBS),pc-charge)
+
+# worst figures of the PFAL trapezoid bench on the extracted netlists, committed for the datasheets
+trapezoid: $(NETLISTS)
+	$(call timed,$(PYTHON) char/benches/run_trapezoid.py --netlists build/extracted --work build/trapezoid \
+		--jobs $(JOBS) --toml char/trapezoid.toml,trapezoid)
 
 clean:
 	rm -rf build

@@ -67,7 +67,7 @@ The same deck runs the two cells without their clamps, as subcircuits of its own
 | Unclamped inverter (a schematic subcircuit in every run), peak / residual | 95.88 / 1.466 | 91.53 / 1.439 | |
 | Unclamped AND2 (likewise), peak / residual | 95.83 / 1.467 | 82.24 / 1.440 | |
 
-The clamps take 0.27 to 0.37 V off the residual. Without them the AND2 does not reach 90% at the slow corner, because the old high output's residual keeps the opposite latch NMOS on while PC rises. The highest 0 of a power-clocked output is declared as the worst extracted residual plus `levels.residual_margin`, 1.165 + 0.15 V, rounded up to 1.32 V, and the residual rows of `signoff/kahv.toml` hold both cells below it at both corners. `tests/test_75_trapezoid.py` checks the measurements on stand-in cells with set waveforms, a case just past each limit, a run that stops, a missing cell and garbled logs, and reads one run's waveforms in Python as a second measurement.
+`make trapezoid` runs the same bench on the extracted netlists, both corners at once, and writes each cell's worst peak, residual and held figures at each corner to `char/trapezoid.toml`, which is committed and which the datasheets read. The clamps take 0.27 to 0.37 V off the residual. Without them the AND2 does not reach 90% at the slow corner, because the old high output's residual keeps the opposite latch NMOS on while PC rises. The highest 0 of a power-clocked output is declared as the worst extracted residual plus `levels.residual_margin`, 1.165 + 0.15 V, rounded up to 1.32 V, and the residual rows of `signoff/kahv.toml` hold both cells below it at both corners. `tests/test_75_trapezoid.py` checks the measurements on stand-in cells with set waveforms, a case just past each limit, a run that stops, a missing cell and garbled logs, and reads one run's waveforms in Python as a second measurement.
 
 ## Power-clocked Liberty files
 
