@@ -182,11 +182,12 @@ energy: $(NETLISTS)
 constraints: $(NETLISTS)
 	$(call timed,$(PYTHON) char/setup_hold.py bisect --netlists build/extracted --work build/setup_hold --jobs $(JOBS),constraints)
 
-# charge drawn from PC per data value, with and without the extracted wiring
+# Charge drawn from PC per data value, with and without the extracted wiring. The spreads go to a committed
+# file that the datasheets read, because the runs take a minute.
 pc-charge: $(NETLISTS)
-	$(call timed,$(PYTHON) char/pc_charge.py --jobs $(JOBS),pc-charge)
+	$(call timed,$(PYTHON) char/pc_charge.py --jobs $(JOBS) --toml char/pc_charge.toml,pc-charge)
 
-# worst figures of the PFAL trapezoid bench on the extracted netlists, committed for the datasheets
+# worst figures of the PFAL trapezoid bench on the extracted netlists, committed for the datasheets as well
 trapezoid: $(NETLISTS)
 	$(call timed,$(PYTHON) char/benches/run_trapezoid.py --netlists build/extracted --work build/trapezoid \
 		--jobs $(JOBS) --toml char/trapezoid.toml,trapezoid)

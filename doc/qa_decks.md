@@ -109,7 +109,7 @@ The devices' own part of the charge is not wiring, and no limit applies to it. A
 | `kahv_pfal_and2_1` | slow | 0 fF | 3.51% | 10.17% | 2.80% |
 | `kahv_pfal_and2_1` | slow | 10 fF | 2.48% | 3.49% | 1.25% |
 
-These are the steady-data spreads of `make pc-charge` (`build/pc_charge/report.md`) on the redrawn AND2.
+These are the steady-data spreads of `make pc-charge` (`build/pc_charge/report.md`) on the redrawn AND2. The same run writes the spreads after steady and after alternating data to `char/pc_charge.toml`, which is committed and which the datasheets read.
 
 The figure is the spread of the rise charge over the data values, in percent of the largest. The inverter's devices are exactly mirrored. In the AND2 a second conducting parallel device adds about 0.9 fC and the series node, charged to about 2.4 V whenever A = 1, adds about 0.5 fC.
 
