@@ -31,15 +31,19 @@ CHAR_LIB := char/characterise.py char/waveform.py char/functions.py char/static.
 CHAR_PC := char/power_clocked.py char/power_clocked.toml char/constraints.toml char/characterise.py char/waveform.py \
 	char/functions.py char/templates/header.sp.j2 char/templates/pc.sp.j2 char/templates/pc.lib.j2 cells/kahv_cells.csv \
 	signoff/kahv.limits.toml rules/table.py rules/kahv_rules.csv
+DATASHEETS := $(CELLS:%=build/doc/cells/%.md)
+DATASHEET_SOURCES := char/datasheet.py char/liberty.py char/functions.py char/figures.py char/characterise.py \
+	char/power_clocked.py char/static.toml char/power_clocked.toml char/pc_charge.toml char/trapezoid.toml \
+	char/templates/datasheet.md.j2 char/templates/energy.svg.j2 cells/kahv_cells.csv signoff/kahv.limits.toml
 
 # step timing
 timed = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef extract lib verilog figures qa stdcell-qa views check test signoff study energy pc-charge trapezoid \
-	constraints block block-qa io-qa io-qa-drivers gui clean
+.PHONY: all cells lef extract lib verilog figures datasheets qa stdcell-qa views check test signoff study energy pc-charge \
+	trapezoid constraints block block-qa io-qa io-qa-drivers gui clean
 .DELETE_ON_ERROR:
 
-all: $(REQUIREMENTS) cells lef lib verilog figures qa stdcell-qa io-qa io-qa-drivers block block-qa
+all: $(REQUIREMENTS) cells lef lib verilog figures datasheets qa stdcell-qa io-qa io-qa-drivers block block-qa
 
 # Python packages, installed before anything that runs Python
 $(REQUIREMENTS): requirements.txt
@@ -47,7 +51,7 @@ $(REQUIREMENTS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-$(GDS) $(LEF) $(NETLISTS) $(LIB) $(VERILOG) build/qa/kahv/result.txt build/doc/stdcell_qa.md build/doc/io_qa.md \
+$(GDS) $(LEF) $(NETLISTS) $(LIB) $(VERILOG) $(DATASHEETS) build/qa/kahv/result.txt build/doc/stdcell_qa.md build/doc/io_qa.md \
 	build/doc/io_qa_drivers.md build/block/central.gds build/qa/central/result.txt: | $(REQUIREMENTS)
 figures test study energy constraints pc-charge trapezoid: | $(REQUIREMENTS)
 
@@ -85,6 +89,12 @@ $(VERILOG): $(LIB) char/verilog.py char/liberty.py char/power_clocked.toml char/
 
 figures: $(LIB)
 	@$(PYTHON) char/figures.py --lib build/lib --summary build/char/summary.json
+
+# one page per cell, with the energy plot of each power-clocked cell beside it
+datasheets: $(DATASHEETS)
+
+$(DATASHEETS) &: $(LIB) $(LEF) $(DATASHEET_SOURCES)
+	$(call timed,$(PYTHON) char/datasheet.py --lib build/lib --lef build/lef --out build/doc/cells,datasheets)
 
 # QA decks on the project cells: any finding fails the build
 qa: build/qa/kahv/result.txt
@@ -136,6 +146,8 @@ views: all
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 	cp build/doc/stdcell_qa.md build/doc/io_qa.md build/doc/io_qa_drivers.md doc/
+	mkdir -p doc/cells
+	cp build/doc/cells/*.md build/doc/cells/*.svg doc/cells/
 
 check: all
 	$(MAKE) --no-print-directory test
