@@ -2,7 +2,7 @@
 
 karingdeck checks guard-ringed 3.3 V adiabatic cell rows on IHP SG13G2 before they go on an open shuttle. It has two halves. The `kahv` cells (PFAL and ECRL gates with their static buffers, taps and fills) are drawn by klayout.db scripts from one rule table, on a 5.04 um thick-oxide row in which every device sits inside closed guard rings. The QA decks, in KLayout's DRC and LVS languages and one Python deck on Magic's extraction, find open or wrongly tied rings, short diffusion gaps, devices outside ThickGateOx, power clocks joined to a rail and unbalanced dual-rail outputs, on our cells and on any GDS a shuttle team brings.
 
-The template, its height budget and the cells drawn so far are described in `doc/template.md`, the characteriser behind the Liberty files and the PFAL trapezoid bench in `doc/characterisation.md`, the energy study in `doc/energy.md`, the routed central block in `doc/block.md`, and the QA decks and their runner in `doc/qa_decks.md`. The design review and its open cases are in `doc/design_review.rst`, and everything not built or not met yet is listed in `signoff/pending`.
+The template, its height budget and the cells drawn so far are described in `doc/template.md`, the characteriser behind the Liberty files and the PFAL trapezoid bench in `doc/characterisation.md`, the energy study in `doc/energy.md`, the routed central block in `doc/block.md`, and the QA decks and their runner in `doc/qa_decks.md`. Each cell has a one-page datasheet in `doc/cells/` (pins, function, size, timing, energy and, for the power-clocked cells, setup, hold and the trapezoid and PC-charge figures). The design review and its open cases are in `doc/design_review.rst`, and everything not built or not met yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -15,9 +15,9 @@ make check    # runs the tests (pytest), then signoff run signoff/kahv.toml
 
 Before anything else, `make` installs the pinned packages of `requirements.txt` with `python3 -m pip` and leaves the stamp `build/.requirements`, so it installs them again only when `requirements.txt` changes. A Debian system Python refuses such an install, so on those machines we point `PYTHON` at a virtual environment (`make PYTHON=venv/bin/python`, and the same for `make check`). From a clean tree, `make` took 3 min 35 s on 2 cores of this 8-core machine (`make clean && taskset -c 0,1 make`). The power-clocked characterisation took 98 s of that and the QA run on the IO library 60 s.
 
-The characterisers start several ngspice runs at once, one for each core that the process may use unless `JOBS` says otherwise. `make`, `make constraints`, `make energy` and `make pc-charge` all pass it on, so `make JOBS=2` keeps them to two runs on a shared machine.
+The characterisers start several ngspice runs at once, one for each core that the process may use unless `JOBS` says otherwise. `make`, `make constraints`, `make energy`, `make pc-charge` and `make trapezoid` all pass it on, so `make JOBS=2` keeps them to two runs on a shared machine.
 
-`make` also prints the FO4 delay, area and input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1`. It runs the QA decks on every project cell (`make qa`, which fails on any finding) and on the kit's `sg13g2_stdcell` and `sg13g2_io` GDS (`make stdcell-qa` and `make io-qa`, whose findings are listed in `doc/stdcell_qa.md` and `doc/io_qa.md` and not gated). It also places and routes the central block with OpenROAD (`make block`) and runs the QA decks on it (`make block-qa`). `make views` copies the rebuilt LEF, Liberty, Verilog and the three listings over the committed files in `lef/`, `lib/`, `verilog/` and `doc/`. `make study` reruns the schematic study behind the design review's cases, and `make energy` the energy study (Energy study of the central inverters; about 5 minutes on 8 cores). `make pc-charge` measures how much of the charge drawn from PC depends on the data (QA decks, section Dual-rail balance; about a minute). `make constraints` bisects the setup and hold edges of the power-clocked cells into `char/constraints.toml`, from which the power-clocked Liberty files are built (Characterisation of the kahv cells, section Setup and hold; about 5 minutes on 8 cores). It is not part of `make`, so rerun it and commit the file whenever a power-clocked cell changes.
+`make` also prints the FO4 delay, area and input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1`. It runs the QA decks on every project cell (`make qa`, which fails on any finding) and on the kit's `sg13g2_stdcell` and `sg13g2_io` GDS (`make stdcell-qa` and `make io-qa`, whose findings are listed in `doc/stdcell_qa.md` and `doc/io_qa.md` and not gated). It also places and routes the central block with OpenROAD (`make block`) and runs the QA decks on it (`make block-qa`). It writes a datasheet for every cell of `cells/kahv_cells.csv` into `build/doc/cells/` (`make datasheets`, about a second), with a plot of the energy per cycle beside each power-clocked cell's sheet. `make views` copies the rebuilt LEF, Liberty, Verilog, the three listings and the datasheets over the committed files in `lef/`, `lib/`, `verilog/`, `doc/` and `doc/cells/`. `make study` reruns the schematic study behind the design review's cases, and `make energy` the energy study (Energy study of the central inverters; about 5 minutes on 8 cores). `make pc-charge` measures how much of the charge drawn from PC depends on the data (QA decks, section Dual-rail balance; about a minute) and writes the spreads to `char/pc_charge.toml`. `make trapezoid` runs the PFAL trapezoid bench on the extracted netlists and writes each cell's worst peak, residual and held figures to `char/trapezoid.toml` (Characterisation of the kahv cells, section Trapezoid bench; about 40 s with both corners at once). `make constraints` bisects the setup and hold edges of the power-clocked cells into `char/constraints.toml`, from which the power-clocked Liberty files are built (Characterisation of the kahv cells, section Setup and hold; about 5 minutes on 8 cores). None of these three is part of `make`, and the datasheets read the two files they write, so whenever a power-clocked cell changes we rerun `make constraints`, `make pc-charge` and `make trapezoid`, commit the three files and then run `make views`. A datasheet that finds its cell missing from either file stops `make` with an error naming the file, so a new power-clocked cell needs both runs (and its place in the trapezoid bench) before its first `make`.
 
 `signoff` is a tool the project needs: the project's sign-off command, which runs the kit's DRC, abutment, LVS, extraction, LEF and model checks on the cells. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -61,10 +61,10 @@ The power clocks PC0 to PC3 are special nets, which the placer and router leave 
 |---|---|
 | IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2` | Rule values, devices, DRC and extraction decks, ngspice models |
 | Python 3.11 with `klayout` (PyPI, the standalone module) | Generators, LEF writer, QA runner, tests |
-| `numpy`, `jinja2` | Characteriser: waveform measurements, deck and Liberty templates |
+| `numpy`, `jinja2` | Characteriser: waveform measurements, deck and Liberty templates; the datasheets |
 | `matplotlib` | The energy study's plot of energy per cycle against T |
 | pytest | Tests |
-| KLayout, Magic, netgen, ngspice | Used by `signoff`; KLayout also runs the QA decks, Magic the balance deck's extraction, and ngspice the characteriser, `make study` and `make pc-charge` |
+| KLayout, Magic, netgen, ngspice | Used by `signoff`; KLayout also runs the QA decks, Magic the balance deck's extraction, and ngspice the characteriser, `make study`, `make pc-charge` and `make trapezoid` |
 | OpenROAD, OpenSTA | The central block's place and route and its timing |
 | OpenROAD-flow-scripts at `$FLOW_HOME` | The technology LEF and layer map of `make block` |
 | `signoff` | Sign-off |
