@@ -37,7 +37,7 @@ The Liberty figures come from kahv_pc_typ_3p30V_25C.lib and kahv_pc_slow_3p00V_1
 
 ## Energy per cycle
 
-The energy that PC delivers over a whole cycle, `rise_power` plus `fall_power` of its `internal_power`, with 10 fF on each output and the charge of the loads included, in fJ against PC's transition (plotted in [kahv_pfal_inv_1_energy.svg](kahv_pfal_inv_1_energy.svg)):
+The energy that PC delivers over a whole cycle is the sum of `rise_power` and `fall_power` of its `internal_power` in the same Liberty files. It is given here in fJ against PC's transition, with 10 fF on each output and the charge of the loads included (plotted in [kahv_pfal_inv_1_energy.svg](kahv_pfal_inv_1_energy.svg)):
 
 | Corner | 3 ns (T = 10 ns) | 4.5 ns (T = 15 ns) | 6 ns (T = 20 ns) | 9 ns (T = 30 ns) | 12 ns (T = 40 ns) | 15 ns (T = 50 ns) |
 |---|---|---|---|---|---|---|
