@@ -172,7 +172,7 @@ build/qa/central/result.txt: build/block/central.gds build/block/central.def $(Q
 study:
 	$(PYTHON) char/study/run_study.py
 
-# energy study of kahv_pfal_inv_1 against kahv_inv_1: sweep, estimates, cross-check and sizing
+# energy study of the PFAL cells against their static references: sweep, estimates, cross-check and sizing
 energy: $(NETLISTS)
 	$(call timed,$(PYTHON) char/energy.py --netlists build/extracted --work build/energy --jobs $(JOBS),energy)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Energy per cycle of kahv_pfal_inv_1 against kahv_inv_1 on the extracted netlists, with cross-check and sizing."""
+"""Energy per cycle of the PFAL cells against their static references, with cross-check and sizing."""
 
 import argparse
 import functools
@@ -30,10 +30,9 @@ SIGNOFF = ROOT / "signoff" / "kahv.toml"
 PHASES = ("rise", "hold", "fall", "wait")
 ROLES = ("clamp", "latch", "function", "pmos")
 TERMINALS = ("d", "g", "s", "b")
-PFAL_PORTS = {"A", "A_N", "PC", "Y", "Y_N", "VDD", "VSS"}
-STATIC_PORTS = {"A", "Y", "VDD", "VSS"}
 # true-rail inputs of the PFAL cells that a bench takes, and their rows of the function table
 PFAL_CELLS = {("A",): "kahv_pfal_inv_1", ("A", "B"): "kahv_pfal_and2_1"}
+SWEEP_OVERRIDES = ("ramp_ns", "measured_cycles")
 OUTPUTS = ("Y", "Y_N")
 FEMTO, NANO, MICRO = 1e-15, 1e-9, 1e-6
 # the input rails fall in T/20 from PC's peak, as in the trapezoid bench
@@ -53,17 +52,42 @@ class EnergyError(Exception):
 
 def settings(path=SETTINGS):
     data = tomllib.loads(Path(path).read_text())
-    ramps = data["sweep"]["ramp_ns"]
-    if not ramps or ramps[0] <= 0 or any(b <= a for a, b in zip(ramps, ramps[1:])):
-        raise EnergyError(f"{path}: sweep.ramp_ns must be positive and increasing")
-    counts = (("sweep", "warmup_cycles"), ("sweep", "measured_cycles"), ("sweep", "steps_per_ramp"),
-              ("sweep", "static_steps_per_input_ramp"), ("crosscheck", "static_steps_per_input_ramp"),
-              ("crosscheck", "warmup_cycles"), ("crosscheck", "measured_cycles"), ("sizing", "variants_per_run"))
+    pairs = data.get("pairs")
+    if not isinstance(pairs, list) or not pairs:
+        raise EnergyError(f"{path}: no [[pairs]] of a PFAL cell and its static reference")
+    counts = (("crosscheck", "static_steps_per_input_ramp"), ("crosscheck", "warmup_cycles"),
+              ("crosscheck", "measured_cycles"), ("sizing", "variants_per_run"))
     for group, name in counts:
-        value = data[group][name]
-        if not isinstance(value, int) or value < 1:
-            raise EnergyError(f"{path}: {group}.{name} must be a whole number of at least 1")
+        whole(path, f"{group}.{name}", data[group][name])
+    for pair in pairs:
+        unknown = sorted(set(pair) - {"pfal", "static", "static_netlist", "sizing", *SWEEP_OVERRIDES})
+        if unknown or not {"pfal", "static"} <= set(pair):
+            raise EnergyError(f"{path}: a pair takes pfal, static, static_netlist, sizing and "
+                              f"{', '.join(SWEEP_OVERRIDES)}, not {', '.join(unknown) or 'fewer'}")
+        if pair["pfal"] not in PFAL_CELLS.values():
+            raise EnergyError(f"{path}: no bench takes the PFAL cell {pair['pfal']}")
+        sweep = pair_sweep(data, pair)
+        ramps = sweep["ramp_ns"]
+        if not ramps or ramps[0] <= 0 or any(b <= a for a, b in zip(ramps, ramps[1:])):
+            raise EnergyError(f"{path}: the ramp_ns of {pair['pfal']} must be positive and increasing")
+        for name in ("warmup_cycles", "measured_cycles", "steps_per_ramp", "static_steps_per_input_ramp"):
+            whole(path, f"the {name} of {pair['pfal']}", sweep[name])
+    names = [pair["pfal"] for pair in pairs]
+    if len(set(names)) != len(names):
+        raise EnergyError(f"{path}: a PFAL cell is paired twice")
+    if sum(bool(pair.get("sizing")) for pair in pairs) > 1:
+        raise EnergyError(f"{path}: sizing is run on one pair at most")
     return data
+
+
+def whole(path, name, value):
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise EnergyError(f"{path}: {name} must be a whole number of at least 1")
+
+
+def pair_sweep(data, pair):
+    """The sweep settings of one pair: the common [sweep] with the pair's own overrides."""
+    return data["sweep"] | {name: pair[name] for name in SWEEP_OVERRIDES if name in pair}
 
 
 def width_limits(rules=None):
@@ -116,11 +140,22 @@ class LateRail:
     ramp: float
 
 
-def patterns(cycles, seed):
-    random = np.random.default_rng(seed).integers(0, 2, cycles)
-    return [Pattern("same_1", (1,) * cycles), Pattern("same_0", (0,) * cycles),
-            Pattern("alternating", tuple(cycle % 2 for cycle in range(cycles))),
-            Pattern("random", tuple(int(bit) for bit in random))]
+def patterns(cycles, seed, pins=("A",)):
+    """Constant, alternating and random data on every input. Both inputs of a two-input cell hold the
+    same constant and alternate together, while their random bits are drawn independently."""
+    if len(pins) == 1:
+        random = [int(bit) for bit in np.random.default_rng(seed).integers(0, 2, cycles)]
+    else:
+        random = [tuple(int(bit) for bit in row)
+                  for row in np.random.default_rng(seed).integers(0, 2, (cycles, len(pins)))]
+    return [Pattern("same_1", (every(1, pins),) * cycles), Pattern("same_0", (every(0, pins),) * cycles),
+            Pattern("alternating", tuple(every(cycle % 2, pins) for cycle in range(cycles))),
+            Pattern("random", tuple(random))]
+
+
+def every(bit, pins):
+    """One bit for a one-input cell, or the same bit on each input of a wider one."""
+    return bit if len(pins) == 1 else (bit,) * len(pins)
 
 
 @dataclass
@@ -178,7 +213,7 @@ def rail(name, bits, level, high, late=None):
 
 
 def static_input(name, bits, high, ramp):
-    """The static inverter's input, switching once at the start of each cycle whose data differs."""
+    """A static cell's input, switching once at the start of each cycle whose data differs."""
     points = [(0, 0, bits[0] * high)]
     for cycle in range(1, len(bits)):
         if bits[cycle] != bits[cycle - 1]:
@@ -259,7 +294,7 @@ def parse_cell(text, cell):
 
 
 def roles(devices):
-    """{device name: role} of a PFAL inverter, found from where each device connects."""
+    """{device name: role} of a PFAL cell, found from where each device connects."""
     found = {}
     for device in devices:
         drain, gate, source, _ = (node.upper() for node in device.nodes)
@@ -273,7 +308,9 @@ def roles(devices):
             role = "clamp"
         elif gate in OUTPUTS and channel == {others[0], "VSS"}:
             role = "latch"
-        elif gate not in (*OUTPUTS, "PC", "VSS", "VDD") and "PC" in channel and len(channel & set(OUTPUTS)) == 1:
+        elif (gate not in (*OUTPUTS, "PC", "VSS", "VDD") and not channel & {"VSS", "VDD"}
+              and len(channel & set(OUTPUTS)) <= 1 and channel & {"PC", *OUTPUTS}):
+            # a series network reaches PC or its output through an inner node (n1 in the AND2)
             role = "function"
         else:
             role = None
@@ -458,7 +495,8 @@ def nets(instance):
     if instance.kind == "pfal":
         mapped = {"PC": f"pc_{name}", "Y": f"y_{name}", "Y_N": f"yn_{name}", "VDD": f"vdd_{name}", "VSS": f"vss_{name}"}
         return mapped | {pin: rail_nodes(instance, pin)[1] for pin in rail_pins(instance.pattern)}
-    return {"A": f"a_{pattern}", "Y": f"y_{name}", "VDD": f"vdd_{name}", "VSS": f"vss_{name}"}
+    inputs = {pin: f"{pin.lower()}_{pattern}" for pin in data_pins(instance.pattern)}
+    return inputs | {"Y": f"y_{name}", "VDD": f"vdd_{name}", "VSS": f"vss_{name}"}
 
 
 def rail_meter(instance, pin):
@@ -508,20 +546,18 @@ def metered(text, cell, instance):
     ports, devices, capacitors = parse_cell(text, cell)
     mapped = nets(instance)
     node = {port: mapped[port.upper()] for port in ports}
+    for outer in {outer for element in (*devices, *capacitors) for outer in element.nodes} - set(node):
+        node[outer] = f"{outer.lower()}_{instance.name}"
     lines, meters, caps = [], [], []
     for device in devices:
         name = device.name.lower()
         inner = [f"m_{name}_{terminal}" for terminal in TERMINALS]
         for terminal, outer, net in zip(TERMINALS, device.nodes, inner):
-            if outer not in node:
-                raise EnergyError(f"{cell}: device {device.name} reaches inner node {outer}; flatten it first")
             meters.append((name, terminal, node[outer], f"vm_{name}_{terminal}"))
             lines.append(f"vm_{name}_{terminal} {node[outer]} {net} 0")
         lines.append(device.line(inner, f"x{name}"))
     for capacitor in capacitors:
-        ends = [node.get(end) for end in capacitor.nodes]
-        if None in ends:
-            raise EnergyError(f"{cell}: capacitor {capacitor.name} reaches an inner node")
+        ends = [node[end] for end in capacitor.nodes]
         lines.append(f"c{capacitor.name.lower()} {' '.join(ends)} {capacitor.farads:.6g}")
         caps.append((ends[0], ends[1], capacitor.farads))
     caps.append((mapped["Y"], "0", instance.load))
@@ -532,7 +568,7 @@ def metered(text, cell, instance):
                  for _, net, meter in [rail_nodes(instance, pin)]]
     else:
         # a source's own current counts from its plus node through it, into the source
-        rails = [("A", mapped["A"], f"i(v{mapped['A']})", -1)]
+        rails = [(pin, mapped[pin], f"i(v{mapped[pin]})", -1) for pin in data_pins(instance.pattern)]
     return Metered(lines, meters, caps, rails)
 
 
@@ -595,10 +631,10 @@ def sources(bench):
                 late = instance.late if instance.late is not None and instance.late.pin == pin else None
                 add(rail(rail_nodes(instance, pin)[0], bits, int(pin == true), high, late))
         else:
-            if pins != ["A", "A_N"]:
-                raise EnergyError(f"the static instance {instance.name} takes one bit a cycle")
-            name = f"a_{pattern.name}"
-            add(static_input(name, pattern.bits, high, bench.input_ramp))
+            inputs = nets(instance)
+            for pin in data_pins(pattern):
+                bits = tuple(cycle_values(pattern, cycle)[pin] for cycle in range(len(pattern.bits)))
+                add(static_input(inputs[pin], bits, high, bench.input_ramp))
     return list(found.values())
 
 
@@ -715,7 +751,8 @@ def measure_pfal(wave, instance, period, level, warmup):
 
 
 def measure_static(wave, instance, period, level, warmup, tolerance=0.01):
-    """Energy from VDD per cycle; the output must have settled at the end of every measured cycle."""
+    """Energy from VDD per cycle; the output must have settled at the end of every measured cycle to the
+    value that Y of the PFAL cell on the same inputs takes."""
     t, name, bits = wave["time"], instance.name, instance.pattern.bits
     supply = wave[f"i(vdd_{name})"]
     if not 0 <= warmup < len(bits):
@@ -724,7 +761,7 @@ def measure_static(wave, instance, period, level, warmup, tolerance=0.01):
     for cycle in range(warmup, len(bits)):
         start, stop = (1 + 4 * cycle) * period, (5 + 4 * cycle) * period
         energies.append(drawn(t, level, supply, start, stop))
-        waveform.settled(t, wave[f"v(y_{name})"], level * (1 - bits[cycle]), tolerance * level, stop)
+        waveform.settled(t, wave[f"v(y_{name})"], level * y_high(instance, cycle), tolerance * level, stop)
     return {"energy": float(np.mean(energies))}
 
 
@@ -785,7 +822,9 @@ def crosscheck_figures(wave, bench, period):
 
 @dataclass
 class Study:
+    """One PFAL cell and its static reference. data holds the settings with the pair's own sweep."""
     data: dict
+    pair: dict
     corners: list
     work: Path
     texts: dict
@@ -797,34 +836,62 @@ class Study:
 
     @property
     def pfal(self):
-        return self.data["cells"]["pfal"]
+        return self.pair["pfal"]
 
     @property
     def static(self):
-        return self.data["cells"]["static"]
+        return self.pair["static"]
+
+    @property
+    def pins(self):
+        return pfal_pins(self.pfal)
 
 
-def open_study(netlists, work, data):
+def pfal_pins(cell):
+    (pins,) = [pins for pins, name in PFAL_CELLS.items() if name == cell]
+    return pins
+
+
+def expected_ports(pins, kind):
+    if kind == "pfal":
+        return {*pins, *(pin + functions.COMPLEMENT for pin in pins), "PC", *OUTPUTS, "VDD", "VSS"}
+    return {*pins, "Y", "VDD", "VSS"}
+
+
+def open_study(netlists, work, data, pfal=None):
+    """The study of one pair, by its PFAL cell; the first pair of the settings when none is named."""
+    chosen = [pair for pair in data["pairs"] if pfal in (None, pair["pfal"])]
+    if not chosen:
+        raise EnergyError(f"no pair of {pfal} in the settings")
+    pair = chosen[0]
     texts, ports = {}, {}
     for kind in ("pfal", "static"):
-        cell = data["cells"][kind]
-        path = Path(netlists) / f"{cell}.spice"
+        cell = pair[kind]
+        if kind == "static" and "static_netlist" in pair:
+            path, hint = ROOT / pair["static_netlist"], "the static reference's schematic"
+        else:
+            path, hint = Path(netlists) / f"{cell}.spice", "run make extract first"
         if not path.is_file():
-            raise EnergyError(f"{path} is missing: run make extract first")
+            raise EnergyError(f"{path} is missing: {hint}")
         texts[cell] = path.read_text()
         ports[cell] = parse_cell(texts[cell], cell)[0]
-        expected = PFAL_PORTS if kind == "pfal" else STATIC_PORTS
+        expected = expected_ports(pfal_pins(pair["pfal"]), kind)
         if {port.upper() for port in ports[cell]} != expected:
             raise EnergyError(f"{path}: ports {' '.join(ports[cell])}, expected {' '.join(sorted(expected))}")
-    _, devices, _ = parse_cell(texts[data["cells"]["pfal"]], data["cells"]["pfal"])
+    _, devices, _ = parse_cell(texts[pair["pfal"]], pair["pfal"])
     lengths = {round(spice_number(device.param("l")) / MICRO, 4) for device in devices}
     if len(lengths) != 1:
         raise EnergyError(f"the PFAL devices have lengths {sorted(lengths)} um")
-    sweep = data["sweep"]
+    sweep = pair_sweep(data, pair)
     slew = characterise.settings()["entry"]["slew_ns"] * NANO
-    return Study(data, characterise.corners(), Path(work), texts, ports, drawn_sizes(devices), lengths.pop(),
-                 patterns(sweep["warmup_cycles"] + sweep["measured_cycles"], sweep["seed"]),
+    return Study(data | {"sweep": sweep}, pair, characterise.corners(), Path(work), texts, ports,
+                 drawn_sizes(devices), lengths.pop(),
+                 patterns(sweep["warmup_cycles"] + sweep["measured_cycles"], sweep["seed"], pfal_pins(pair["pfal"])),
                  slew / (characterise.UPPER - characterise.LOWER))
+
+
+def open_studies(netlists, work, data):
+    return [open_study(netlists, work, data, pair["pfal"]) for pair in data["pairs"]]
 
 
 def variant_ports(study, variants):
@@ -856,11 +923,15 @@ def run_estimates(study, corner):
     """Charging-path current and PMOS threshold curve of one corner, from their own small deck."""
     estimate = study.data["estimate"]
     folder = study.work / study.pfal / f"{corner.name}_estimate"
-    nodes = {"A": "path_a", "A_N": "path_an", "PC": "path_pc", "Y": "path_y", "Y_N": "path_yn",
-             "VDD": "vdd", "VSS": "0"}
+    nodes = {"PC": "path_pc", "Y": "path_y", "Y_N": "path_yn", "VDD": "vdd", "VSS": "0"}
+    rails = []
+    for pin, bit in high_data(study.pins).items():
+        for name, value in ((pin, bit), (pin + functions.COMPLEMENT, 1 - bit)):
+            nodes[name] = f"path_{name.lower().replace('_', '')}"
+            rails.append((nodes[name], value * corner.vdd))
     width = study.drawn.pmos
     text = characterise.render(
-        "energy_estimate.sp.j2", corner, folder / "cells.spice", cell=study.pfal,
+        "energy_estimate.sp.j2", corner, folder / "cells.spice", cell=study.pfal, rails=rails,
         path_nodes=" ".join(nodes[port.upper()] for port in study.ports[study.pfal]), path_vds=estimate["path_vds"],
         width=width, length=study.length, levels=estimate["vtp_source_v"], vtp_vds=estimate["vtp_vds"],
         gate=estimate["vtp_gate_v"], vtp_current=f"{estimate['vtp_current_per_square'] * width / study.length:.6g}")
@@ -869,6 +940,14 @@ def run_estimates(study, corner):
                                         + study.texts[study.pfal])
     log, seconds = characterise.run_deck(deck)
     return estimates(log, estimate["vtp_source_v"]) | {"seconds": seconds, "run": run_name(folder)}
+
+
+def high_data(pins):
+    """The first inputs, counting up from all 0, on which Y is the high output."""
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        if functions.evaluate(pfal_function(pins), dict(zip(pins, bits))):
+            return dict(zip(pins, bits))
+    raise EnergyError(f"Y is never high on {' '.join(pins)}")
 
 
 def static_sweep(study, corner):
@@ -887,7 +966,7 @@ def crosscheck_bench(study, kind, corner, folder=None):
     check, sweep = study.data["crosscheck"], study.data["sweep"]
     cell = study.pfal if kind == "pfal" else study.static
     cycles = check["warmup_cycles"] + check["measured_cycles"]
-    pattern = Pattern("alternating", tuple(cycle % 2 for cycle in range(cycles)))
+    pattern = Pattern("alternating", tuple(every(cycle % 2, study.pins) for cycle in range(cycles)))
     instance = Instance("check", cell, kind, pattern, sweep["load_ff"] * FEMTO)
     return Bench(f"{cell} energy cross-check", Path(folder or study.work / cell / f"{corner.name}_crosscheck"), corner,
                  "", [instance], [check["ramp_ns"] * NANO], check["warmup_cycles"], check["measured_cycles"],
@@ -1087,30 +1166,34 @@ def write_plot(summary, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    corners = list(summary["corners"])
-    figure, axes = pyplot.subplots(1, len(corners), figsize=(9, 4.4), sharey=True, dpi=90, squeeze=False)
-    for axis, corner in zip(axes[0], corners):
-        rows = summary["corners"][corner]["rows"]
-        for pattern, style in (("random", "-"), ("alternating", "--"), ("same", ":")):
-            picked = [row for row in rows if row["pattern"] == pattern]
+    pairs = list(summary["pairs"].items())
+    corners = list(pairs[0][1]["corners"])
+    figure, axes = pyplot.subplots(len(pairs), len(corners), figsize=(9, 1.0 + 3.4 * len(pairs)), sharey="row",
+                                   dpi=90, squeeze=False)
+    for row_axes, (cell, pair) in zip(axes, pairs):
+        for axis, corner in zip(row_axes, corners):
+            rows = pair["corners"][corner]["rows"]
+            for pattern, style in (("random", "-"), ("alternating", "--"), ("same", ":")):
+                picked = [row for row in rows if row["pattern"] == pattern]
+                ramps = [row["ramp_ns"] for row in picked]
+                axis.plot(ramps, [row["drawn"] / FEMTO for row in picked], "C0" + style, marker="o", ms=3,
+                          label=f"PFAL, {pattern}")
+                axis.plot(ramps, [row["unclamped"] / FEMTO for row in picked], "C1" + style, marker="s", ms=3,
+                          label=f"PFAL unclamped, {pattern}")
+                if pattern != "same":
+                    axis.plot(ramps, [row["static"] / FEMTO for row in picked], "C2" + style,
+                              label=f"static, {pattern}")
+            picked = [row for row in rows if row["pattern"] == "random"]
             ramps = [row["ramp_ns"] for row in picked]
-            axis.plot(ramps, [row["drawn"] / FEMTO for row in picked], "C0" + style, marker="o", ms=3,
-                      label=f"PFAL, {pattern}")
-            axis.plot(ramps, [row["unclamped"] / FEMTO for row in picked], "C1" + style, marker="s", ms=3,
-                      label=f"PFAL unclamped, {pattern}")
-            if pattern != "same":
-                axis.plot(ramps, [row["static"] / FEMTO for row in picked], "C2" + style, label=f"static, {pattern}")
-        picked = [row for row in rows if row["pattern"] == "random"]
-        ramps = [row["ramp_ns"] for row in picked]
-        axis.plot(ramps, [row["estimate_rc"] / FEMTO for row in picked], "k-.", lw=0.8, label="(RC/T)·C·V²")
-        axis.plot(ramps, [row["drawn_estimate_vtp"] / FEMTO for row in picked], "k:", lw=0.8, label="C·|Vtp|²/2")
-        axis.set_title(corner, fontsize=9)
-        axis.set_xlabel("T, ns")
-        axis.grid(alpha=0.3)
-    axes[0][0].set_ylabel("energy per cycle, fJ")
+            axis.plot(ramps, [row["estimate_rc"] / FEMTO for row in picked], "k-.", lw=0.8, label="(RC/T)·C·V²")
+            axis.plot(ramps, [row["drawn_estimate_vtp"] / FEMTO for row in picked], "k:", lw=0.8, label="C·|Vtp|²/2")
+            axis.set_title(f"{cell} against {pair['static']}, {corner}", fontsize=8)
+            axis.set_xlabel("T, ns")
+            axis.grid(alpha=0.3)
+        row_axes[0].set_ylabel("energy per cycle, fJ")
     handles, labels = axes[0][0].get_legend_handles_labels()
     figure.legend(handles, labels, loc="lower center", ncol=5, fontsize=7, frameon=False)
-    figure.tight_layout(rect=(0, 0.16, 1, 1))
+    figure.tight_layout(rect=(0, 0.9 / (1.0 + 3.4 * len(pairs)), 1, 1))
     figure.savefig(path)
     pyplot.close(figure)
 
@@ -1121,7 +1204,8 @@ def run_crosschecks(study, pool, kinds, corners, work=None):
     jobs = {}
     for corner in corners:
         for kind in kinds:
-            folder = Path(work) / kind / corner.name if work else None
+            cell = study.pfal if kind == "pfal" else study.static
+            folder = Path(work) / cell / f"{corner.name}_crosscheck" if work else None
             jobs[kind, corner.name] = pool.submit(timed_run, crosscheck_bench(study, kind, corner, folder))
     return jobs
 
@@ -1133,92 +1217,110 @@ def crosscheck_result(results, bench):
             "ramp_ns": bench.periods[0] / NANO, "seconds": bench.seconds, "run": run_name(bench.folder)}
 
 
-def study_all(study, jobs):
-    """The sweep, the estimates, the cross-check and the sizing study, in a pool of jobs ngspice runs."""
+def study_all(studies, jobs):
+    """Every pair's sweep, estimates and cross-check, and the sizing study on its own pair, in a pool of
+    jobs ngspice runs."""
     timing = {}
-    limits = bounds()
-    check_widths(study.data["sizing"], width_limits())
-    variants = sizing_variants(study)
+    sized = next((study for study in studies if study.pair.get("sizing")), None)
+    # the sized pair comes first, so its sizing runs queue as early as they can
+    studies = sorted(studies, key=lambda study: study is not sized)
+    if sized:
+        limits = bounds()
+        check_widths(sized.data["sizing"], width_limits())
+        variants = sizing_variants(sized)
     pool = ThreadPoolExecutor(max_workers=max(1, jobs))
     try:
         sweeps = {}
-        for corner in study.corners:
-            for tag in ("drawn", "unclamped"):
-                sweeps[tag, corner.name] = pool.submit(timed_run, pfal_sweep(study, corner, tag))
-        for corner in study.corners:
-            sweeps["static", corner.name] = pool.submit(timed_run, static_sweep(study, corner))
-            sweeps["estimate", corner.name] = pool.submit(run_estimates, study, corner)
-        checks = run_crosschecks(study, pool, ("pfal", "static"), study.corners)
-        sizing_checks = {corner.name: [pool.submit(timed_run, bench)
-                                       for bench in sizing_benches(study, corner, variants, "check")]
-                         for corner in study.corners}
+        for study in studies:
+            for corner in study.corners:
+                for tag in ("drawn", "unclamped"):
+                    sweeps[study.pfal, tag, corner.name] = pool.submit(timed_run, pfal_sweep(study, corner, tag))
+        for study in studies:
+            for corner in study.corners:
+                sweeps[study.pfal, "static", corner.name] = pool.submit(timed_run, static_sweep(study, corner))
+                sweeps[study.pfal, "estimate", corner.name] = pool.submit(run_estimates, study, corner)
+        checks = {study.pfal: run_crosschecks(study, pool, ("pfal", "static"), study.corners) for study in studies}
+        if sized:
+            sizing_checks = {corner.name: [pool.submit(timed_run, bench)
+                                           for bench in sizing_benches(sized, corner, variants, "check")]
+                             for corner in sized.corners}
 
-        settings_used = {group: study.data[group] for group in ("sweep", "crosscheck", "estimate", "sizing")}
-        summary = {"settings": settings_used | {"patterns": {pattern.name: pattern.bits for pattern in study.patterns},
-                                                "input_ramp_ns": study.input_ramp / NANO,
-                                                "drawn": study.drawn.__dict__, "limits": limits},
-                   "corners": {}, "seconds": timing}
-        for corner in study.corners:
-            pfal_results = {}
-            for tag in ("drawn", "unclamped"):
-                results, _, bench = sweeps[tag, corner.name].result()
-                pfal_results.update(results)
-                timing[f"{study.pfal} {tag} sweep {corner.name}"] = bench.seconds
-            static_results, _, static_bench = sweeps["static", corner.name].result()
-            found = sweeps["estimate", corner.name].result()
-            summary["corners"][corner.name] = corner_summary(study, corner, pfal_results, static_results, found)
-            timing[f"{study.static} sweep {corner.name}"] = static_bench.seconds
-            timing[f"estimates {corner.name}"] = found["seconds"]
+        settings_used = {group: studies[0].data[group] for group in ("crosscheck", "estimate", "sizing")}
+        summary = {"settings": settings_used | {"input_ramp_ns": studies[0].input_ramp / NANO,
+                                                "limits": limits if sized else None},
+                   "pairs": {}, "sizing": None, "seconds": timing}
+        for study in studies:
+            pair = {"static": study.static, "pins": study.pins, "rails": rail_pins(study.patterns[0]),
+                    "sweep": study.data["sweep"],
+                    "patterns": {pattern.name: pattern.bits for pattern in study.patterns},
+                    "drawn": study.drawn.__dict__, "corners": {}}
+            summary["pairs"][study.pfal] = pair
+            for corner in study.corners:
+                pfal_results = {}
+                for tag in ("drawn", "unclamped"):
+                    results, _, bench = sweeps[study.pfal, tag, corner.name].result()
+                    pfal_results.update(results)
+                    timing[f"{study.pfal} {tag} sweep {corner.name}"] = bench.seconds
+                static_results, _, static_bench = sweeps[study.pfal, "static", corner.name].result()
+                found = sweeps[study.pfal, "estimate", corner.name].result()
+                pair["corners"][corner.name] = corner_summary(study, corner, pfal_results, static_results, found)
+                timing[f"{study.static} sweep {corner.name}"] = static_bench.seconds
+                timing[f"{study.pfal} estimates {corner.name}"] = found["seconds"]
+            if study is sized:
+                best = {name: figures["best"]["ramp_ns"] * NANO for name, figures in pair["corners"].items()}
+                energy_runs = {corner.name: [pool.submit(timed_run, bench) for bench in
+                                             sizing_benches(sized, corner, variants, "energy", best[corner.name])]
+                               for corner in sized.corners}
 
-        best = {name: summary["corners"][name]["best"]["ramp_ns"] * NANO for name in summary["corners"]}
-        energy_runs = {corner.name: [pool.submit(timed_run, bench)
-                                     for bench in sizing_benches(study, corner, variants, "energy", best[corner.name])]
-                       for corner in study.corners}
+        for study in studies:
+            for corner in study.corners:
+                cell_checks = {}
+                for kind in ("pfal", "static"):
+                    results, _, bench = checks[study.pfal][kind, corner.name].result()
+                    cell_checks[study.pfal if kind == "pfal" else study.static] = crosscheck_result(results, bench)
+                    timing[f"{bench.instances[0].cell} cross-check {corner.name}"] = bench.seconds
+                summary["pairs"][study.pfal]["corners"][corner.name]["crosscheck"] = cell_checks
 
-        for corner in study.corners:
-            cell_checks = {}
-            for kind in ("pfal", "static"):
-                results, _, bench = checks[kind, corner.name].result()
-                cell_checks[study.pfal if kind == "pfal" else study.static] = crosscheck_result(results, bench)
-                timing[f"{bench.instances[0].cell} cross-check {corner.name}"] = bench.seconds
-            summary["corners"][corner.name]["crosscheck"] = cell_checks
-
-        def collect(jobs, label):
-            merged = {}
-            for corner, runs in jobs.items():
-                merged[corner] = {}
-                for index, job in enumerate(runs):
-                    results, _, bench = job.result()
-                    merged[corner].update(results)
-                    timing[f"sizing {label} {corner} {index}"] = bench.seconds
-            return merged
-
-        checked, energies = collect(sizing_checks, "check"), collect(energy_runs, "energy")
-        corners = [corner.name for corner in study.corners]
-        candidates = sizing_candidates(variants, checked, energies, corners, limits)
-        chosen = choose(candidates, characterise.typical().name)
-
-        base = Sizes(**{role: chosen[role] for role in ROLES}) if chosen else study.drawn
-        others = [Variant(base, change) for change in CHANGES]
-        other_checks = {corner.name: [pool.submit(timed_run, bench)
-                                      for bench in sizing_benches(study, corner, others, "check", label="change")]
-                        for corner in study.corners}
-        other_energies = {corner.name: [pool.submit(timed_run, bench) for bench in
-                                        sizing_benches(study, corner, others, "energy", best[corner.name], "change")]
-                          for corner in study.corners}
-        changed = sizing_candidates(others, collect(other_checks, "change check"),
-                                    collect(other_energies, "change energy"), corners, limits)
+        if sized:
+            summary["sizing"] = sizing_study(sized, pool, variants, sizing_checks, energy_runs, best, limits, timing)
     except BaseException:
         # a failed run stops the study at once rather than after every queued run
         pool.shutdown(wait=False, cancel_futures=True)
         raise
     pool.shutdown()
-
-    summary["sizing"] = {"candidates": candidates, "chosen": chosen, "changes": changed, "base": base.key,
-                         "drawn": Variant(study.drawn).name, "objective_corner": characterise.typical().name,
-                         "ramp_ns": {name: period / NANO for name, period in best.items()},
-                         "descriptions": CHANGES}
     return summary
+
+
+def sizing_study(study, pool, variants, sizing_checks, energy_runs, best, limits, timing):
+    """The choice among the sizing candidates, and the other changes run on it."""
+    def collect(jobs, label):
+        merged = {}
+        for corner, runs in jobs.items():
+            merged[corner] = {}
+            for index, job in enumerate(runs):
+                results, _, bench = job.result()
+                merged[corner].update(results)
+                timing[f"sizing {label} {corner} {index}"] = bench.seconds
+        return merged
+
+    checked, energies = collect(sizing_checks, "check"), collect(energy_runs, "energy")
+    corners = [corner.name for corner in study.corners]
+    candidates = sizing_candidates(variants, checked, energies, corners, limits)
+    chosen = choose(candidates, characterise.typical().name)
+
+    base = Sizes(**{role: chosen[role] for role in ROLES}) if chosen else study.drawn
+    others = [Variant(base, change) for change in CHANGES]
+    other_checks = {corner.name: [pool.submit(timed_run, bench)
+                                  for bench in sizing_benches(study, corner, others, "check", label="change")]
+                    for corner in study.corners}
+    other_energies = {corner.name: [pool.submit(timed_run, bench) for bench in
+                                    sizing_benches(study, corner, others, "energy", best[corner.name], "change")]
+                      for corner in study.corners}
+    changed = sizing_candidates(others, collect(other_checks, "change check"),
+                                collect(other_energies, "change energy"), corners, limits)
+    return {"cell": study.pfal, "candidates": candidates, "chosen": chosen, "changes": changed, "base": base.key,
+            "drawn": Variant(study.drawn).name, "objective_corner": characterise.typical().name,
+            "ramp_ns": {name: period / NANO for name, period in best.items()}, "descriptions": CHANGES}
 
 
 def print_crosscheck(cell, corner, result):
@@ -1239,6 +1341,7 @@ def main(argv=None):
     parser.add_argument("--kind", choices=("pfal", "static"), action="append",
                         help="with --crosscheck: these cells only")
     parser.add_argument("--corner", action="append", help="with --crosscheck: these corners only")
+    parser.add_argument("--cell", action="append", help="with --crosscheck: the pairs of these PFAL cells only")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
@@ -1248,26 +1351,35 @@ def main(argv=None):
             raise EnergyError("PDK_ROOT is not set")
         if shutil.which("ngspice") is None:
             raise EnergyError("ngspice is not on PATH")
-        study = open_study(args.netlists, work, settings(args.settings))
+        data = settings(args.settings)
         if args.crosscheck:
-            corners = [corner for corner in study.corners if not args.corner or corner.name in args.corner]
+            names = [pair["pfal"] for pair in data["pairs"]]
+            unknown = sorted(set(args.cell or ()) - set(names))
+            if unknown:
+                raise EnergyError(f"no pair of {', '.join(unknown)} in the settings")
+            studies = [open_study(args.netlists, work, data, name) for name in names
+                       if not args.cell or name in args.cell]
+            corners = [corner for corner in studies[0].corners if not args.corner or corner.name in args.corner]
             if args.corner and len(corners) != len(args.corner):
                 raise EnergyError(f"unknown corner among {', '.join(args.corner)}")
             failed = False
             with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-                jobs = run_crosschecks(study, pool, args.kind or ("pfal", "static"), corners, work)
-                for (kind, corner), job in jobs.items():
-                    results, _, bench = job.result()
-                    result = crosscheck_result(results, bench)
-                    print_crosscheck(study.pfal if kind == "pfal" else study.static, corner, result)
-                    failed |= not result["ok"]
+                jobs = [(study, run_crosschecks(study, pool, args.kind or ("pfal", "static"), corners, work))
+                        for study in studies]
+                for study, by_kind in jobs:
+                    for (kind, corner), job in by_kind.items():
+                        results, _, bench = job.result()
+                        result = crosscheck_result(results, bench)
+                        print_crosscheck(study.pfal if kind == "pfal" else study.static, corner, result)
+                        failed |= not result["ok"]
             print(f"time energy cross-check: {time.monotonic() - start:.1f} s")
             return 1 if failed else 0
 
+        studies = open_studies(args.netlists, work, data)
         work.mkdir(parents=True, exist_ok=True)
         for name in ("summary.json", "energy.md", "energy.png"):
             (work / name).unlink(missing_ok=True)
-        summary = study_all(study, args.jobs)
+        summary = study_all(studies, args.jobs)
     except (EnergyError, CharError, MeasureError, functions.FunctionError, OSError, KeyError) as error:
         print(f"energy: {error}", file=sys.stderr)
         return 1
@@ -1277,15 +1389,18 @@ def main(argv=None):
     write_report(summary, work / "energy.md")
     write_plot(summary, work / "energy.png")
     failed = False
-    for corner, figures in summary["corners"].items():
-        best = figures["best"]
-        print(f"energy {corner}: best PFAL to static ratio on random data {best['ratio']:.3f} "
-              f"at T = {best['ramp_ns']:g} ns")
-        for cell, result in figures["crosscheck"].items():
-            print_crosscheck(cell, corner, result)
-            failed |= not result["ok"]
-    chosen = summary["sizing"]["chosen"]
-    print(f"energy sizing: {chosen['name'] if chosen else 'no candidate meets the constraints'}")
+    for cell, pair in summary["pairs"].items():
+        for corner, figures in pair["corners"].items():
+            best = figures["best"]
+            print(f"energy {cell} against {pair['static']} {corner}: best ratio on random data {best['ratio']:.3f} "
+                  f"at T = {best['ramp_ns']:g} ns")
+            for checked, result in figures["crosscheck"].items():
+                print_crosscheck(checked, corner, result)
+                failed |= not result["ok"]
+    if summary["sizing"]:
+        chosen = summary["sizing"]["chosen"]
+        print(f"energy sizing of {summary['sizing']['cell']}: "
+              f"{chosen['name'] if chosen else 'no candidate meets the constraints'}")
     print(f"time energy: {summary['seconds']['total']:.1f} s with {args.jobs} ngspice runs at once; "
           f"report in {work / 'energy.md'}")
     return 1 if failed else 0
