@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -336,10 +337,14 @@ def test_a_pattern_of_neither_bits_nor_pairs_is_refused(bits):
         energy.data_pins(energy.Pattern("data", bits))
 
 
-def test_a_static_instance_on_pairs_is_refused(tmp_path):
-    instance = energy.Instance("s", "kahv_inv_1", "static", energy.Pattern("pairs", EVERY_PAIR), 10 * FEMTO)
-    with pytest.raises(EnergyError):
-        energy.sources(energy.Bench("static", tmp_path, TYPICAL, "", [instance], [1e-8], 1, 3, 200, {}))
+@pytest.mark.parametrize("cell,ports,bits", [
+    ("kahv_inv_1", ["A", "Y", "VDD", "VSS"], EVERY_PAIR),
+    ("static_and2", ["A", "B", "Y", "VDD", "VSS"], (0, 1)),
+])
+def test_a_static_instance_on_data_for_other_inputs_is_refused(cell, ports, bits):
+    instance = energy.Instance("s", cell, "static", energy.Pattern("data", bits), 10 * FEMTO)
+    with pytest.raises(EnergyError, match="has ports"):
+        energy.instance_lines(instance, ports)
 
 
 def test_two_instances_that_shape_one_rail_differently_are_refused(tmp_path):
@@ -376,6 +381,216 @@ def test_extracted_and2_evaluates_every_cycle(and2_run):
     found = energy.window_energy(wave, instance, 12 * 10e-9, 17 * 10e-9)
     assert set(found) == {"PC", "A", "A_N", "B", "B_N"}
     assert found["PC"] == pytest.approx(energy.drawn(wave["time"], wave["v(pc)"], wave["i(vpc_gate)"], 12e-8, 17e-8))
+
+
+# the pairs of the study and the static AND2
+
+SETTINGS_TEXT = energy.SETTINGS.read_text()
+AND2_PAIR = 'static_netlist = "char/static_and2.spice"\n'
+
+
+def settings_with(tmp_path, text):
+    path = tmp_path / "energy.toml"
+    path.write_text(text)
+    return energy.settings(path)
+
+
+def with_and2(extra):
+    assert AND2_PAIR in SETTINGS_TEXT
+    return SETTINGS_TEXT.replace(AND2_PAIR, AND2_PAIR + extra)
+
+
+@pytest.mark.parametrize("extra,ok", [
+    ("ramp_ns = [10, 20, 50]\n", True), ("ramp_ns = [0.001]\n", True), ("ramp_ns = [0, 20]\n", False),
+    ("ramp_ns = [10, 10]\n", False), ("ramp_ns = [20, 10]\n", False), ("ramp_ns = []\n", False),
+    ("measured_cycles = 1\n", True), ("measured_cycles = 0\n", False), ("measured_cycles = 2.0\n", False),
+    ("measured_cycles = true\n", False), ("steps_per_ramp = 100\n", False), ("sizing = true\n", False),
+])
+def test_a_pair_sets_its_own_sweep_within_limits(tmp_path, extra, ok):
+    if ok:
+        data = settings_with(tmp_path, with_and2(extra))
+        (key, value), = tomllib.loads(extra).items()
+        assert energy.pair_sweep(data, data["pairs"][1])[key] == value
+        assert energy.pair_sweep(data, data["pairs"][0]) == data["sweep"]
+    else:
+        with pytest.raises(EnergyError):
+            settings_with(tmp_path, with_and2(extra))
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace('pfal = "kahv_pfal_and2_1"', 'pfal = "kahv_pfal_inv_1"'),
+    lambda text: text.replace('pfal = "kahv_pfal_and2_1"', 'pfal = "kahv_pfal_xor2_1"'),
+    lambda text: text.replace('static = "static_and2"\n', ""),
+    lambda text: text.replace("[[pairs]]", "[[pair]]"),
+    lambda text: text.replace("[[pairs]]", "[[pairs]", 1),
+], ids=["twice", "unknown_cell", "no_static", "no_pairs", "garbled"])
+def test_garbled_pairs_are_refused(tmp_path, change):
+    text = change(SETTINGS_TEXT)
+    assert text != SETTINGS_TEXT
+    with pytest.raises((EnergyError, tomllib.TOMLDecodeError)):
+        settings_with(tmp_path, text)
+
+
+def test_both_pairs_open_with_their_own_data():
+    studies = energy.open_studies(EXTRACTED, ROOT / "build" / "unused", energy.settings())
+    assert [(study.pfal, study.static, study.pins) for study in studies] == [
+        (PFAL, "kahv_inv_1", ("A",)), (AND2, "static_and2", ("A", "B"))]
+    assert energy.open_study(EXTRACTED, ROOT / "build" / "unused", energy.settings()).pfal == PFAL
+    inverter, gate = studies
+    assert inverter.drawn == gate.drawn == energy.Sizes(0.5, 0.3, 0.3, 0.66)
+    assert set(gate.ports["static_and2"]) == {"A", "B", "Y", "VDD", "VSS"}
+
+
+def test_random_pairs_come_from_the_seed():
+    cycles, seed = 18, energy.settings()["sweep"]["seed"]
+    pairs = {pattern.name: pattern.bits for pattern in energy.patterns(cycles, seed, ("A", "B"))}
+    def drawn(seed):
+        return tuple((int(a), int(b)) for a, b in np.random.default_rng(seed).integers(0, 2, (cycles, 2)))
+
+    assert pairs["random"] == drawn(seed) != drawn(seed + 1)
+    assert pairs["same_1"] == ((1, 1),) * cycles and pairs["same_0"] == ((0, 0),) * cycles
+    assert pairs["alternating"][:4] == ((0, 0), (1, 1), (0, 0), (1, 1))
+    bits = {pattern.name: pattern.bits for pattern in energy.patterns(cycles, seed)}
+    assert bits["random"] == (0, 1, 1, 1, 0, 0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0, 1, 1)
+
+
+@pytest.mark.parametrize("pins,data", [(("A",), {"A": 0}), (("A", "B"), {"A": 1, "B": 1}), (("B",), None)])
+def test_estimates_hold_the_inputs_that_make_y_high(pins, data):
+    if data is None:
+        with pytest.raises(EnergyError):
+            energy.high_data(pins)
+    else:
+        assert energy.high_data(pins) == data
+
+
+@pytest.mark.parametrize("name,change", [
+    ("missing", None),
+    ("resistor", lambda text: text.replace(".ends", "R0 Y VSS 1meg\n.ends")),
+    ("no_b", lambda text: text.replace("static_and2 A B Y", "static_and2 A Y")),
+    ("no_ends", lambda text: text.replace(".ends static_and2", "")),
+])
+def test_a_missing_or_garbled_static_schematic_fails(tmp_path, name, change):
+    schematic = tmp_path / "static_and2.spice"
+    if change:
+        schematic.write_text(change((ROOT / "char" / "static_and2.spice").read_text()))
+    text = with_and2("").replace('"char/static_and2.spice"', f'"{schematic}"')
+    with pytest.raises(EnergyError):
+        energy.open_study(EXTRACTED, tmp_path, settings_with(tmp_path, text), AND2)
+
+
+def test_a_missing_and2_netlist_fails(tmp_path):
+    (tmp_path / f"{PFAL}.spice").write_text(extracted(PFAL))
+    (tmp_path / "kahv_inv_1.spice").write_text(extracted("kahv_inv_1"))
+    assert energy.open_study(tmp_path, tmp_path, energy.settings()).pfal == PFAL
+    with pytest.raises(EnergyError, match="run make extract first"):
+        energy.open_study(tmp_path, tmp_path, energy.settings(), AND2)
+    with pytest.raises(EnergyError, match="no pair"):
+        energy.open_study(tmp_path, tmp_path, energy.settings(), "kahv_pfal_xor2_1")
+
+
+def test_roles_of_the_extracted_and2():
+    _, devices, _ = energy.parse_cell(extracted(AND2), AND2)
+    found = energy.roles(devices)
+    assert sorted(found.values()) == sorted(["clamp"] * 2 + ["latch"] * 2 + ["function"] * 4 + ["pmos"] * 2)
+
+
+def test_a_series_device_that_reaches_a_supply_has_no_role():
+    text = extracted(AND2)
+    _, devices, _ = energy.parse_cell(text, AND2)
+    (series,) = [device for device in devices if device.nodes[1] == "A"]
+    series.nodes[series.nodes.index("PC")] = "VDD"
+    with pytest.raises(EnergyError, match="no PFAL role"):
+        energy.roles(devices)
+
+
+@pytest.mark.parametrize("cell,text,inner", [
+    (AND2, None, {"n1_check"}),
+    ("static_and2", (ROOT / "char" / "static_and2.spice").read_text(), {"nand_check", "stack_check"}),
+])
+def test_metered_and2_names_its_inner_nodes_per_instance(cell, text, inner):
+    text = text or extracted(cell)
+    _, devices, capacitors = energy.parse_cell(text, cell)
+    kind = "pfal" if cell == AND2 else "static"
+    instance = energy.Instance("check", cell, kind, energy.Pattern("alternating", ((0, 0), (1, 1))), 10 * FEMTO)
+    found = energy.metered(text, cell, instance)
+    assert len(found.meters) == 4 * len(devices)
+    assert len(found.capacitors) == len(capacitors) + (2 if kind == "pfal" else 1)
+    nets = {net for *_, net, _ in found.meters}
+    assert inner <= nets and not nets & {"n1", "nand", "stack"}
+    assert [pin for pin, *_ in found.rails] == (["A", "A_N", "B", "B_N"] if kind == "pfal" else ["A", "B"])
+
+
+def test_static_and2_inputs_switch_each_on_its_own_changes(tmp_path):
+    data = ((0, 1), (1, 1), (1, 0), (1, 0))
+    instance = energy.Instance("s", "static_and2", "static", energy.Pattern("pairs", data), 10 * FEMTO)
+    bench = energy.Bench("static", tmp_path, TYPICAL, "", [instance], [1e-8], 1, 3, 200, {}, input_ramp=0.33e-9)
+    found = {source.name: source for source in energy.sources(bench)}
+    assert list(found) == ["a_pairs", "b_pairs"]
+    assert found["a_pairs"] == energy.static_input("a_pairs", (0, 1, 1, 1), TYPICAL.vdd, 0.33e-9)
+    assert found["b_pairs"] == energy.static_input("b_pairs", (1, 1, 0, 0), TYPICAL.vdd, 0.33e-9)
+    lines = energy.instance_lines(instance, ["A", "B", "Y", "VDD", "VSS"])
+    assert "xs a_pairs b_pairs y_s vdd_s vss_s static_and2" in lines
+
+
+def static_wave(data, y, period=1e-9):
+    """Stand-in static AND2 'g' whose Y sits at y[cycle] volts up to the end of each cycle, drawing no current."""
+    time = np.linspace(0, (4 * len(data) + 1) * period, 40 * (4 * len(data) + 1) + 1)
+    cycle = np.clip(np.ceil((time / period - 1) / 4).astype(int) - 1, 0, len(data) - 1)
+    return {"time": time, "i(vdd_g)": np.zeros_like(time), "v(y_g)": np.asarray(y, dtype=float)[cycle]}
+
+
+@pytest.mark.parametrize("offset,ok", [(0.0099, True), (0.0101, False)])
+def test_static_and2_output_must_settle_to_a_and_b(offset, ok):
+    data = ((1, 1), (0, 1), (1, 1), (1, 0))
+    level = TYPICAL.vdd
+    y = [level * (1 - offset) if a & b else level * offset for a, b in data]
+    instance = energy.Instance("g", "static_and2", "static", energy.Pattern("pairs", data), 10 * FEMTO)
+    if ok:
+        assert energy.measure_static(static_wave(data, y), instance, 1e-9, level, 1)["energy"] == 0.0
+    else:
+        with pytest.raises(MeasureError):
+            energy.measure_static(static_wave(data, y), instance, 1e-9, level, 1)
+
+
+def test_static_and2_read_as_a_nand_fails():
+    data = ((1, 1), (0, 1), (1, 1), (1, 0))
+    y = [0.0 if a & b else TYPICAL.vdd for a, b in data]
+    instance = energy.Instance("g", "static_and2", "static", energy.Pattern("pairs", data), 10 * FEMTO)
+    with pytest.raises(MeasureError):
+        energy.measure_static(static_wave(data, y), instance, 1e-9, TYPICAL.vdd, 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worse_constant_data_is_taken_in_either_order(order):
+    energies = dict(zip(("same_1", "same_0"), (21.4e-15, 21.5e-15)[::order]))
+    pfal = {name: {10: {"energy": value}} for name, value in energies.items()}
+    static = {name: {10: {"energy": 1e-20 * (index + 1)}} for index, name in enumerate(energies)}
+    name, figures, reference = energy.worse_same(pfal, static, 10)
+    assert name == ("same_0" if order == 1 else "same_1")
+    assert figures["energy"] == 21.5e-15 and reference is static[name][10]
+
+
+def synthetic_results(study, prefix, energies):
+    """Sweep results of one instance per pattern at every ramp, with energy energies[pattern][ramp] in fJ."""
+    return {f"{prefix}_{pattern.name}": {ramp: {"energy": energies[pattern.name][ramp] * FEMTO, "residual_v": 1.1,
+                                                "wrong_cycles": 0} for ramp in study.data["sweep"]["ramp_ns"]}
+            for pattern in study.patterns}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_and2_best_ratio_is_the_least_on_random_data_in_either_order(tmp_path, order):
+    data = settings_with(tmp_path, with_and2("ramp_ns = [10, 20, 50]\n"))
+    study = energy.open_study(EXTRACTED, tmp_path, data, AND2)
+    random = dict(zip((10, 20, 50), (25.0, 25.1, 30.0)[::order]))
+    flat = {10: 28.0, 20: 28.0, 50: 28.0}
+    pfal = {pattern.name: random if pattern.name == "random" else flat for pattern in study.patterns}
+    results = synthetic_results(study, "drawn", pfal) | synthetic_results(study, "unclamped", pfal)
+    static = synthetic_results(study, "static", {pattern.name: {10: 50.0, 20: 50.0, 50: 50.0}
+                                                 for pattern in study.patterns})
+    found = {"path_current": 5e-6, "vtp": [(0.6, 1.4), (2.0, 1.3)], "run": "x"}
+    summary = energy.corner_summary(study, TYPICAL, results, static, found)
+    assert summary["best"] == {"ramp_ns": 10 if order == 1 else 50, "ratio": pytest.approx(0.5)}
+    assert [row["ramp_ns"] for row in summary["rows"] if row["pattern"] == "random"] == [10, 20, 50]
 
 
 # shapes of the drive
@@ -646,27 +861,37 @@ def test_a_cell_missing_from_the_netlist_fails_in_ngspice(tmp_path):
 
 @pytest.fixture(scope="module")
 def ci_points(tmp_path_factory):
-    for cell in (PFAL, "kahv_inv_1"):
+    for cell in (PFAL, "kahv_inv_1", AND2):
         extracted(cell)
-    study = energy.open_study(EXTRACTED, tmp_path_factory.mktemp("energy"), energy.settings())
+    studies = energy.open_studies(EXTRACTED, tmp_path_factory.mktemp("energy"), energy.settings())
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        jobs = energy.run_crosschecks(study, pool, ("pfal", "static"), study.corners)
+        jobs = [(study.pfal, energy.run_crosschecks(study, pool, ("pfal", "static"), study.corners))
+                for study in studies]
         found = {}
-        for key, job in jobs.items():
-            results, _, bench = job.result()
-            found[key] = energy.crosscheck_result(results, bench)
+        for pair, by_kind in jobs:
+            for (kind, corner), job in by_kind.items():
+                results, _, bench = job.result()
+                found[pair, kind, corner] = energy.crosscheck_result(results, bench)
         return found
 
 
 @pytest.mark.parametrize("kind", ["pfal", "static"])
 @pytest.mark.parametrize("corner", [corner.name for corner in characterise.corners()])
-def test_ci_point_crosscheck_agrees(ci_points, kind, corner):
-    result = ci_points[kind, corner]
+@pytest.mark.parametrize("pair", [PFAL, AND2])
+def test_ci_point_crosscheck_agrees(ci_points, pair, kind, corner):
+    result = ci_points[pair, kind, corner]
     assert result["ok"], result["windows"]
     assert set(result["windows"]) >= {"cycle_2", "cycle_3", "all"}
     for window in result["windows"].values():
         assert window["ratio"] == pytest.approx(1.0, abs=0.10)
     assert 10 * FEMTO < result["energy"] < 200 * FEMTO
+
+
+def test_the_and2_ci_points_draw_from_both_inputs(ci_points):
+    for corner in characterise.corners():
+        pfal = ci_points[AND2, "pfal", corner.name]["windows"]["all"]["supplied"]
+        static = ci_points[AND2, "static", corner.name]["windows"]["all"]["supplied"]
+        assert set(pfal) == {"PC", "VDD", "A", "A_N", "B", "B_N"} and set(static) == {"VDD", "A", "B"}
 
 
 # a late rail on the extracted inverter, as the setup-and-hold comparison calls it
@@ -724,9 +949,10 @@ def test_pc_current_with_its_sign_flipped_fails_the_crosscheck(tmp_path):
 
     run = subprocess.run([sys.executable, str(tree / "char" / "energy.py"), "--crosscheck", "--kind", "pfal",
                           "--corner", TYPICAL.name, "--netlists", str(EXTRACTED), "--work", str(tmp_path / "work"),
-                          "--jobs", "1"], capture_output=True, text=True)
+                          "--jobs", "2"], capture_output=True, text=True)
     assert run.returncode == 1, run.stdout + run.stderr
-    assert f"cross-check {PFAL} {TYPICAL.name}: DISAGREES" in run.stdout, run.stdout + run.stderr
+    for cell in (PFAL, AND2):
+        assert f"cross-check {cell} {TYPICAL.name}: DISAGREES" in run.stdout, run.stdout + run.stderr
 
 
 # command line
