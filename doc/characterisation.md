@@ -245,7 +245,7 @@ Every figure was 1 for both cells at both corners in `signoff sim signoff/kahv.t
 
 `tests/test_74_setup_hold.py` checks the measurements on set waveforms: a 1 just above and below 90% of the peak, a 0 and a residual just either side of 1.32 V, an energy 4.99 and 5.01% over the settled one, and the energy of a set current against its hand calculation. It also checks the Liberty formulas at hand-calculated points, the worst edge and the worst instance taken in either order, the interpolation between the points, the slow-rail entries, and missing or garbled edge files. Stand-ins in `tests/cases/setup_hold/standins.sp` draw extra energy from PC while it rises with the pair at (0,0) or falls with a rail high, so each of their edges is known in closed form. The bisection must find every one within its resolution, and the check must pass at those edges and fail `works` and `tight` with the edges moved past the margin each way. A bisection whose settled rails fail or whose unsafe end works, a missing cell and a garbled waveform must fail. The module also checks that both committed files hold each cell's tables on every data rail, built from the committed edges.
 
-Sign-off does not simulate the bench's energy, so the same module compares it at one point with a second simulation. On the extracted inverter at the typical corner, with 10 fF and a rail complete at 30% of a 10 ns rise, the bench's instance drew 24.51 fJ from PC and the rails over its window (29.44 fJ from PC). The energy study's bench, with the same late rail (Energy study of the central inverters, section Benches) and its own meters over the same window, drew 24.47 fJ (29.66 fJ from PC). The test holds both within 5%.
+Sign-off does not simulate the bench's energy, so the same module compares it at one point with a second simulation. On the extracted inverter at the typical corner, with 10 fF and a rail complete at 30% of a 10 ns rise, the bench's instance drew 24.51 fJ from PC and the rails over its window (29.44 fJ from PC). The energy study's bench, with the same late rail (Energy study of the PFAL cells, section Benches) and its own meters over the same window, drew 24.47 fJ (29.66 fJ from PC). The test holds both within 5%.
 
 The central block meets every setup and hold check with a quarter of 10 ns: `block/sta.tcl` reports a worst setup slack of 3.14 ns (typical) and 3.22 ns (slow), and a worst hold slack of 3.15 and 3.69 ns, and `tests/test_90_block_sta.py` holds both at zero or above.
 

@@ -1,20 +1,22 @@
-# Energy study of the central inverters
+# Energy study of the PFAL cells
 
-The energy study compares `kahv_pfal_inv_1` with the static `kahv_inv_1` on the netlists that `signoff extract signoff/kahv.toml` writes to `build/extracted/`, at both corners of the specification, over the ramp time T of the power clock. `make energy` runs `char/energy.py --netlists build/extracted --work build/energy` with the settings in `char/energy.toml`. It writes the run folders, `summary.json`, a generated report with every figure and every sizing candidate (`energy.md`) and a plot of energy per cycle against T (`energy.png`, 48 kB) to `build/energy/`. CI runs only the cross-check, one point per cell and corner, inside `tests/test_85_energy.py`.
+The energy study compares each PFAL cell with a static CMOS cell of the same function on the same data. `kahv_pfal_inv_1` is compared with the static `kahv_inv_1`, and `kahv_pfal_and2_1` with `static_and2`, a static AND2 schematic (section Static AND2). The PFAL cells and `kahv_inv_1` are the netlists that `signoff extract signoff/kahv.toml` writes to `build/extracted/`. Both pairs run at both corners of the specification, over the ramp time T of the power clock. `make energy` runs `char/energy.py --netlists build/extracted --work build/energy` with the settings in `char/energy.toml`, where each pair is one `[[pairs]]` entry. It writes the run folders, `summary.json`, a generated report with every figure and every sizing candidate (`energy.md`) and a plot of energy per cycle against T with one row per pair (`energy.png`, 92 kB) to `build/energy/`. CI runs only the cross-check, one point per cell and corner, inside `tests/test_85_energy.py`.
 
-The cell studied is the redrawn `kahv_pfal_inv_1` (clamps 0.50 um, latch and function NMOS 0.30 um, PMOS pair 0.66 um, rows `pfal.*` of `rules/kahv_rules.csv`). Every figure below comes from one run of `python3 char/energy.py --netlists build/extracted --work build/energy --jobs 4` on this tree, which is `make energy` with four ngspice runs at once, except the figures of the first drawing and the few that name their own command. The run folders are named in each section. Within a sweep folder, `point_N` is the waveform of the N-th ramp time in the order of the tables (`point_0` is 10 ns and `point_6` is 50 ns).
+The inverter studied is the redrawn `kahv_pfal_inv_1` (clamps 0.50 um, latch and function NMOS 0.30 um, PMOS pair 0.66 um, rows `pfal.*` of `rules/kahv_rules.csv`), and the AND2 has the same widths. Every figure below comes from one run of `taskset -c 2-7 make energy JOBS=6` on this tree, except the figures of the first drawing and the few that name their own command. The inverter's energies, ratios and estimates in that run are the same to the last printed digit as in the run on the tree before the AND2 joined the study. The run folders are named in each section. Within a sweep folder, `point_N` is the waveform of the N-th ramp time in the order of the tables (`point_0` is 10 ns and `point_6` is 50 ns).
 
 ## Benches
 
 The PFAL inverter is driven as in the trapezoid bench (Characterisation of the kahv cells, section Trapezoid bench). PC waits, rises, holds and falls for T each, so a cycle lasts 4T. Each input rail rises while PC waits, holds through PC's rise and falls in T/20 from PC's peak, so the pair is valid through the rise and (0,0) from the peak on. The rails come from ideal sources, and each instance reaches every data rail through its own zero-volt meter. Each output carries 10 fF.
 
-The static inverter sees the same data and the same 10 fF on Y. Its input switches once, at the start of each cycle whose data differs from the last one, in a ramp of 0.33 ns. That is the entry slew of the static characteriser (0.2 ns from 20 to 80%). Its cycle is also 4T, so the two cells are compared cycle by cycle.
+The PFAL AND2 is driven in the same way, with a rail and a meter on each of A, A_N, B and B_N. Y is its high output when A & B is 1.
 
-| Pattern | Data of A, cycle by cycle |
-|---|---|
-| same | All 1 and all 0, run separately. The tables give the worse of the two, which is all 0 in every case |
-| alternating | 0, 1, 0, 1, ... |
-| random | numpy `default_rng(1)`: 0 1 1 1 0 0 1 1 0 0 1 0 0 1 0 0 1 1, so the 16 measured cycles hold 8 changes |
+The static cell sees the same data and the same 10 fF on Y. Each of its inputs switches once, at the start of each cycle whose data on that input differs from the last one, in a ramp of 0.33 ns. That is the entry slew of the static characteriser (0.2 ns from 20 to 80%). When A and B of the static AND2 both change, they switch together. Its cycle is also 4T, so the cells of a pair are compared cycle by cycle.
+
+| Pattern | Inverter, data of A | AND2, data of (A, B) |
+|---|---|---|
+| same | All 1 and all 0, run separately. The tables give the worse of the two, which is all 0 in every case | All (1, 1) and all (0, 0), run separately. The worse of the two is (1, 1) at T = 10 ns (typical) and 10 to 15 ns (slow), and (0, 0) at the longer T |
+| alternating | 0, 1, 0, 1, ... | (0, 0), (1, 1), (0, 0), ..., so Y changes in every cycle |
+| random | numpy `default_rng(1).integers(0, 2, 18)`: 0 1 1 1 0 0 1 1 0 0 1 0 0 1 0 0 1 1, so the 16 measured cycles hold 8 changes | numpy `default_rng(1).integers(0, 2, (18, 2))`, one row per cycle: (0, 1) (1, 1) (0, 0) (1, 1) (0, 0) (1, 0) (0, 1) (0, 0) (1, 1) (0, 0) (1, 1) (1, 1) (1, 0) (0, 1) (0, 0) (0, 0) (1, 0) (0, 0). Y changes in 7 of the 16 measured cycles, and A and B each in 11 |
 
 Every pattern runs 18 cycles in one transient, and the first two are warm-up. Energies are per cycle, averaged over the 16 measured cycles.
 
@@ -27,21 +29,34 @@ Every pattern runs 18 cycles in one transient, and the first two are warm-up. En
 | Static energy per cycle | Integral of VDD·I over the same cycle of 4T |
 | Ratio | PFAL energy over static energy, on the same data at the same corner and T |
 
-The input sources' energy is left out on both sides. Each cell sits behind its own zero-volt meters on PC, VDD and VSS (and the PFAL inverter on A and A_N), and the waveforms are read and integrated in Python with the characteriser's helpers. The largest time step is T/200. The static inverter switches in well under a nanosecond whatever T is, so its step is also held to a tenth of its input ramp.
+The input sources' energy is left out on both sides. Each cell sits behind its own zero-volt meters on PC, VDD and VSS (and the PFAL cells on every data rail), and the waveforms are read and integrated in Python with the characteriser's helpers. The largest time step is T/200. The static cells switch in well under a nanosecond whatever T is, so their step is also held to a tenth of the input ramp.
 
-The bench also takes `kahv_pfal_and2_1`. Its data are (A, B) pairs, each of A, A_N, B and B_N gets a rail and a meter, and Y is the high output when A & B is 1. One instance can also have a late rail. The rail that rises in a chosen cycle then completes at a given share of that cycle's PC rise (0.3, for example) after a ramp given as a share of T (0.02), and it comes from the instance's own source. `window_energy` returns the energy that PC and each data rail deliver into one instance over a window, with what a source takes back counted negative. The study itself uses none of these.
+One instance can also have a late rail. The rail that rises in a chosen cycle then completes at a given share of that cycle's PC rise (0.3, for example) after a ramp given as a share of T (0.02), and it comes from the instance's own source. `window_energy` returns the energy that PC and each data rail deliver into one instance over a window, with what a source takes back counted negative. The study itself uses neither of these.
 
 | Run folder under `build/energy/` | Contents |
 |---|---|
-| `kahv_pfal_inv_1/CORNER` | The extracted cell on the four patterns, one ngspice process for the whole T sweep |
-| `kahv_pfal_inv_1/CORNER_unclamped` | The same netlist without its two clamps, likewise |
-| `kahv_inv_1/CORNER` | The static inverter on the four patterns |
-| `kahv_pfal_inv_1/CORNER_estimate` | The DC runs behind the estimates |
-| `CELL/CORNER_crosscheck` | The cross-check point |
+| `PFAL/CORNER` | The extracted PFAL cell (`kahv_pfal_inv_1` or `kahv_pfal_and2_1`) on the four patterns, one ngspice process for the whole T sweep |
+| `PFAL/CORNER_unclamped` | The same netlist without its two clamps, likewise |
+| `STATIC/CORNER` | The static cell (`kahv_inv_1` or `static_and2`) on the four patterns |
+| `PFAL/CORNER_estimate` | The DC runs behind the estimates |
+| `CELL/CORNER_crosscheck` | The cross-check point of each of the four cells |
 | `sizing/CORNER/grid_check_N`, `grid_energy_N` | The sizing candidates, 14 to a run |
 | `sizing/CORNER/change_check_0`, `change_energy_0` | The other changes |
 
-## Energy per cycle
+### Static AND2
+
+The library has no static AND2, so the PFAL AND2 is compared with `static_and2`, a CMOS NAND2 followed by an inverter. It is a schematic reference, not a drawn cell. It is written as source in `char/static_and2.spice` with the kit's device names, and it has no layout, no extraction and no wiring capacitance. Every device is an `sg13_hv_nmos` or `sg13_hv_pmos` with L = 0.45 um, sized as in `kahv_inv_1` and given the diffusion areas and perimeters of that cell's extracted devices.
+
+| Device | Type | W, um | Drain, gate, source |
+|---|---|---|---|
+| X0, X1 | `sg13_hv_pmos` | 0.66 each | NAND output, A or B, VDD (in parallel) |
+| X2, X3 | `sg13_hv_nmos` | 0.30 each | NAND output to the stack node to VSS (in series), gates A and B |
+| X4 | `sg13_hv_pmos` | 0.66 | Y, NAND output, VDD |
+| X5 | `sg13_hv_nmos` | 0.30 | Y, NAND output, VSS |
+
+The two series NMOS of the NAND2 are 0.30 um each, the width of the inverter's NMOS, and are not doubled to 0.60 um as a NAND2 would usually be to pull down as strongly as the inverter. We keep them narrow because the NMOS band of the kahv template holds at most `template.wn` = 0.50 um, so a drawn kahv NAND2 could not take a 0.60 um device without fingers. The PFAL AND2's own series function NMOS are 0.30 um as well. The narrow stack only slows the fall of the NAND output, and the bench requires Y to settle within each cycle of 4T (at least 40 ns), which it does at every point of the sweep. A wider stack would add gate and junction capacitance on the inputs and the NAND output, and so raise the reference's energy. Note that the stack node takes a contacted diffusion's area and perimeter on both devices, where a drawn NAND2 would share one smaller diffusion.
+
+## Energy per cycle of the inverter
 
 All figures in fJ per cycle. The last two columns are the estimates described below, printed for comparison and never used as limits.
 
@@ -91,6 +106,63 @@ Without clamps the inverter is above the static inverter on alternating and rand
 
 The schematic figures quoted in karingdeck architecture (section Cells) are reproduced in form. At typical the schematic gave 26, 19 and 17 fJ with clamps (T = 5, 20 and 50 ns), where the extracted cell draws 22.3 and 19.4 fJ on alternating data at 20 and 50 ns. It carries 3.5 fF of wiring on each output besides the 10 fF load, which keeps it above the schematic. Without clamps the narrower latch and function NMOS of the redrawn cell cut the contention, and on alternating data it draws 89.9 and 131.1 fJ at 20 and 50 ns against the schematic's 89 and 141 fJ (the first drawing drew 183.7 fJ at 50 ns in its own `make energy`). The static inverter drew 62 fJ on the schematic and 65.9 fJ here.
 
+## Energy per cycle of the AND2
+
+The AND2 runs the same sweep as the inverter, with all seven ramp times and 16 measured cycles (run folders `kahv_pfal_and2_1/CORNER` and `static_and2/CORNER`). All figures in fJ per cycle, with the estimates as for the inverter (section Estimates).
+
+`typ_3p30V_25C`:
+
+| T, ns | PFAL, same | PFAL, alternating | PFAL, random | Static, alternating | Static, random | Ratio, alternating | Ratio, random | (RC/T)·C·V² | C·\|Vtp\|²/2 |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 | 25.6 | 27.8 | 26.2 | 85.8 | 37.2 | 0.32 | 0.70 | 1.31 | 13.7 |
+| 12 | 24.5 | 26.6 | 25.1 | 85.8 | 37.2 | 0.31 | 0.68 | 1.09 | 13.7 |
+| 15 | 23.6 | 25.4 | 24.0 | 85.8 | 37.2 | 0.30 | 0.65 | 0.87 | 13.7 |
+| 20 | 22.5 | 24.1 | 22.8 | 85.8 | 37.2 | 0.28 | 0.61 | 0.66 | 13.7 |
+| 25 | 21.8 | 23.3 | 22.1 | 85.8 | 37.2 | 0.27 | 0.59 | 0.52 | 13.7 |
+| 35 | 21.0 | 22.2 | 21.1 | 85.8 | 37.2 | 0.26 | 0.57 | 0.37 | 13.7 |
+| 50 | 20.3 | 21.3 | 20.3 | 85.8 | 37.2 | 0.25 | 0.55 | 0.26 | 13.7 |
+
+`slow_3p00V_125C`:
+
+| T, ns | PFAL, same | PFAL, alternating | PFAL, random | Static, alternating | Static, random | Ratio, alternating | Ratio, random | (RC/T)·C·V² | C·\|Vtp\|²/2 |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 | 24.8 | 26.9 | 25.1 | 68.7 | 29.3 | 0.39 | 0.86 | 1.82 | 12.1 |
+| 12 | 23.4 | 25.5 | 23.8 | 68.7 | 29.3 | 0.37 | 0.81 | 1.52 | 12.1 |
+| 15 | 22.0 | 24.0 | 22.5 | 68.7 | 29.3 | 0.35 | 0.77 | 1.21 | 12.1 |
+| 20 | 20.5 | 22.4 | 21.1 | 68.7 | 29.3 | 0.33 | 0.72 | 0.91 | 12.1 |
+| 25 | 19.7 | 21.4 | 20.1 | 68.7 | 29.3 | 0.31 | 0.69 | 0.73 | 12.1 |
+| 35 | 18.7 | 20.1 | 19.0 | 68.7 | 29.3 | 0.29 | 0.65 | 0.52 | 12.1 |
+| 50 | 17.8 | 19.0 | 18.0 | 68.7 | 29.3 | 0.28 | 0.61 | 0.36 | 12.1 |
+
+On random data the PFAL AND2 draws 26.17, 22.83 and 20.28 fJ at T = 10, 20 and 50 ns at typical, against 37.20 to 37.21 fJ for `static_and2`, a ratio of 0.703, 0.614 and 0.545. At slow it draws 25.11, 21.07 and 18.01 fJ against 29.29 to 29.31 fJ, a ratio of 0.857, 0.719 and 0.615. The AND2 pair behaves much like the inverter pair. The PFAL AND2 draws 1.21 to 1.56 fJ (typical) and 0.64 to 1.05 fJ (slow) more than the PFAL inverter on random data, while `static_and2` draws 4.3 fJ (typical) and 2.5 fJ (slow) more than `kahv_inv_1`, because its NAND output switches as well. Its ratios are therefore a little lower than the inverter's. The clamped AND2's energy falls by 21 to 23% from 10 to 50 ns at typical and by 28 to 30% at slow, and alternating data is at most 9.3% above constant data. The VDD share is -0.045 to +0.043 fJ per cycle. On constant data the static AND2 draws only its leakage over 4T, 2.8e-5 to 1.2e-4 fJ at typical and 3.6e-3 to 9.0e-3 fJ at slow, so that ratio comes out at 1.7e5 to 8.7e5 (typical) and 2.0e3 to 6.3e3 (slow).
+
+Without its clamps, with all wiring capacitance kept:
+
+| T, ns | typ same | typ alternating | typ random | Ratio alt. / random | slow same | slow alternating | slow random | Ratio alt. / random |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 26.3 | 83.6 | 50.6 | 0.97 / 1.36 | 24.9 | 67.5 | 42.7 | 0.98 / 1.46 |
+| 12 | 25.3 | 86.0 | 51.2 | 1.00 / 1.38 | 23.7 | 67.1 | 41.9 | 0.98 / 1.43 |
+| 15 | 24.5 | 90.2 | 52.5 | 1.05 / 1.41 | 22.3 | 67.5 | 41.5 | 0.98 / 1.42 |
+| 20 | 23.5 | 97.6 | 55.1 | 1.14 / 1.48 | 21.0 | 69.4 | 41.7 | 1.01 / 1.42 |
+| 25 | 22.9 | 105.0 | 58.0 | 1.22 / 1.56 | 20.2 | 72.0 | 42.4 | 1.05 / 1.45 |
+| 35 | 22.1 | 119.5 | 63.9 | 1.39 / 1.72 | 19.3 | 77.5 | 44.3 | 1.13 / 1.51 |
+| 50 | 21.5 | 140.1 | 72.5 | 1.63 / 1.95 | 18.6 | 85.9 | 47.5 | 1.25 / 1.62 |
+
+Without clamps the AND2 is above `static_and2` on random data at every T and both corners. On alternating data it is just below the static AND2 at T = 10 ns at typical (0.97) and up to 15 ns at slow (0.98), where the unclamped inverter was above `kahv_inv_1` at every point. The difference lies in the static side, since `static_and2` draws 85.8 fJ on alternating data at typical against 65.9 fJ for `kahv_inv_1`. The clamps save 56 to 119 fJ per cycle on alternating data and 24.5 to 52 fJ on random data at typical, and 0.7 to 1.2 fJ on constant data.
+
+## Best ratio
+
+The best ratio is the least PFAL energy per cycle over the static cell's on random data over the sweep. `make energy` prints it for every pair and corner.
+
+| Pair | Corner | Best ratio | At T, ns | PFAL, fJ | Static, fJ |
+|---|---|---|---|---|---|
+| `kahv_pfal_inv_1` / `kahv_inv_1` | `typ_3p30V_25C` | 0.568 | 50 | 18.73 | 32.95 |
+| `kahv_pfal_inv_1` / `kahv_inv_1` | `slow_3p00V_125C` | 0.634 | 50 | 16.96 | 26.76 |
+| `kahv_pfal_and2_1` / `static_and2` | `typ_3p30V_25C` | 0.545 | 50 | 20.28 | 37.21 |
+| `kahv_pfal_and2_1` / `static_and2` | `slow_3p00V_125C` | 0.615 | 50 | 18.01 | 29.31 |
+
+Every best ratio lies at the end of the sweep, and the ratio is still falling there for both cells.
+
 ## Split by phase
 
 At typical with T = 50 ns, per measured cycle (energy from PC in fJ, charge into VSS in fC, run folders `kahv_pfal_inv_1/typ_3p30V_25C/point_6` and `kahv_pfal_inv_1/typ_3p30V_25C_unclamped/point_6`):
@@ -104,35 +176,52 @@ At typical with T = 50 ns, per measured cycle (energy from PC in fJ, charge into
 
 PC lends about 104 fJ during the rise and takes back 91 fJ during the fall. The contention shows in the rise. Without clamps, 117 fC (random) and 219 fC (alternating) reach VSS while PC rises, against 21 and 25 fC with clamps. With clamps, most of that charge flows through the low output's latch NMOS, which holds the low output at 0 V while PC and the rising output pull it up, through their coupling capacitance and, early in the rise, through the low side's PMOS. About half of it comes back in the fall, when the same coupling pulls the low output below 0 V. The device meters of the cross-check point (`kahv_pfal_inv_1/typ_3p30V_25C_crosscheck`, T = 10 ns) show 19 fC into VSS through that device during the rise, of 26 fC for the whole cell, and 9 fC back during the fall. The wait draws no energy, because PC is at 0 V. The slow corner has the same shape (`build/energy/energy.md`).
 
+The AND2 has the same shape (run folders `kahv_pfal_and2_1/typ_3p30V_25C/point_6` and `kahv_pfal_and2_1/typ_3p30V_25C_unclamped/point_6`):
+
+| Phase | Random | Into VSS | Alternating | Into VSS | Unclamped random | Into VSS | Unclamped alternating | Into VSS |
+|---|---|---|---|---|---|---|---|---|
+| rise | 109.41 | 23.88 | 110.31 | 28.14 | 157.55 | 108.56 | 225.06 | 225.08 |
+| hold | 6.32 | -2.58 | 6.37 | -2.37 | 6.31 | -2.58 | 6.36 | -2.37 |
+| fall | -95.45 | -18.36 | -95.38 | -18.39 | -91.41 | -15.60 | -91.34 | -15.63 |
+| wait | 0.00 | 0.90 | 0.00 | 1.41 | 0.00 | 1.12 | 0.00 | 2.68 |
+
+PC lends about 6 fJ more than to the inverter during the rise and takes back about 5 fJ more during the fall. Without clamps, 109 fC (random) and 225 fC (alternating) reach VSS during the rise, against 24 and 28 fC with clamps.
+
 ## Estimates
 
-| Corner | C, fF | R, kOhm | Residual, V (PFAL / unclamped) | \|Vtp\|, V (PFAL / unclamped) |
-|---|---|---|---|---|
-| `typ_3p30V_25C` | 3.48 + 10 | 7.11 | 0.871 / 1.297 | 1.448 / 1.330 |
-| `slow_3p00V_125C` | 3.48 + 10 | 11.95 | 0.922 / 1.242 | 1.360 / 1.262 |
+| Cell | Corner | C, fF | R, kOhm | Residual, V (PFAL / unclamped) | \|Vtp\|, V (PFAL / unclamped) |
+|---|---|---|---|---|---|
+| `kahv_pfal_inv_1` | `typ_3p30V_25C` | 3.48 + 10 | 7.11 | 0.871 / 1.297 | 1.448 / 1.330 |
+| `kahv_pfal_inv_1` | `slow_3p00V_125C` | 3.48 + 10 | 11.95 | 0.922 / 1.242 | 1.360 / 1.262 |
+| `kahv_pfal_and2_1` | `typ_3p30V_25C` | 3.01 + 10 | 7.11 | 0.866 / 1.288 | 1.449 / 1.332 |
+| `kahv_pfal_and2_1` | `slow_3p00V_125C` | 3.01 + 10 | 11.95 | 0.915 / 1.232 | 1.362 / 1.265 |
 
-C is the sum of every extracted capacitor on one output (to PC, VSS, VDD, the other output and both inputs, the larger of Y and Y_N) plus the load. Device capacitance is in the models and is not counted. R is 50 mV over the current that PC drives into the output through the on PMOS, with PC at the peak, the output 50 mV below it and the other output at 0 V (`kahv_pfal_inv_1/CORNER_estimate`). |Vtp| is the gate-source voltage at which a 0.66 um `sg13_hv_pmos` carries 100 nA per square with |Vds| = 0.1 V, the body on VDD and the source at the greatest residual that the cell's own sweep measured.
+C is the sum of every extracted capacitor on one output (to PC, VSS, VDD, the other output, the inputs and, in the AND2, the series node n1, the larger of Y and Y_N) plus the load. Device capacitance is in the models and is not counted. R is 50 mV over the current that PC drives into the output through the on PMOS, with PC at the peak, the output 50 mV below it, the other output at 0 V and the inputs that make Y high (A = 0 for the inverter, A = B = 1 for the AND2), from the run folders `PFAL/CORNER_estimate`. Both cells charge Y through the same PMOS, so they have the same R. |Vtp| is the gate-source voltage at which a 0.66 um `sg13_hv_pmos` carries 100 nA per square with |Vds| = 0.1 V, the body on VDD and the source at the greatest residual that the cell's own sweep measured.
 
-The measured energy is 17 to 69 times (RC/T)·C·V² at typical and 12 to 45 times at slow. The estimate falls as 1/T, while the measurement falls by only 24 to 31% over the sweep. C·|Vtp|²/2 is 0.49 to 0.78 of the clamped figures, so neither estimate could stand in for the cross-check (design review DR8).
+The measured energy is 17 to 69 times (RC/T)·C·V² at typical and 12 to 45 times at slow for the inverter, and 20 to 81 and 14 to 52 times for the AND2. The estimate falls as 1/T, while the measurement falls by only 21 to 31% over the sweep. C·|Vtp|²/2 is 0.49 to 0.78 of the inverter's clamped figures and 0.45 to 0.68 of the AND2's, so neither estimate could stand in for the cross-check (design review DR8).
 
 ## Cross-check
 
-For one point per cell and corner (T = 10 ns, alternating data, two warm-up and two measured cycles) the cell is flattened with a zero-volt meter on every terminal of every device. The sum over all devices of the integral of every terminal voltage times its current, plus the change of ½CV² on every capacitor (the extracted wiring and the loads), must agree with the energy of every source within 10%. The sources are PC, VDD and the two input rails, which the PFAL inverter reads through its own rail meters. VSS sits at 0 V and delivers nothing. With the terminal voltages taken against the source, the device sum is Vds·Id plus the gate and body terms, and the generated report lists the Vds·Id part apart. The check is made over each measured cycle, over both together, and for the PFAL cell over one rise and hold as well, where most of PC's energy is stored rather than lost.
+For one point per cell and corner (T = 10 ns, alternating data, two warm-up and two measured cycles) the cell is flattened with a zero-volt meter on every terminal of every device. The sum over all devices of the integral of every terminal voltage times its current, plus the change of ½CV² on every capacitor (the extracted wiring and the loads), must agree with the energy of every source within 10%. The sources are PC, VDD and the input rails (A and A_N for the inverter, A, A_N, B and B_N for the AND2), which the PFAL cells read through their own rail meters, and VDD and the inputs for a static cell. VSS sits at 0 V and delivers nothing. An inner node (n1 of the PFAL AND2, the NAND output and the stack node of `static_and2`) becomes a net of its own for the instance, and its devices are metered like the rest. With the terminal voltages taken against the source, the device sum is Vds·Id plus the gate and body terms, and the generated report lists the Vds·Id part apart. The check is made over each measured cycle, over both together, and for the PFAL cell over one rise and hold as well, where most of PC's energy is stored rather than lost.
 
 | Cell | Corner | Energy per cycle, fJ | Worst window, (devices + stored) / sources | Seconds |
 |---|---|---|---|---|
-| `kahv_pfal_inv_1` | `typ_3p30V_25C` | 26.03 | 1.0027 | 1.2 |
+| `kahv_pfal_inv_1` | `typ_3p30V_25C` | 26.03 | 1.0027 | 1.6 |
 | `kahv_inv_1` | `typ_3p30V_25C` | 66.03 | 0.9936 | 0.8 |
-| `kahv_pfal_inv_1` | `slow_3p00V_125C` | 25.68 | 1.0003 | 1.2 |
+| `kahv_pfal_inv_1` | `slow_3p00V_125C` | 25.68 | 1.0003 | 1.1 |
 | `kahv_inv_1` | `slow_3p00V_125C` | 53.58 | 0.9933 | 0.5 |
+| `kahv_pfal_and2_1` | `typ_3p30V_25C` | 27.80 | 1.0019 | 0.9 |
+| `static_and2` | `typ_3p30V_25C` | 85.88 | 0.9960 | 1.3 |
+| `kahv_pfal_and2_1` | `slow_3p00V_125C` | 26.94 | 0.9992 | 0.9 |
+| `static_and2` | `slow_3p00V_125C` | 68.61 | 0.9965 | 1.4 |
 
-The metered runs draw the same energy per cycle as the sweeps at the same point (26.03 fJ against 26.0 fJ at typical on alternating data with T = 10 ns), so the meters do not disturb the cells. The static inverter's worst window is the cycle whose output falls. At typical the sources deliver only 14 fJ net there while 69 fJ is spent in the devices, so a small integration error weighs more. Its time step in the cross-check is therefore a twentieth of the input ramp. At T/200 alone that window comes out at 0.90 (typical) and 0.94 (slow), from `char/energy.py --crosscheck --kind static` with `crosscheck.static_steps_per_input_ramp = 1` in a copy of the settings.
+The metered runs draw the same energy per cycle as the sweeps at the same point (26.03 fJ against 26.0 fJ for the inverter and 27.80 fJ against 27.8 fJ for the AND2, at typical on alternating data with T = 10 ns), so the meters do not disturb the cells. The worst window of both static cells is the cycle whose output falls. At typical the sources deliver only 14 fJ net there while 69 fJ is spent in the devices, so a small integration error weighs more. Its time step in the cross-check is therefore a twentieth of the input ramp. At T/200 alone that window comes out at 0.90 (typical) and 0.94 (slow), from `char/energy.py --crosscheck --kind static` with `crosscheck.static_steps_per_input_ramp = 1` in a copy of the settings.
 
-The test `tests/test_85_energy.py` runs the same four points as the CI point. It also applies `tests/faults/energy_pc_sign.patch` to a copy of `char/`, which reads the PC meter with its sign flipped, and the cross-check of `kahv_pfal_inv_1` must then fail.
+The test `tests/test_85_energy.py` runs the same eight points as the CI point. It also applies `tests/faults/energy_pc_sign.patch` to a copy of `char/`, which reads the PC meter with its sign flipped, and the cross-checks of both PFAL cells must then fail.
 
 ## Sizing
 
-The extracted netlist is rewritten with new widths for each device role (the clamps, the latch NMOS, the function NMOS and the PMOS pair). ad and as scale with the width at the same diffusion length. pd and ps keep their two diffusion-length sides, and the rest of each perimeter follows the width. All wiring capacitance is kept as extracted from the drawn cell, which is an approximation, since a redrawn cell would move some of it. The widths stay inside the template. A contacted device needs at least Cnt.a + 2·Cnt.c = 0.30 um, an NMOS at most `template.wn` = 0.50 um and a PMOS at most `template.wp` = 0.66 um.
+Only the inverter pair is sized (`sizing = true` in its `[[pairs]]` entry). The extracted netlist is rewritten with new widths for each device role (the clamps, the latch NMOS, the function NMOS and the PMOS pair). ad and as scale with the width at the same diffusion length. pd and ps keep their two diffusion-length sides, and the rest of each perimeter follows the width. All wiring capacitance is kept as extracted from the drawn cell, which is an approximation, since a redrawn cell would move some of it. The widths stay inside the template. A contacted device needs at least Cnt.a + 2·Cnt.c = 0.30 um, an NMOS at most `template.wn` = 0.50 um and a PMOS at most `template.wp` = 0.66 um.
 
 | Role | Widths tried, um |
 |---|---|
@@ -195,16 +284,19 @@ Neither helps the energy. The stacked latch costs 0.6 fJ. It meets the peak at s
 
 ## Run times
 
-The run above took 499 s with 4 ngspice runs at once, on an 8-core machine that other ngspice runs shared:
+The run above took 492 s with 6 ngspice runs at once on cores 2 to 7 of an 8-core machine, which other ngspice runs shared (`taskset -c 2-7 make energy JOBS=6`). The same command on the tree before the AND2 joined the study took 394 s on the same cores, so the AND2 pair adds about 100 s. The static AND2 sweep is the longest run, because its time step is held to a tenth of the input ramp over the whole transient. The AND2 runs the full sweep, as the inverter does, because the added time stays under two minutes.
 
 | Run | Seconds (typ, slow) |
 |---|---|
-| `kahv_pfal_inv_1` sweep, 7 ramp times | 91, 95 |
-| Unclamped sweep | 81, 98 |
-| `kahv_inv_1` sweep | 66, 70 |
-| Estimates | 6.3, 5.4 |
-| Cross-check point, PFAL and static | 1.2 and 0.8, 1.2 and 0.5 |
-| Sizing, 8 peak and residual runs per corner | 21 to 33 each |
-| Sizing, 8 energy runs per corner | 32 to 63 each |
+| `kahv_pfal_inv_1` sweep, 7 ramp times | 79, 87 |
+| Unclamped inverter sweep | 79, 86 |
+| `kahv_inv_1` sweep | 56, 57 |
+| `kahv_pfal_and2_1` sweep, 7 ramp times | 115, 107 |
+| Unclamped AND2 sweep | 86, 88 |
+| `static_and2` sweep | 179, 191 |
+| Estimates, inverter and AND2 | 5.9 and 7.0, 6.0 and 6.4 |
+| Cross-check points | See section Cross-check |
+| Sizing, 8 peak and residual runs per corner | 20 to 52 each |
+| Sizing, 8 energy runs per corner | 35 to 63 each |
 
-The whole of `tests/test_85_energy.py` took 12.2 s on 2 cores (`taskset -c 0,1 python3 -m pytest -q tests/test_85_energy.py`), including the four cross-check points, the flipped-sign copy and the short benches of the rail meters, the late rail and the AND2.
+The whole of `tests/test_85_energy.py` took 14.7 to 14.9 s on 2 cores (`taskset -c 2,3 python3 -m pytest -q tests/test_85_energy.py`, twice), including the eight cross-check points, the flipped-sign copy and the short benches of the rail meters, the late rail and the AND2. The tree before the AND2 joined the study took 9.6 to 10.8 s on the same cores. Most of the difference is the AND2's four cross-check points, which add 3.8 s.
