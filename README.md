@@ -17,7 +17,7 @@ Before anything else, `make` installs the pinned packages of `requirements.txt` 
 
 The characterisers start several ngspice runs at once, one for each core that the process may use unless `JOBS` says otherwise. `make`, `make constraints`, `make energy` and `make pc-charge` all pass it on, so `make JOBS=2` keeps them to two runs on a shared machine.
 
-`make` also prints the FO4 delay, area and input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1`. It runs the QA decks on every project cell (`make qa`, which fails on any finding) and on the kit's `sg13g2_stdcell` and `sg13g2_io` GDS (`make stdcell-qa` and `make io-qa`, whose findings are listed in `doc/stdcell_qa.md` and `doc/io_qa.md` and not gated). It also places and routes the central block with OpenROAD (`make block`) and runs the QA decks on it (`make block-qa`). `make views` copies the rebuilt LEF, Liberty, Verilog and the three listings over the committed files in `lef/`, `lib/`, `verilog/` and `doc/`. `make study` reruns the schematic study behind the design review's cases, and `make energy` the energy study (Energy study of the PFAL cells; about 8 minutes on 6 cores with `JOBS=6`). `make pc-charge` measures how much of the charge drawn from PC depends on the data (QA decks, section Dual-rail balance; about a minute). `make constraints` bisects the setup and hold edges of the power-clocked cells into `char/constraints.toml`, from which the power-clocked Liberty files are built (Characterisation of the kahv cells, section Setup and hold; about 5 minutes on 8 cores). It is not part of `make`, so rerun it and commit the file whenever a power-clocked cell changes.
+`make` also prints the FO4 delay, area and input capacitance of `kahv_inv_1` beside the kit's `sg13g2_inv_1`. It runs the QA decks on every project cell (`make qa`, which fails on any finding) and on the kit's `sg13g2_stdcell` and `sg13g2_io` GDS (`make stdcell-qa` and `make io-qa`, whose findings are listed in `doc/stdcell_qa.md` and `doc/io_qa.md` and not gated). It also places and routes the central block with OpenROAD (`make block`) and runs the QA decks on it (`make block-qa`). `make views` copies the rebuilt LEF, Liberty, Verilog and the three listings over the committed files in `lef/`, `lib/`, `verilog/` and `doc/`. `make study` reruns the schematic study behind the design review's cases, and `make energy` the energy study (Energy study of the PFAL cells; 7 to 8 minutes on 6 cores with `JOBS=6`). `make pc-charge` measures how much of the charge drawn from PC depends on the data (QA decks, section Dual-rail balance; about a minute). `make constraints` bisects the setup and hold edges of the power-clocked cells into `char/constraints.toml`, from which the power-clocked Liberty files are built (Characterisation of the kahv cells, section Setup and hold; about 5 minutes on 8 cores). It is not part of `make`, so rerun it and commit the file whenever a power-clocked cell changes.
 
 `signoff` is a tool the project needs: the project's sign-off command, which runs the kit's DRC, abutment, LVS, extraction, LEF and model checks on the cells. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 

@@ -206,13 +206,13 @@ For one point per cell and corner (T = 10 ns, alternating data, two warm-up and 
 
 | Cell | Corner | Energy per cycle, fJ | Worst window, (devices + stored) / sources | Seconds |
 |---|---|---|---|---|
-| `kahv_pfal_inv_1` | `typ_3p30V_25C` | 26.03 | 1.0027 | 1.6 |
+| `kahv_pfal_inv_1` | `typ_3p30V_25C` | 26.03 | 1.0027 | 1.2 |
 | `kahv_inv_1` | `typ_3p30V_25C` | 66.03 | 0.9936 | 0.8 |
-| `kahv_pfal_inv_1` | `slow_3p00V_125C` | 25.68 | 1.0003 | 1.1 |
+| `kahv_pfal_inv_1` | `slow_3p00V_125C` | 25.68 | 1.0003 | 1.2 |
 | `kahv_inv_1` | `slow_3p00V_125C` | 53.58 | 0.9933 | 0.5 |
 | `kahv_pfal_and2_1` | `typ_3p30V_25C` | 27.80 | 1.0019 | 0.9 |
-| `static_and2` | `typ_3p30V_25C` | 85.88 | 0.9960 | 1.3 |
-| `kahv_pfal_and2_1` | `slow_3p00V_125C` | 26.94 | 0.9992 | 0.9 |
+| `static_and2` | `typ_3p30V_25C` | 85.88 | 0.9960 | 1.9 |
+| `kahv_pfal_and2_1` | `slow_3p00V_125C` | 26.94 | 0.9992 | 1.0 |
 | `static_and2` | `slow_3p00V_125C` | 68.61 | 0.9965 | 1.4 |
 
 The metered runs draw the same energy per cycle as the sweeps at the same point (26.03 fJ against 26.0 fJ for the inverter and 27.80 fJ against 27.8 fJ for the AND2, at typical on alternating data with T = 10 ns), so the meters do not disturb the cells. The worst window of both static cells is the cycle whose output falls. At typical the sources deliver only 14 fJ net there while 69 fJ is spent in the devices, so a small integration error weighs more. Its time step in the cross-check is therefore a twentieth of the input ramp. At T/200 alone that window comes out at 0.90 (typical) and 0.94 (slow), from `char/energy.py --crosscheck --kind static` with `crosscheck.static_steps_per_input_ramp = 1` in a copy of the settings.
@@ -284,19 +284,19 @@ Neither helps the energy. The stacked latch costs 0.6 fJ. It meets the peak at s
 
 ## Run times
 
-The run above took 492 s with 6 ngspice runs at once on cores 2 to 7 of an 8-core machine, which other ngspice runs shared (`taskset -c 2-7 make energy JOBS=6`). The same command on the tree before the AND2 joined the study took 394 s on the same cores, so the AND2 pair adds about 100 s. The static AND2 sweep is the longest run, because its time step is held to a tenth of the input ramp over the whole transient. The AND2 runs the full sweep, as the inverter does, because the added time stays under two minutes.
+The run above took 446 s with 6 ngspice runs at once on cores 2 to 7 of an 8-core machine, which other ngspice runs shared (`taskset -c 2-7 make energy JOBS=6`). An earlier run, which gave the same figures, took 492 s on those cores. The same command on the tree before the AND2 joined the study took 394 s, so the AND2 pair adds about one to one and a half minutes. The static AND2 sweep is the longest run, because its time step is held to a tenth of the input ramp over the whole transient. The AND2 runs the full sweep, as the inverter does, because the added time stays under two minutes.
 
 | Run | Seconds (typ, slow) |
 |---|---|
-| `kahv_pfal_inv_1` sweep, 7 ramp times | 79, 87 |
-| Unclamped inverter sweep | 79, 86 |
-| `kahv_inv_1` sweep | 56, 57 |
-| `kahv_pfal_and2_1` sweep, 7 ramp times | 115, 107 |
-| Unclamped AND2 sweep | 86, 88 |
-| `static_and2` sweep | 179, 191 |
-| Estimates, inverter and AND2 | 5.9 and 7.0, 6.0 and 6.4 |
+| `kahv_pfal_inv_1` sweep, 7 ramp times | 84, 94 |
+| Unclamped inverter sweep | 82, 98 |
+| `kahv_inv_1` sweep | 63, 67 |
+| `kahv_pfal_and2_1` sweep, 7 ramp times | 114, 117 |
+| Unclamped AND2 sweep | 92, 97 |
+| `static_and2` sweep | 170, 158 |
+| Estimates, inverter and AND2 | 6.0 and 5.5, 5.4 and 6.3 |
 | Cross-check points | See section Cross-check |
-| Sizing, 8 peak and residual runs per corner | 20 to 52 each |
-| Sizing, 8 energy runs per corner | 35 to 63 each |
+| Sizing, 8 peak and residual runs per corner | 17 to 35 each |
+| Sizing, 8 energy runs per corner | 32 to 53 each |
 
-The whole of `tests/test_85_energy.py` took 14.7 to 14.9 s on 2 cores (`taskset -c 2,3 python3 -m pytest -q tests/test_85_energy.py`, twice), including the eight cross-check points, the flipped-sign copy and the short benches of the rail meters, the late rail and the AND2. The tree before the AND2 joined the study took 9.6 to 10.8 s on the same cores. Most of the difference is the AND2's four cross-check points, which add 3.8 s.
+The whole of `tests/test_85_energy.py` took 13.2 to 17.0 s in three runs on 2 cores (`taskset -c 2,3 python3 -m pytest -q tests/test_85_energy.py`), including the eight cross-check points, the flipped-sign copy and the short benches of the rail meters, the late rail and the AND2. The tree before the AND2 joined the study took 9.8 to 10.5 s in three runs on the same cores. Most of the difference is the AND2's four cross-check points, which took the set-up of the cross-check tests from 1.8 to 5.7 s.
