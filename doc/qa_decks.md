@@ -1,15 +1,15 @@
 # QA decks
 
-The QA decks check what the kit's DRC and LVS do not: that every device of a thick-oxide row sits in a closed guard ring of its type, keeps its distance from that ring and from diffusion of the other type, lies under ThickGateOx, that every ring is tied to the right supply, that no power clock touches a supply, a rail or another power clock, and that the two outputs of a dual-rail gate carry the same wiring capacitance. They run on our cells, and on any GDS a shuttle team brings, in batch or in KLayout's GUI.
+The QA decks check what the kit's DRC and LVS do not: that every device of a thick-oxide row sits in a closed guard ring of its type, keeps its distance from that ring and from diffusion of the other type, lies under ThickGateOx, that every ring is tied to the right supply, that no power clock touches a supply, a rail or another power clock, and that the two nets of a dual-rail pair carry the same wiring capacitance and draw the same charge from their power clock. They run on our cells, and on any GDS a shuttle team brings, in batch or in KLayout's GUI.
 
 | Deck | Language | Finds |
 |---|---|---|
 | `decks/guard_ring.drc` | KLayout DRC | `open_ring`, `gate_gap`, `diffusion_gap`, `no_thick_oxide` |
 | `decks/ring_ties.lvs` | KLayout LVS (klayout.db netlist extraction) | `not_tied`, `wrong_supply` |
 | `decks/power_clock.lvs` | KLayout LVS (klayout.db netlist extraction) | `to_supply`, `to_rail`, `to_clock` |
-| `decks/balance.py` | Python with Magic's extraction | `unbalanced` |
+| `decks/balance.py` | Python with Magic's extraction | `unbalanced`, `unbalanced_pc` |
 
-Every deck reads a library GDS and checks each top cell flat, on its own. A routed block is one top cell, so it is checked as a whole, with the rings of abutted cells merged into ladders. The two LVS decks share their metal stack, their name tables and their label reading in `decks/nets.rb`. A label inside a subcell is placed through its instance path, so the names of a block's cells land where the cells are.
+Every deck reads a library GDS and checks each top cell flat, on its own. A routed block is one top cell, so it is checked as a whole, with the rings of abutted cells merged into ladders. The three KLayout decks share their input, scope and marker writing in `decks/deck.rb`, and the two LVS decks their metal stack, name tables and label reading in `decks/nets.rb`. A label inside a subcell is placed through its instance path, so the names of a block's cells land where the cells are.
 
 ## Guard rings and spacing
 
