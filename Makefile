@@ -168,7 +168,7 @@ build/block/central.odb build/block/central.def &: block/flow.tcl block/central.
 	@mkdir -p build/block
 	$(call timed,$(OPENROAD) -exit block/flow.tcl > build/block/flow.log 2>&1; status=$$?; tail -n 3 build/block/flow.log; test $$status -eq 0,block)
 
-build/block/central.gds: build/block/central.def $(GDS) block/stream.py
+build/block/central.gds: build/block/central.def $(GDS) block/stream.py decks/balance.py
 	$(PYTHON) block/stream.py --def $< --gds build/gds --out $@
 
 # QA decks on the routed block, with its DEF for the balance deck's pairs: any finding fails the build

@@ -3,15 +3,17 @@
 
 import argparse
 import os
+import sys
 from pathlib import Path
 
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+# the routing metals and the label purpose that Magic and the decks read
+from decks.balance import LABEL_PURPOSE, METAL_LAYERS as METALS  # noqa: E402
+
 NET_PROPERTY = "net"
-# routing metals (Metal1 to TopMetal2) and the label purpose that Magic and the decks read
-METALS = (8, 10, 30, 50, 67, 126, 134)
-LABEL_PURPOSE = 25
 
 
 def label_nets(layout, top):

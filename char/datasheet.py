@@ -82,13 +82,11 @@ class Library:
 
     def tables(self, cell, output, related, timing_type=None):
         """{table kind: Table} of the one timing group from related to output, of that type if given."""
-        groups = [group for group in self.pin(cell, output).find("timing")
-                  if group.attributes.get("related_pin") == related
-                  and (timing_type is None or group.attributes.get("timing_type") == timing_type)]
-        if len(groups) != 1:
-            raise SheetError(f"{self.path}: {cell} has {len(groups)} {timing_type or ''} timing groups from {related} "
-                             f"to {output}")
-        return self.read_tables(groups[0])
+        try:
+            found = liberty.arc(self.top, cell, output, related, timing_type)
+        except liberty.LibertyError as error:
+            raise SheetError(f"{self.path}: {error}") from None
+        return self.finite_tables(found)
 
     def power(self, cell, pin, related=None):
         """{rise_power, fall_power: Table} of the pin's internal_power group (related to a pin, if given)."""
@@ -107,6 +105,9 @@ class Library:
             found = {item.kind: liberty.table(self.top, item) for item in group.groups}
         except liberty.LibertyError as error:
             raise SheetError(f"{self.path}: {error}") from None
+        return self.finite_tables(found)
+
+    def finite_tables(self, found):
         for kind, table in found.items():
             if not np.isfinite(table.values).all():
                 raise SheetError(f"{self.path}: {kind} holds a value that is not a finite number")

@@ -163,10 +163,11 @@ def table(library, group):
     return Table(indexes[0], indexes[1], values.reshape(len(indexes[0]), len(indexes[1])))
 
 
-def arc(library, cell, output, related):
-    """{table kind: Table} of the timing group from related to output."""
+def arc(library, cell, output, related, timing_type=None):
+    """{table kind: Table} of the timing group from related to output, of that timing_type if given."""
     pin = library.find("cell", cell).find("pin", output)
-    timings = [group for group in pin.find("timing") if group.attributes.get("related_pin") == related]
+    timings = [group for group in pin.find("timing") if group.attributes.get("related_pin") == related
+               and (timing_type is None or group.attributes.get("timing_type") == timing_type)]
     if len(timings) != 1:
-        raise LibertyError(f"{cell}: {len(timings)} timing groups from {related} to {output}")
+        raise LibertyError(f"{cell}: {len(timings)} {timing_type or ''} timing groups from {related} to {output}")
     return {group.kind: table(library, group) for group in timings[0].groups}

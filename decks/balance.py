@@ -290,15 +290,22 @@ def read_layout(gds):
     return layout
 
 
-def census(gds, clocks=None, routed=None):
+def in_scope(name, scope):
+    return any(fnmatch.fnmatchcase(name, pattern) for pattern in scope)
+
+
+def census(gds, clocks=None, routed=None, scope=("*",)):
     """{cell: {"pairs": [...], "labels": {name: (x, y)}}} for every top cell. The routed block's pairs
-    come from its DEF, given as (design, [Routed]), and those of every other cell from its labels."""
+    come from its DEF, given as (design, [Routed]), and those of every other cell from its labels. A top
+    cell outside the scope has no pairs, since the pairs are a top cell's own labels."""
     clocks = clocks or clock_table()
     layout = read_layout(gds)
     found = {}
     for top in layout.top_cells():
         named = labels(top, layout)
-        if routed and top.name == routed[0]:
+        if not in_scope(top.name, scope):
+            pairs = []
+        elif routed and top.name == routed[0]:
             pairs = routed[1]
         else:
             pairs = cell_pairs(named, clocks.names, top.name)
@@ -467,17 +474,13 @@ def worst_first(pairs):
 
 
 def run(gds, work, rules=table.TABLE, clocks=CLOCKS, routed_def=None, scope=("*",)):
-    """(census, pairs) for a library GDS, and for a routed block with its DEF; raises CouldNotRun. With a scope
-    only the top cells whose names match a pattern are judged, since the pairs are a top cell's own labels."""
+    """(census, pairs) for a library GDS, and for a routed block with its DEF; raises CouldNotRun."""
     if not Path(gds).is_file():
         raise CouldNotRun(f"no layout at {gds}")
     percent, floor_ff = limits(rules)
     names = clock_table(clocks)
     routed = def_pairs(routed_def, names) if routed_def else None
-    held = census(gds, names, routed)
-    for cell, found in held.items():
-        if not any(fnmatch.fnmatchcase(cell, pattern) for pattern in scope):
-            found["pairs"] = []
+    held = census(gds, names, routed, scope)
     wanted = sorted(cell for cell, found in held.items() if found["pairs"])
     netlists = extract(gds, wanted, work) if wanted else {}
     return held, judge(held, netlists, percent, floor_ff, names)
@@ -521,7 +524,7 @@ def write_figures(pairs, path):
         writer = csv.writer(handle)
         writer.writerow(FIGURES)
         for pair in pairs:
-            clock = [pair.clock or "", f"{pair.first_clock_ff:.5f}", f"{pair.second_clock_ff:.5f}"] if pair.clock \
+            clock = [pair.clock, f"{pair.first_clock_ff:.5f}", f"{pair.second_clock_ff:.5f}"] if pair.clock \
                 else ["", "", ""]
             anti = [pair.anti, f"{pair.first_anti_ff:.5f}", f"{pair.second_anti_ff:.5f}"] if pair.anti else ["", "", ""]
             charge = [f"{pair.pc_ff:.5f}", f"{pair.pc_pct:.4f}"] if pair.pc_ff is not None else ["", ""]

@@ -8,7 +8,6 @@ with --ungated has its findings listed while the others stay gated.
 
 import argparse
 import csv
-import fnmatch
 import hashlib
 import os
 import re
@@ -145,23 +144,25 @@ def library(gds_files, work):
     return target
 
 
-def in_scope(name, scope):
-    return any(fnmatch.fnmatchcase(name, pattern) for pattern in scope)
+def scoped_cells(layout, scope):
+    """Indexes of the cells that match a scope pattern and of every cell below them; None for every cell."""
+    if scope == ["*"]:
+        return None
+    wanted = set()
+    for cell in layout.each_cell():
+        if balance.in_scope(cell.name, scope):
+            wanted.add(cell.cell_index())
+            wanted.update(cell.called_cells())
+    return sorted(wanted)
 
 
-def scoped_shapes(top, index, scope):
-    """Recursive shapes below top, only those inside instances of cells that match a scope pattern."""
+def scoped_shapes(top, index, selection):
+    """Recursive shapes below top, only those inside the selected cells when a selection is given."""
     shapes = top.begin_shapes_rec(index)
-    if scope != ["*"]:
-        layout = top.layout()
+    if selection is not None:
         # a selected cell's children stay unselected unless named too
-        wanted = set()
-        for cell in layout.each_cell():
-            if in_scope(cell.name, scope):
-                wanted.add(cell.cell_index())
-                wanted.update(cell.called_cells())
         shapes.unselect_all_cells()
-        shapes.select_cells(sorted(wanted))
+        shapes.select_cells(selection)
     return shapes
 
 
@@ -171,14 +172,15 @@ def census(gds, clocks=CLOCKS, routed=None, scope=("*",)):
     scope = list(scope)
     clock_names = set(balance.clock_names(clocks))
     layout = balance.read_layout(gds)
+    selection = scoped_cells(layout, scope)
     found = {}
     for top in layout.top_cells():
-        def region(name, within=("*",)):
+        def region(name, within=None):
             index = layout.find_layer(*LAYERS[name])
-            return db.Region() if index is None else db.Region(scoped_shapes(top, index, list(within)))
+            return db.Region() if index is None else db.Region(scoped_shapes(top, index, within))
 
         activ, gatpoly, psd, nwell = (region(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
-        scoped = region("Activ", scope) & activ
+        scoped = region("Activ", selection) & activ
         nactiv, pactiv = activ - psd, activ & psd
         ties = ((pactiv - nwell) - gatpoly) + ((nactiv & nwell) - gatpoly)
         shapes = any(not top.begin_shapes_rec(index).at_end() for index in layout.layer_indexes())
@@ -190,22 +192,27 @@ def census(gds, clocks=CLOCKS, routed=None, scope=("*",)):
                     texts.append(found_text.shape().text_string)
                     if found_text.path() == []:
                         own.add(found_text.shape().text_string)
-            for found_text in scoped_shapes(top, index, scope).each():
-                if found_text.shape().is_text() and found_text.shape().text_string in clock_names:
-                    clock_texts += 1
-        if routed and top.name == routed[0]:
+            if selection is not None:
+                for found_text in scoped_shapes(top, index, selection).each():
+                    if found_text.shape().is_text() and found_text.shape().text_string in clock_names:
+                        clock_texts += 1
+        if selection is None:
+            clock_texts = sum(text in clock_names for text in texts)
+        if not balance.in_scope(top.name, scope):
+            pairs = []
+        elif routed and top.name == routed[0]:
             pairs = routed[1]
         else:
             pairs = balance.cell_pairs(own, clock_names, top.name)
         found[top.name] = {
             "shapes": shapes,
             "texts": len(texts),
-            "gates": not (region("GatPoly", scope) & scoped).is_empty(),
+            "gates": not (region("GatPoly", selection) & scoped).is_empty(),
             "rings": not ties.interacting(scoped).is_empty(),
             "pairs": not (nactiv & scoped).is_empty() and not pactiv.is_empty()
             or not (pactiv & scoped).is_empty() and not nactiv.is_empty(),
             "clock_labels": clock_texts,
-            "dual_pairs": len(pairs) if in_scope(top.name, scope) else 0,
+            "dual_pairs": len(pairs),
         }
     if not found:
         raise CouldNotRun(f"{gds} holds no cell: an empty layout")

@@ -273,3 +273,16 @@ def test_the_listing_counts_findings_in_the_cell_that_holds_them(chip, tmp_path)
     section = text.split("## open_ring (guard_ring)")[1].split("##")[0]
     assert "2 findings in 1 cell" in section and "| row_bad | 2 |" in section
     assert ", in `make chip-qa`; rerun it" in text and "\n\nA note.\n\n" in text
+
+
+def test_a_cell_outside_the_scope_is_not_paired(tmp_path):
+    # a power-clocked Y without its Y_N stops a run that judges it, and only that one
+    lone = tmp_path / "lone.gds"
+    clock_layouts.lone_output(lone)
+    lib = clock_layouts.Library()
+    clock_layouts.stub_pair(lib, "stub", clock_layouts.STUB_LENGTH, clock_layouts.STUB_LENGTH)
+    lib.write(tmp_path / "stub.gds")
+    result = run_qa.run([lone, tmp_path / "stub.gds"], tmp_path / "scoped", scope=["stub"])
+    assert [row["cell"] for row in result.figures] == ["stub"]
+    status, said = run_main("--work", tmp_path / "every", lone, tmp_path / "stub.gds")
+    assert status == 2 and "has the output Y but no Y_N" in said

@@ -10,7 +10,7 @@ module KahvQA
     'power_clock' => 'power_clock.lvs'
   }.freeze
 
-  # marker databases and counts go to a folder of this session's own
+  # marker databases and counts go to one folder per KLayout process
   def self.work
     folder = File.join(Dir.tmpdir, "kahv_qa_#{Process.pid}")
     Dir.exist?(folder) || Dir.mkdir(folder)
