@@ -202,6 +202,8 @@ Each cell and corner is one ngspice process per step, with one thread, `.option 
 | `kahv_pfal_inv_1` | A, A_N | | 1, 10 and 50 fF | 6 |
 | `kahv_pfal_and2_1` | A, A_N, B, B_N | (1,0), so the tested rail alone decides | 1, 10 and 50 fF | 12 |
 
+The edges bound a late rail only where it alone decides the output. With A at 0, a B rail that completes at the AND2's `setup_rising` value can draw more than `pc.disturb_energy_pct` over its settled cycle, and there only the logic and level rules hold.
+
 A first step runs both ends of every search with the settled rails. The safe end is the settled rail itself and must work. The unsafe end must be disturbed: a rising rail complete at PC's peak, a falling rail that starts as PC starts to rise, and a next rail that completes as PC starts to fall. Seven halvings follow, each with one run per search, so every edge is known to 1/128 of its bracket, which is 0.8 to 1.6% of PC's ramp. The cell's edge is the last share at which every instance worked. If an end does not hold, or a run stops short, the step fails and no file is written.
 
 ### Edges

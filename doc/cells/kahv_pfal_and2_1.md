@@ -48,7 +48,7 @@ The energy that PC delivers over a whole cycle is the sum of `rise_power` and `f
 
 ## Setup and hold
 
-Every data rail carries the same constraints against PC, in ns between 75% crossings, from the same Liberty files, whose tables are built from `char/constraints.toml` (`make constraints`; Characterisation of the kahv cells, section Setup and hold). Each entry reads typ_3p30V_25C / slow_3p00V_125C.
+Every data rail carries the same constraints against PC, in ns between 75% crossings, from the same Liberty files, whose tables are built from `char/constraints.toml` (`make constraints`). The energy rule holds at these values where the rail alone decides the output (Characterisation of the kahv cells, section Setup and hold). Each entry reads typ_3p30V_25C / slow_3p00V_125C.
 
 | Constraint | PC 3 ns, rail 0.06 ns | PC 3 ns, rail 3 ns | PC 15 ns, rail 0.06 ns | PC 15 ns, rail 15 ns |
 |---|---|---|---|---|
