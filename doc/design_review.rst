@@ -464,6 +464,7 @@ and one more review read the change and ran schematic ngspice cases.
      - The balance deck's PC figure is wrong outside a cell's own outputs.
        In a block the opposite phase falls while PC rises, and an input
        pair's own PC delivers the same charge whatever the data.
+     - Serious
      - The figure weights the couplings by phase, with the clocks that
        hold or wait as ground, and input pairs are judged on their totals.
      - ``decks/balance.py`` prints both figures for every pair and marks
@@ -476,7 +477,7 @@ and one more review read the change and ran schematic ngspice cases.
    * - M4
      - ECRL outputs raise a library-wide highest 0 above the resized
        reader.
-     - Blocks
+     - Serious
      - Each family has its own highest 0, static cells read PFAL outputs
        only, and ``kahv_buf_2`` reads either family.
      - ``open``, step 7: the ECRL levels with ``kahv_ecrl_inv_1`` (its
@@ -488,6 +489,7 @@ and one more review read the change and ran schematic ngspice cases.
    * - M5
      - The energy rule must not meter PC alone. With 1 fF a late rail lowers
        the energy from PC while the total from PC and the rails rises.
+     - Serious
      - The rule sums PC and every rail source over the cycle, against the
        same sum with settled rails.
      - Each instance of the setup and hold benches sits behind its own
